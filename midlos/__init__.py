@@ -1,0 +1,1 @@
+"""Design scripts of the midlos slicer: gm/ID tables, offset search, plots."""
