@@ -20,10 +20,10 @@ XMT3 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u
 XMT4 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 
 * Input pair
-XM1A amp_n gate_p tail vss sg13_lv_nmos w=3u l=0.5u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u ; 1.7 uA/um, gm/ID 19 at tt
-XM1B amp_n gate_p tail vss sg13_lv_nmos w=3u l=0.5u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u
-XM2A amp_p gate_n tail vss sg13_lv_nmos w=3u l=0.5u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u
-XM2B amp_p gate_n tail vss sg13_lv_nmos w=3u l=0.5u ng=2 as=0.795p ad=0.795p ps=5.56u pd=5.56u
+XM1A amp_n gate_p tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u ; 1.1 uA/um, gm/ID 21 at tt
+XM1B amp_n gate_p tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
+XM2A amp_p gate_n tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
+XM2B amp_p gate_n tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
 
 * Loads
 XR1A vdd load_n vss rppd w=1u l=64u

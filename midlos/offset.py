@@ -2,7 +2,9 @@
 
 Run by the sign-off tool as a command bench, once for each corner and
 mismatch sample, from the project's root. It prints vos_mv, the input
-crossing minus the tap voltage of the same run.
+crossing minus the tap voltage of the same run. With --nocal it plants a
+known imbalance in the preamplifier instead and prints stored_share, the
+part of it that the store still cancels with nocal high.
 """
 
 import argparse
@@ -21,6 +23,9 @@ WIDEN_MV = (45.0,)
 RESOLUTION_MV = 0.05
 PERIOD_NS = 50.0
 DECIDE_NS = 4.0
+IMBALANCE_UA = 1.8
+GAIN_STEP_MV = 5.0
+PREAMP_OUT = "xcore.xpre.amp_p", "xcore.xpre.amp_n"
 FAILURE_SIGNS = ("error", "failed", "not available", "no such", "too small")
 
 
@@ -62,6 +67,9 @@ xphase vdd 0 clk en nocal phi_l phi_lb phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1
 xcore vdd 0 vin tap ibias vcml phi_l phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1b phi_e phi_eb outp outn midlos_core
 cload_p outp 0 3f
 cload_n outn 0 3f
+
+* planted preamplifier imbalance, off unless the nocal check sets it
+iimbalance 0 {PREAMP_OUT[0]} 0
 
 .options method=gear reltol=1e-4
 .control
@@ -110,44 +118,109 @@ class Session:
             self.process.wait(timeout=60)
 
 
-def measure(header, netlist, vdd, folder, log=print):
-    """Search the crossing and return (vos_mv, tap_mv, steps)."""
-    folder = Path(folder)
-    deck, stop = offset_deck(header, netlist, vdd)
-    (folder / "offset.sp").write_text(deck)
-    session = Session(folder / "offset.sp", folder)
-    taps = []
+class Core:
+    """The offset deck kept open in one ngspice session."""
 
-    def decide(vin_mv):
+    def __init__(self, header, netlist, vdd, folder):
+        folder = Path(folder)
+        deck, self.stop = offset_deck(header, netlist, vdd)
+        (folder / "offset.sp").write_text(deck)
+        self.vdd = vdd
+        self.taps = []
+        self.session = Session(folder / "offset.sp", folder)
+
+    def set(self, nocal=False, imbalance_ua=0.0):
+        self.session.run(f"alter vnocal dc = {self.vdd if nocal else 0}",
+                         f"alter iimbalance dc = {imbalance_ua * 1e-6:.4e}")
+
+    def decide(self, vin_mv):
+        """One store and one strobe; True when the core reads vin above the tap."""
         vin = TAP_V + vin_mv * 1e-3
-        text = session.run(
+        at = self.stop - 0.1
+        text = self.session.run(
             f"alter vin dc = {vin:.7f}",
-            f"tran 20p {stop}n",
-            f"meas tran outp_v find v(outp) at={stop - 0.1}n",
-            f"meas tran outn_v find v(outn) at={stop - 0.1}n",
+            f"tran 20p {self.stop}n",
+            f"meas tran outp_v find v(outp) at={at}n",
+            f"meas tran outn_v find v(outn) at={at}n",
             f"meas tran tap_v find v(tap) at={PERIOD_NS}n",
             "print outp_v outn_v tap_v",
             "destroy all")
         values = spice.parse_values(text, ["outp_v", "outn_v", "tap_v"])
         high, low = values["outp_v"], values["outn_v"]
-        if min(high, low) > vdd / 2 or max(high, low) < vdd / 2:
+        if min(high, low) > self.vdd / 2 or max(high, low) < self.vdd / 2:
             raise SearchError(f"latch undecided at vin {vin:.6f} V "
                               f"(outp {high:.3f} V, outn {low:.3f} V)")
-        taps.append(values["tap_v"])
+        self.taps.append(values["tap_v"])
         return high > low
 
-    try:
-        crossing = bisect_threshold(decide, -WINDOW_MV, WINDOW_MV, RESOLUTION_MV,
-                                    widen=WIDEN_MV, log=log)
-    finally:
-        session.close()
-    tap_mv = (sum(taps) / len(taps) - TAP_V) * 1e3
-    return crossing - tap_mv, TAP_V * 1e3 + tap_mv, len(taps)
+    def crossing(self, log=print):
+        """Input crossing relative to the mean tap of the search, in mV."""
+        self.taps = []
+        found = bisect_threshold(self.decide, -WINDOW_MV, WINDOW_MV, RESOLUTION_MV,
+                                 widen=WIDEN_MV, log=log)
+        tap_mv = (sum(self.taps) / len(self.taps) - TAP_V) * 1e3
+        return found - tap_mv, tap_mv
+
+    def output_difference(self, vin_mv):
+        """Preamplifier output difference at the end of the amplify half, in mV."""
+        at = PERIOD_NS - 0.2
+        text = self.session.run(
+            f"alter vin dc = {TAP_V + vin_mv * 1e-3:.7f}",
+            f"tran 20p {PERIOD_NS}n",
+            f"meas tran plus_v find v({PREAMP_OUT[0]}) at={at}n",
+            f"meas tran minus_v find v({PREAMP_OUT[1]}) at={at}n",
+            "print plus_v minus_v",
+            "destroy all")
+        values = spice.parse_values(text, ["plus_v", "minus_v"])
+        return (values["plus_v"] - values["minus_v"]) * 1e3
+
+    def raw_offset(self):
+        """Input that balances the preamplifier outputs, in mV, and the gain."""
+        at_tap = self.output_difference(0.0)
+        gain = (self.output_difference(GAIN_STEP_MV) - at_tap) / GAIN_STEP_MV
+        if abs(gain) < 1:
+            raise SearchError(f"preamplifier gain {gain:.2f} is too low to measure an offset")
+        return -at_tap / gain, gain
+
+    def close(self):
+        self.session.close()
+
+
+def residual(core):
+    """Print the residual offset of one mismatch sample."""
+    vos_mv, tap_mv = core.crossing()
+    print(f"tap_mv = {TAP_V * 1e3 + tap_mv:.4f}")
+    print(f"steps = {len(core.taps)}")
+    return {"vos_mv": vos_mv}
+
+
+def nocal_check(core):
+    """Share of a planted imbalance that is still stored with nocal high."""
+    figures = {}
+    for planted in (0.0, IMBALANCE_UA):
+        core.set(nocal=True, imbalance_ua=planted)
+        raw, gain = core.raw_offset()
+        crossing, _ = core.crossing()
+        print(f"nocal high, {planted} uA planted: raw {raw:.3f} mV, gain {gain:.2f}, "
+              f"crossing {crossing:.3f} mV", flush=True)
+        figures[planted] = raw, crossing
+    core.set(nocal=False, imbalance_ua=IMBALANCE_UA)
+    calibrated, _ = core.crossing()
+    raw_shift = figures[IMBALANCE_UA][0] - figures[0.0][0]
+    read_shift = figures[IMBALANCE_UA][1] - figures[0.0][1]
+    if abs(raw_shift) < 2:
+        raise SearchError(f"the planted imbalance moved the raw offset by only {raw_shift:.3f} mV")
+    print(f"raw_shift_mv = {raw_shift:.4f}")
+    print(f"nocal_shift_mv = {read_shift:.4f}")
+    print(f"calibrated_mv = {calibrated:.4f}")
+    return {"stored_share": 1 - read_shift / raw_shift}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="residual offset of the midlos core")
-    parser.parse_args(argv)
+    parser.add_argument("--nocal", action="store_true",
+                        help="measure the share of a planted imbalance stored with nocal high")
+    options = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -158,17 +231,22 @@ def main(argv=None):
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "none")
-    print(f"offset search at {corner}, seed {seed}", flush=True)
+    print(f"{'nocal check' if options.nocal else 'offset search'} at {corner}, seed {seed}",
+          flush=True)
+    core = None
     try:
-        vos_mv, tap_mv, steps = measure(header, netlist, vdd, folder)
+        core = Core(header, netlist, vdd, folder)
+        figures = nocal_check(core) if options.nocal else residual(core)
     except (spice.SpiceError, SearchError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    finally:
+        if core:
+            core.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tap_mv = {tap_mv:.4f}")
-    print(f"steps = {steps}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
-    print(f"vos_mv = {vos_mv:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

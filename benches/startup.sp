@@ -1,0 +1,101 @@
+midlos bias start-up on supply ramps with enable high
+.include ../ip/midlos_slicer.spice
+.param ramp = 10n
+.param clock_at = 10n
+.param tip_at = 3n
+
+* Supply ramp, enable and code pins follow it
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ven en_src 0 pwl(0 0 {ramp} {vdd})
+ren en_src en 100
+vcode code_src 0 pwl(0 0 {ramp} {vdd})
+rcode0 code_src code0 100
+rcode1 code_src code1 100
+rcode2 code_src code2 100
+rcode3 code_src code3 100
+vlow low_src 0 0
+rcode4 low_src code4 100
+rnocal low_src nocal 100
+
+* References
+vrefh refh_src 0 0.764
+rrefh refh_src refh 50
+vrefl refl_src 0 0.700
+rrefl refl_src refl 50
+
+* Clock from clock_at
+vclk clk_src 0 pulse(0 {vdd} {clock_at} 0.5n 0.5n 24.5n 50n)
+rclk clk_src clk 100
+
+* Input 2 mV below the tap, so sd must stay low
+vin vin_src 0 0.728
+rin vin_src vin 5k
+
+xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
+
+* Output load, a kit flip-flop and 20 fF
+xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
+cload sd 0 20f
+
+* Tip both ready flip-flops and the SR latch towards 1 during the ramp
+* These bench currents stand in for a random power-up state.
+itip1 0 xslicer.xout.xff1.net5 pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
+itip2 0 xslicer.xout.xff2.net5 pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
+itip3 0 xslicer.xout.latch pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
+
+.control
+option num_threads=1
+save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
+save @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
+save @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+
+* Run the 10 ns ramp with the clock running
+tran 0.5n 800n
+let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
+let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+meas tran tail_fast find tail at=790n
+meas tran rdy_fast when v(rdy)=0.5 rise=1
+let sd_up = v(sd) gt 0.5 * v(vdd)
+meas tran sd_fast integ sd_up from=0 to=800n
+meas tran ready1_fast max v(xslicer.xout.ready1) from=0 to=$&rdy_fast
+meas tran release_fast max v(xslicer.xout.release) from=0 to=$&rdy_fast
+let tail_fast_ua = tail_fast * 1e6
+let rdy_fast_ns = rdy_fast * 1e9
+let sd_fast_ns = sd_fast * 1e9
+print rdy_fast_ns
+print ready1_fast
+print release_fast
+print sd_fast_ns
+print tail_fast_ua
+
+* Run the 10 us ramp with the clock starting 1 us after it
+alterparam ramp = 10u
+alterparam clock_at = 11u
+alterparam tip_at = 2u
+reset
+tran 2n 11.8u
+let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
+let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+meas tran tail_slow find tail at=11.79u
+meas tran rdy_slow when v(rdy)=0.5 rise=1
+let sd_up = v(sd) gt 0.5 * v(vdd)
+meas tran sd_slow integ sd_up from=0 to=11.8u
+meas tran ready1_slow max v(xslicer.xout.ready1) from=0 to=11u
+meas tran release_slow max v(xslicer.xout.release) from=0 to=11u
+let tail_slow_ua = tail_slow * 1e6
+let rdy_slow_ns = rdy_slow * 1e9
+let sd_slow_ns = sd_slow * 1e9
+print rdy_slow_ns
+print ready1_slow
+print release_slow
+print sd_slow_ns
+print tail_slow_ua
+
+* Report the lower tail current
+let both = vector(2)
+let both[0] = tail_fast_ua
+let both[1] = tail_slow_ua
+let tail_ua = vecmin(both)
+print tail_ua
+.endc
+.end

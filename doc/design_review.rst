@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of midlos was reviewed before design work by readers who had only the
+specification and the plan. Each finding below was worked through with the
+plan's own numbers, and the plan was changed as the fix column says. No limit
+was eased. The last column names the bench, row or run that covers the
+finding today.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss_cold a cycle with vin at 1.0 V leaves 0.66 V across the preamplifier
+       outputs, and the next store settles too slowly, so tap + 2 mV reads low.
+     - serious
+     - ``phi_e`` shorts the preamplifier outputs for about 3 ns at the start of
+       every store.
+     - Bench ``whole`` (rows main_function_tt and main_function): every counted
+       decision follows a cycle at 1.0 V or 0.65 V. The run at fast, 1.08 V,
+       85 C is one of the crossing runs, which are pending.
+   * - R2
+     - The positive input gate, still at 1.0 V, kicks the tap line by 100 to
+       150 mV when ``phi_c2`` closes, and the tap must settle to 0.1 mV.
+     - serious
+     - A 0.5 pF cap_cmim on the tap line and a tap time constant of 6 ns or
+       less at ss_cold.
+     - Bench ``tap_settle`` (row tap_settling, ss_cold) and the tap error that
+       bench ``whole`` prints before each counted strobe (``tap_err_mv``).
+   * - R3
+     - The power-down switch sits inside the divider, so a small switch moves
+       tap 31 by about -7 mV at ss_cold.
+     - serious
+     - A wide PMOS switch at the refh end, 130 Ohm or less at ss_cold, and an
+       end-tap budget of 0.5 mV.
+     - Bench ``string_dc`` at every corner (row tap_error), and codes 0 and 31
+       in bench ``whole``.
+   * - R4
+     - An AND gate after the SR latch passes the decision held from before the
+       release for 1 to 1.5 ns.
+     - serious
+     - The SR latch has a clear and stays cleared until the second ready
+       flip-flop is set, and ``sd`` is taken from the latch.
+     - Bench ``out_release`` (rows release_false_high and release_follows) and
+       the runs 2 mV below the tap in bench ``wake`` (row wake_false_high).
+   * - R5
+     - A 10 ns supply ramp with ``en`` high leaves the ready flip-flops in random
+       states, so ``sd`` can be high before ``rdy``.
+     - serious
+     - ``en`` low or ``rdy`` low clears both flip-flops at once, and ``rdy`` is
+       low at zero tail current.
+     - Bench ``startup`` (row bias_startup) at both ramps, with the flip-flops
+       tipped to 1 during the ramp and the clock starting 1 us after the slow
+       ramp. It prints the time ``sd`` is high and when ``rdy`` rises.
+   * - R6
+     - The offset row on the whole circuit would take 18 to 48 minutes of CI.
+     - serious
+     - The offset bench holds only the core and the phase generator, and keeps
+       one ngspice process for each sample.
+     - Bench ``offset`` prints ``cpu_s`` for each sample. The closing figures
+       are in the README.
+   * - R7
+     - A slow tap path adds enough noise to take the sum near 0.5 mV.
+     - serious
+     - Tap path under 15 kOhm, the 0.5 pF tap capacitor, and a noiseless
+       source resistance in the bench.
+     - Bench ``noise`` (row noise) prints each phase, each block and the largest
+       devices.
+   * - R8
+     - A short latch input gives about 3.5 mV of latch offset, which puts the
+       stretch row at risk.
+     - minor
+     - Latch input length of 0.25 um or more, sized through the storage
+       capacitors.
+     - ``make latch-mismatch``, run outside CI. Its figures are in the README.
+   * - R9
+     - With vin below tap 0 the test frame reads the same as a threshold at
+       tap 0.
+     - minor
+     - Found only when code k counts 32 or fewer ones and code k - 1 counted
+       more.
+     - The sequencer and its bench are not built yet (pending).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With ``nocal`` high, ``phi_e`` opened at the falling clock edge while
+       ``phi_c1`` still held the plates, so part of the raw offset was stored
+       and a part with 10 mV of raw offset read about 7.4 mV.
+     - serious
+     - With ``nocal`` high, ``phi_e`` closes only after the latch has decided and
+       opens only after ``phi_c1`` has opened.
+     - Bench ``nocal`` (row nocal_stored_share) plants a known preamplifier
+       imbalance and compares the crossing with the raw offset.
+   * - S2
+     - The plan left LU.b and the wide-metal spacing to the kit's DRC alone, so
+       a deck that misjudges either rule would pass a bad core.
+     - serious
+     - A script of the project's own measures both rules on the core's GDS,
+       with one violating shape for each rule as its test.
+     - Not built yet, because the core layout is not drawn (pending).

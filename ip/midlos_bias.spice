@@ -1,0 +1,111 @@
+* midlos tail bias
+
+.subckt midlos_bias vdd vss en ibias vcml rdy
+
+* buffer enable
+XMENP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEBP enbuf enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMEBN enbuf enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* set the loop current
+XM1 gaten gaten vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID about 17 at 0.65 uA, tt
+XM2 gatep gaten source vss sg13_lv_nmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u ; K = 4
+XR1 source vss vss rppd w=0.5u l=214u ; 110 kOhm sets 0.65 uA
+XM3 gaten gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 12 at tt, 0.5 V headroom at ss_cold
+XM4 gatep gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* mirror the output
+XM5 ibias gatep vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; 8 x XM4 for 5 uA
+
+* detect ready
+XM6 detect gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 detect gaten detsource vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 = 4^0.8 trips at 80% of the loop current
+XR2 detsource vss vss rppd w=0.5u l=214u
+XMRDP readyb detect vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRDN readyb detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRBP rdy readyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRBN rdy readyb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* kick the loop while enabled and not ready
+XMSP1 startmid enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP2 start detect startmid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN1 start enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN2 start detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM8 gatep start vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long to limit the kick to a few uA
+
+* clamp the gates in power-down
+XMCP gatep en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN gaten enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCO ibias enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCD detect enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* divide vdd for vcml, 13 of 18 units
+XMDS divtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRD1 divtop div1 vss rppd w=0.5u l=51.6u
+XRD2 div1 div2 vss rppd w=0.5u l=51.6u
+XRD3 div2 div3 vss rppd w=0.5u l=51.6u
+XRD4 div3 div4 vss rppd w=0.5u l=51.6u
+XRD5 div4 vcml vss rppd w=0.5u l=51.6u
+XRD6 vcml div6 vss rppd w=0.5u l=51.6u
+XRD7 div6 div7 vss rppd w=0.5u l=51.6u
+XRD8 div7 div8 vss rppd w=0.5u l=51.6u
+XRD9 div8 div9 vss rppd w=0.5u l=51.6u
+XRD10 div9 div10 vss rppd w=0.5u l=51.6u
+XRD11 div10 div11 vss rppd w=0.5u l=51.6u
+XRD12 div11 div12 vss rppd w=0.5u l=51.6u
+XRD13 div12 div13 vss rppd w=0.5u l=51.6u
+XRD14 div13 div14 vss rppd w=0.5u l=51.6u
+XRD15 div14 div15 vss rppd w=0.5u l=51.6u
+XRD16 div15 div16 vss rppd w=0.5u l=51.6u
+XRD17 div16 div17 vss rppd w=0.5u l=51.6u
+XRD18 div17 vss vss rppd w=0.5u l=51.6u
+XC1 vcml vss cap_cmim w=36.5u l=36.5u ; 2 pF absorbs the latch reset kickback
+
+* time the precharge pulse
+XRP enbuf delayed vss rppd w=0.5u l=156u ; 45 ns pulse at tt, 60 ns at ss_cold
+XCP delayed vss cap_cmim w=22.4u l=22.4u
+XMPP1 pulsemid enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP2 pulse delayed pulsemid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN1 pulse enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPN2 pulse delayed vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sharpen the pulse edges
+XMPBP prechargeb pulse vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPBN prechargeb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDP precharge prechargeb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDN precharge prechargeb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge from a 10 kOhm copy of the divider
+XMFP fasttop prechargeb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
+XRF1 fasttop fast1 vss rppd w=2u l=4.02u
+XRF2 fast1 fast2 vss rppd w=2u l=4.02u
+XRF3 fast2 fast3 vss rppd w=2u l=4.02u
+XRF4 fast3 fast4 vss rppd w=2u l=4.02u
+XRF5 fast4 fastmid vss rppd w=2u l=4.02u
+XRF6 fastmid fast6 vss rppd w=2u l=4.02u
+XRF7 fast6 fast7 vss rppd w=2u l=4.02u
+XRF8 fast7 fast8 vss rppd w=2u l=4.02u
+XRF9 fast8 fast9 vss rppd w=2u l=4.02u
+XRF10 fast9 fast10 vss rppd w=2u l=4.02u
+XRF11 fast10 fast11 vss rppd w=2u l=4.02u
+XRF12 fast11 fast12 vss rppd w=2u l=4.02u
+XRF13 fast12 fast13 vss rppd w=2u l=4.02u
+XRF14 fast13 fast14 vss rppd w=2u l=4.02u
+XRF15 fast14 fast15 vss rppd w=2u l=4.02u
+XRF16 fast15 fast16 vss rppd w=2u l=4.02u
+XRF17 fast16 fast17 vss rppd w=2u l=4.02u
+XRF18 fast17 fastbottom vss rppd w=2u l=4.02u
+XMFN fastbottom precharge vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* connect the precharge tap
+* The tap is switched, not the divider ends, because the divider's own switches dump
+* about 100 fC into vcml when they open.
+XMTP vcml prechargeb fastmid vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 1.5 kOhm at ss_cold, where the NMOS half is off near 0.78 V
+XMTN vcml precharge fastmid vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* estimate wire loads
+CW1 ibias vss 20f
+CW2 vcml vss 20f
+
+.ends midlos_bias
