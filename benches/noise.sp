@@ -39,10 +39,15 @@ cload_n outn 0 3f
 .param share = 0.82
 bstore stored 0 v = v(xcore.lp) - v(xcore.ln) - share * (v(xcore.xpre.amp_p) - v(xcore.xpre.amp_n))
 
-* Latch alone at its decision point, inputs at the latch common mode
+* Latch alone at the start of its evaluation, inputs at the latch common mode
+* Bench sources hold its precharged internal nodes at 0.9 vdd, so the input pair
+* is biased as it is while it integrates, and its drain current difference is the output.
 vlatch_p latch_p 0 dc {0.72 * vdd} ac 1
 vlatch_n latch_n 0 {0.72 * vdd}
 xlatch vdd 0 vdd latch_p latch_n latch_outp latch_outn midlos_latch
+vhold_p xlatch.mid_p 0 {0.9 * vdd}
+vhold_n xlatch.mid_n 0 {0.9 * vdd}
+bintegrate latch_diff 0 v = 1e4 * (i(vhold_p) - i(vhold_n))
 clatch_p latch_outp 0 3f
 clatch_n latch_outn 0 3f
 
@@ -58,14 +63,20 @@ let a_plate = abs(v(xcore.lp) - v(xcore.ln))
 let a_amp = abs(v(xcore.xpre.amp_p) - v(xcore.xpre.amp_n))
 let plate_share = a_plate / a_amp
 print a_plate > gain.txt
-print a_amp
+print a_amp >> gain.txt
 print plate_share
 set share_value = $&plate_share
 
-* Amplify phase at the latch input
-noise v(xcore.lp, xcore.ln) vin dec 20 1e6 1e10 1
-setplot noise2
+* Amplify phase at the preamplifier outputs, referred to the latch input by the plate share
+* The plates float in this phase, so their own leakage noise is left to the store.
+noise v(xcore.xpre.amp_p, xcore.xpre.amp_n) vin dec 20 1e6 1e10 1
 print all > amplify.txt
+
+* Tap line and whole input network at the preamplifier gates, not band-limited by the preamplifier
+noise v(tap) vin dec 20 1e6 1e10 1
+print all > tap.txt
+noise v(xcore.xpre.gate_p, xcore.xpre.gate_n) vin dec 20 1e6 1e10 1
+print all > inputs.txt
 
 * Store phase, stored error with the measured plate share
 alterparam share = $share_value
@@ -77,12 +88,10 @@ alter vphi_c2b dc = 0
 alter vphi_c1 dc = $vdd_value
 alter vphi_c1b dc = 0
 noise v(stored) vin dec 20 1e6 1e10 1
-setplot noise2
 print all > store.txt
 
-* Latch over an equivalent bandwidth of 1 GHz, about half over its integration time
-noise v(latch_outp, latch_outn) vlatch_p dec 20 1e6 1e9 1
-setplot noise2
+* Latch over an equivalent bandwidth of 1 GHz, one over twice its 0.5 ns integration time
+noise v(latch_diff) vlatch_p dec 20 1e6 1e9 1
 print all > latch.txt
 .endc
 .end

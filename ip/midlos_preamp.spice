@@ -4,46 +4,46 @@
 
 * Select the positive input
 XMAN vin phi_a gate_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMAP vin phi_ab gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 7.4 kOhm at 0.70 V ss_cold, NMOS half off
+XMAP vin phi_ab gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 7.4 kOhm at 0.70 V ss_cold, where the NMOS half is off
 XMCN tap phi_c2 gate_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCP tap phi_c2b gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tie the negative input to the tap
-XMRN tap vdd gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; always on, matches the positive TG
+XMRN tap vdd gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; always on, same size as the positive side
 XMRP tap vss gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Mirror the bias 1:4
-XMD ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; 0.25 uA/um, gm/ID 26 at tt, weak inversion
+XMD ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; 0.25 uA/um, gm/ID 26 at tt, saturated at 0.1 V
 XMT1 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 XMT2 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 XMT3 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 XMT4 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 
-* Input pair
+* Amplify with the input pair
 XM1A amp_n gate_p tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u ; 1.1 uA/um, gm/ID 21 at tt
 XM1B amp_n gate_p tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
 XM2A amp_p gate_n tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
 XM2B amp_p gate_n tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u
 
-* Loads
-XR1A vdd load_n vss rppd w=1u l=64u
+* Load with rppd
+XR1A vdd load_n vss rppd w=1u l=64u ; two 16.3 kOhm halves at res_typ
 XR1B load_n amp_n vss rppd w=1u l=64u
 XR2A vdd load_p vss rppd w=1u l=64u
 XR2B load_p amp_p vss rppd w=1u l=64u
 
 * Equalize the outputs
 XMEN amp_p phi_e amp_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMEP amp_p phi_eb amp_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3 kOhm at 0.72 V ss_cold
+XMEP amp_p phi_eb amp_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3 kOhm at 0.72 V ss_cold, clears 0.7 V within the 3 ns pulse
 
-* Storage capacitors
-XC1A lp amp_p cap_cmim w=5.72u l=5.72u
+* Store the output offset
+XC1A lp amp_p cap_cmim w=5.72u l=5.72u ; 50 fF units, two a side for the common centroid
 XC1B lp amp_p cap_cmim w=5.72u l=5.72u
 XC2A ln amp_n cap_cmim w=5.72u l=5.72u
 XC2B ln amp_n cap_cmim w=5.72u l=5.72u
 
 * Hold the plates at vcml
 XMPN lp phi_c1 vcml vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPP lp phi_c1b vcml vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 6.4 kOhm at 0.78 V ss_cold
+XMPP lp phi_c1b vcml vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 7 kOhm at 0.78 V ss_cold, small for low charge injection
 XMNN ln phi_c1 vcml vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNP ln phi_c1b vcml vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
