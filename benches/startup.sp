@@ -67,12 +67,17 @@ print ready1_fast
 print release_fast
 print sd_fast_ns
 print tail_fast_ua
+set tail_fast_value = $&tail_fast_ua
+wrdata startup_fast.txt v(vdd) v(sd) v(rdy) v(xslicer.xout.release)
 
 * Run the 10 us ramp with the clock starting 1 us after it
 alterparam ramp = 10u
 alterparam clock_at = 11u
 alterparam tip_at = 2u
 reset
+save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
+save @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
+save @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
 tran 2n 11.8u
 let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
 let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
@@ -90,10 +95,11 @@ print ready1_slow
 print release_slow
 print sd_slow_ns
 print tail_slow_ua
+wrdata startup_slow.txt v(vdd) v(sd) v(rdy) v(xslicer.xout.release)
 
 * Report the lower tail current
 let both = vector(2)
-let both[0] = tail_fast_ua
+let both[0] = $tail_fast_value
 let both[1] = tail_slow_ua
 let tail_ua = vecmin(both)
 print tail_ua

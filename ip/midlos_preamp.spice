@@ -33,7 +33,7 @@ XR2B load_p amp_p vss rppd w=1u l=64u
 
 * Equalize the outputs
 XMEN amp_p phi_e amp_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMEP amp_p phi_eb amp_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3 kOhm at 0.72 V ss_cold, clears 0.7 V within the 3 ns pulse
+XMEP amp_p phi_eb amp_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 3 kOhm at 0.72 V ss_cold, takes 0.56 V to 3 mV within the 3 ns pulse
 
 * Store the output offset
 XC1A lp amp_p cap_cmim w=5.72u l=5.72u ; 50 fF units, two a side for the common centroid

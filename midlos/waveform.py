@@ -66,9 +66,24 @@ def first_crossing(time, value, level, edge, after=0.0):
 
 
 def time_above(time, value, level, start=None, stop=None):
-    """Total time that value spends above level within [start, stop]."""
+    """Total time that value spends above level within [start, stop].
+
+    The edges are interpolated, so a waveform that only touches the level at
+    the window's end counts nothing.
+    """
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
-    grid = np.linspace(start, stop, max(2, int((stop - start) / 1e-11) + 1))
-    sampled = np.interp(grid, time, value)
-    return float(np.count_nonzero(sampled > level) * (grid[1] - grid[0]))
+    edges = [(float(moment), True) for moment in crossings(time, value, level, "rise")]
+    edges += [(float(moment), False) for moment in crossings(time, value, level, "fall")]
+    edges = sorted(edge for edge in edges if start < edge[0] < stop)
+    high = bool(np.interp(start, time, value) > level)
+    if edges:
+        high = not edges[0][1]
+    total, since = 0.0, start
+    for moment, rising in edges:
+        if high and not rising:
+            total += moment - since
+        high, since = rising, moment
+    if high:
+        total += stop - since
+    return total

@@ -56,3 +56,11 @@ def test_time_running_backwards_fails(tmp_path):
 def test_unknown_edge_name_fails():
     with pytest.raises(ValueError):
         crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "up")
+
+
+def test_time_above_window_edges():
+    waves = read_wrdata(CASES / "pulse.wrdata", ["sd", "clk"])
+    time, sd = waves["time"], waves["sd"]
+    assert time_above(time, sd, 0.6, start=20e-9) == pytest.approx(10.5e-9, rel=1e-9)
+    assert time_above(time, sd, 0.6, stop=10.5e-9) == 0
+    assert time_above(time, sd, 0.6, start=15e-9, stop=25e-9) == pytest.approx(10e-9, rel=1e-9)
