@@ -30,7 +30,7 @@ tables: $(VENV)/ready
 
 # Draw the datasheet plots from the tables and the last sign-off run
 plots: $(VENV)/ready
-	python3 -m midlos.plots
+	python3 -m midlos.plots gmid doc/gmid.png
 
 # Latch-alone mismatch through the storage capacitors, kept outside CI
 latch-mismatch:

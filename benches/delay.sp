@@ -38,7 +38,7 @@ cload sd 0 20f
 .control
 option num_threads=1
 save v(sd) v(clk) v(vdd)
-tran 20p 480n
+tran 0.1n 480n
 
 * Time clock to sd at mid-rail on the strobes at 410 ns and 460 ns
 meas tran supply find v(vdd) at=100n

@@ -37,7 +37,7 @@ cload sd 0 20f
 .control
 option num_threads=1
 save i(vdd) i(vrefh) v(sd) v(rdy)
-tran 100p 600n
+tran 1n 600n
 
 * Average over four cycles once the nodes have settled
 meas tran supply_avg avg i(vdd) from=400n to=600n

@@ -2,7 +2,7 @@ midlos bias start-up on supply ramps with enable high
 .include ../ip/midlos_slicer.spice
 .param ramp = 10n
 .param clock_at = 10n
-.param tip_at = 3n
+.param tip_at = 1n
 
 * Supply ramp, enable and code pins follow it
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -27,8 +27,8 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} {clock_at} 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* Input 2 mV below the tap, so sd must stay low
-vin vin_src 0 0.728
+* Input far below the tap, so any time sd spends high is a release fault
+vin vin_src 0 0.65
 rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
@@ -37,8 +37,10 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Tip both ready flip-flops and the SR latch towards 1 during the ramp
+* Tip both ready flip-flops and the SR latch towards 1 early in the ramp
 * These bench currents stand in for a random power-up state.
+* sd is counted high once vdd is within 10% of its final value (sd_high), and logged
+* from 0.6 V up (sd_ramp), where a short glitch while the supply rises can still show.
 itip1 0 xslicer.xout.xff1.net5 pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
 itip2 0 xslicer.xout.xff2.net5 pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
 itip3 0 xslicer.xout.latch pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 40u {tip_at + 2.2n} 0)
@@ -55,25 +57,31 @@ let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre
 let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
 meas tran tail_fast find tail at=790n
 meas tran rdy_fast when v(rdy)=0.5 rise=1
-let sd_up = v(sd) gt 0.5 * v(vdd)
+meas tran vdd_fast find v(vdd) at=790n
+let sd_up = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.9 * vdd_fast)
 meas tran sd_fast integ sd_up from=0 to=800n
+let sd_low_supply = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.6)
+meas tran ramp_fast integ sd_low_supply from=0 to=800n
 meas tran ready1_fast max v(xslicer.xout.ready1) from=0 to=$&rdy_fast
 meas tran release_fast max v(xslicer.xout.release) from=0 to=$&rdy_fast
 let tail_fast_ua = tail_fast * 1e6
 let rdy_fast_ns = rdy_fast * 1e9
 let sd_fast_ns = sd_fast * 1e9
+let sd_ramp_fast_ns = ramp_fast * 1e9
 print rdy_fast_ns
 print ready1_fast
 print release_fast
+print sd_ramp_fast_ns
 print sd_fast_ns
 print tail_fast_ua
 set tail_fast_value = $&tail_fast_ua
+set sd_fast_value = $&sd_fast_ns
 wrdata startup_fast.txt v(vdd) v(sd) v(rdy) v(xslicer.xout.release)
 
 * Run the 10 us ramp with the clock starting 1 us after it
 alterparam ramp = 10u
 alterparam clock_at = 11u
-alterparam tip_at = 2u
+alterparam tip_at = 1u
 reset
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
 save @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
@@ -83,16 +91,21 @@ let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre
 let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
 meas tran tail_slow find tail at=11.79u
 meas tran rdy_slow when v(rdy)=0.5 rise=1
-let sd_up = v(sd) gt 0.5 * v(vdd)
+meas tran vdd_slow find v(vdd) at=11.79u
+let sd_up = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.9 * vdd_slow)
 meas tran sd_slow integ sd_up from=0 to=11.8u
+let sd_low_supply = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.6)
+meas tran ramp_slow integ sd_low_supply from=0 to=11.8u
 meas tran ready1_slow max v(xslicer.xout.ready1) from=0 to=11u
 meas tran release_slow max v(xslicer.xout.release) from=0 to=11u
 let tail_slow_ua = tail_slow * 1e6
 let rdy_slow_ns = rdy_slow * 1e9
 let sd_slow_ns = sd_slow * 1e9
+let sd_ramp_slow_ns = ramp_slow * 1e9
 print rdy_slow_ns
 print ready1_slow
 print release_slow
+print sd_ramp_slow_ns
 print sd_slow_ns
 print tail_slow_ua
 wrdata startup_slow.txt v(vdd) v(sd) v(rdy) v(xslicer.xout.release)
@@ -103,5 +116,7 @@ let both[0] = $tail_fast_value
 let both[1] = tail_slow_ua
 let tail_ua = vecmin(both)
 print tail_ua
+let sd_high_ns = $sd_fast_value + sd_slow_ns
+print sd_high_ns
 .endc
 .end

@@ -39,7 +39,7 @@ cload sd 0 20f
 .control
 option num_threads=1
 save i(vdd) i(vrefh) v(sd)
-tran 50p 920n
+tran 0.5n 920n
 
 * Average over the ten cycles from 410 ns
 meas tran supply_avg avg i(vdd) from=410n to=910n

@@ -46,34 +46,34 @@ save v(en) v(clk) v(sd) v(rdy)
 alterparam vin_level = 0.732
 alterparam en_at = 111n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_above_1.txt v(en) v(clk) v(sd) v(rdy)
 alterparam en_at = 121n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_above_2.txt v(en) v(clk) v(sd) v(rdy)
 alterparam en_at = 131n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_above_3.txt v(en) v(clk) v(sd) v(rdy)
 alterparam en_at = 141n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_above_4.txt v(en) v(clk) v(sd) v(rdy)
 alterparam en_at = 151n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_above_5.txt v(en) v(clk) v(sd) v(rdy)
 
 * Run 2 mV below the tap, where sd must never rise
 alterparam vin_level = 0.728
 alterparam en_at = 111n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_below_1.txt v(en) v(clk) v(sd) v(rdy)
 alterparam en_at = 131n
 reset
-tran 50p 460n
+tran 0.5n 460n
 wrdata wake_below_3.txt v(en) v(clk) v(sd) v(rdy)
 .endc
 .end

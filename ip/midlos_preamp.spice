@@ -13,11 +13,11 @@ XMRN tap vdd gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMRP tap vss gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Mirror the bias 1:4
-XMD ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; 0.25 uA/um, gm/ID 26 at tt, saturated at 0.1 V
-XMT1 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-XMT2 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-XMT3 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-XMT4 tail ibias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+XMD ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 0.58 uA/um, gm/ID 18 at tt, and L 2 um keeps the power-down leakage at ff_hot low
+XMT1 tail ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMT2 tail ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMT3 tail ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMT4 tail ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
 * Amplify with the input pair
 XM1A amp_n gate_p tail vss sg13_lv_nmos w=5u l=0.5u ng=2 as=1.325p ad=1.325p ps=8.56u pd=8.56u ; 1.1 uA/um, gm/ID 21 at tt

@@ -18,11 +18,12 @@ from . import spice
 from .search import SearchError, bisect_threshold
 
 TAP_V = 0.732
-WINDOW_MV = 15.0
-WIDEN_MV = (45.0,)
+WINDOW_MV = 10.0
+WIDEN_MV = (40.0,)
 RESOLUTION_MV = 0.05
 PERIOD_NS = 50.0
 DECIDE_NS = 4.0
+STEP_NS = 0.2
 IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
 PREAMP_OUT = "xcore.xpre.amp_p", "xcore.xpre.amp_n"
@@ -74,7 +75,7 @@ iimbalance 0 {PREAMP_OUT[0]} 0
 .options method=gear reltol=1e-4
 .control
 option num_threads=1
-save v(outp) v(outn) v(tap)
+save v(outp) v(outn) v(tap) v({PREAMP_OUT[0]}) v({PREAMP_OUT[1]})
 .endc
 .end
 """, stop
@@ -139,7 +140,7 @@ class Core:
         at = self.stop - 0.1
         text = self.session.run(
             f"alter vin dc = {vin:.7f}",
-            f"tran 20p {self.stop}n",
+            f"tran {STEP_NS}n {self.stop}n",
             f"meas tran outp_v find v(outp) at={at}n",
             f"meas tran outn_v find v(outn) at={at}n",
             f"meas tran tap_v find v(tap) at={PERIOD_NS}n",
@@ -166,7 +167,7 @@ class Core:
         at = PERIOD_NS - 0.2
         text = self.session.run(
             f"alter vin dc = {TAP_V + vin_mv * 1e-3:.7f}",
-            f"tran 20p {PERIOD_NS}n",
+            f"tran {STEP_NS}n {PERIOD_NS}n",
             f"meas tran plus_v find v({PREAMP_OUT[0]}) at={at}n",
             f"meas tran minus_v find v({PREAMP_OUT[1]}) at={at}n",
             "print plus_v minus_v",

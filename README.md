@@ -1,0 +1,70 @@
+# midlos
+
+midlos is a duty-cycled loss-of-signal slicer macro for optical-link receivers on IHP SG13G2. Once per 20 MHz clock cycle it compares the TIA peak-detector output with one of 32 thresholds, 0 to 62 mV above a 0.7 V reference, and gives a registered signal-detect bit (`sd`). Every decision follows an output offset store in the same cycle, so the residual offset is set by the latch offset divided by the preamplifier gain rather than by the input pair. Between bursts the macro sleeps, and it gives a correct decision well within 250 ns of enable.
+
+The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, sized from gm/ID and delay tables that the project builds in ngspice.
+
+```
+ vin ──5k──┐   ┌──────────── midlos_core ──────────────────────────┐
+           ├─TG┤ NMOS pair, rppd loads ──┬─ C 100f ──┬─ StrongARM ─┼─ outp, outn ─┐
+ tap ──────┴─TG┤ tail mirrored from ibias├─ C 100f ──┤   latch     │              │
+   ▲           │          equalizing TG ─┘  TG to vcml             │              ▼
+   │           └───────────────────────────────────────────────────┘      midlos_out
+ midlos_string  32-tap rppd string, TG tree, 0.5 pF     ◄── code[4:0]      SR latch with clear,
+ refh, refl ────┘  (opened in power-down)                                  two ready flip-flops ─► sd
+ clk, en, nocal ─► midlos_phase  phi_l, phi_a, phi_c2, phi_c1, phi_e and complements
+ en ─► midlos_bias   beta-multiplier bias, fast start, vcml, rdy ────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
+
+On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` with numpy, scipy, matplotlib and pytest):
+
+| Command | What it does |
+|---|---|
+| `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+
+CI runs `.ci/run`, which installs what is missing and calls `make test`. Other targets are `make tables` (the gm/ID, switch and delay tables), `make latch-mismatch` (the latch-alone mismatch run, kept outside CI) and `python3 ip/midlos_string.py` (which types out the regular string netlist).
+
+## Ports
+
+| Port | Dir | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | supply of the six blocks |
+| vin | in | 0.65 to 1.0 V | TIA peak-detector output, 5 kOhm source |
+| refh, refl | in | 0.764 V, 0.700 V | reference pair; tap k is refl + k (refh - refl)/32 |
+| clk | in | 20 MHz | decision clock; the latch strobes on the rising edge |
+| en | in | CMOS | enable; low is power-down |
+| code0 to code4 | in | CMOS | threshold code, code4 is the MSB |
+| nocal | in | CMOS, static | skips the offset store so that the raw offset can be screened |
+| sd | out | CMOS | signal-detect bit, high when vin is above the selected tap; low until released |
+| rdy | out | CMOS | bias ready flag |
+
+The test sequencer (`test`, `code_pin`, `so`) is not built yet.
+
+## Operation
+
+The clock is buffered once, gated by `en`, and split into five phases. At the rising edge `phi_l` strobes the StrongARM latch on the amplified input. About 2 ns later `phi_a` disconnects `vin`, both preamplifier inputs are tied to the tap (`phi_c2`), the latch-side plates are tied to `vcml` (`phi_c1`), and `phi_e` shorts the preamplifier outputs for about 3 ns, so the store starts from zero whatever the last input was. At the falling edge the latch resets while the plates are still held, then `phi_c1` opens, then `phi_c2`, and `phi_a` reconnects `vin` last. The low half amplifies.
+
+With `nocal` high, `phi_e` stays closed from `phi_c2` rising until after `phi_c1` has opened, so the plates store zero and the raw offset reaches the latch.
+
+At enable the bias starts through its start-up path, `vcml` is precharged, and `rdy` rises when the tail current passes 80% of its settled value. `en` low or `rdy` low clears both ready flip-flops, and the SR latch stays cleared until the second flip-flop is set. `sd` is taken from the latch, so no decision made before the release reaches the pin.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| ip/ | one block a file: `midlos_preamp`, `midlos_latch`, `midlos_core`, `midlos_string` (typed out by `midlos_string.py`), `midlos_phase`, `midlos_bias`, `midlos_out` and the top level `midlos_slicer` |
+| benches/ | plain ngspice decks; `offset` and `nocal` are the Python command bench `midlos.offset` |
+| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma |
+| midlos/tables/ | generated gm/ID, switch and delay tables |
+| signoff/ | the sign-off configuration, the copied locked limits and the pending list |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
+| doc/ | design review table and design failures |
