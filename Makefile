@@ -34,7 +34,9 @@ plots: $(VENV)/ready
 
 # Latch-alone mismatch through the storage capacitors, kept outside CI
 latch-mismatch:
-	cd benches && PDK=ihp-sg13g2 ngspice -b latch_mismatch.sp
+	mkdir -p build/latch_mismatch
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/latch_mismatch/
+	cd build/latch_mismatch && PDK=ihp-sg13g2 ngspice -b ../../benches/latch_mismatch.sp | tee run.log
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)

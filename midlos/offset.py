@@ -23,7 +23,7 @@ WIDEN_MV = (40.0,)
 RESOLUTION_MV = 0.05
 PERIOD_NS = 50.0
 DECIDE_NS = 4.0
-STEP_NS = 0.2
+STEP_NS = 0.5
 IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
 PREAMP_OUT = "xcore.xpre.amp_p", "xcore.xpre.amp_n"
@@ -72,7 +72,7 @@ cload_n outn 0 3f
 * planted preamplifier imbalance, off unless the nocal check sets it
 iimbalance 0 {PREAMP_OUT[0]} 0
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .control
 option num_threads=1
 save v(outp) v(outn) v(tap) v({PREAMP_OUT[0]}) v({PREAMP_OUT[1]})
@@ -134,11 +134,25 @@ class Core:
         self.session.run(f"alter vnocal dc = {self.vdd if nocal else 0}",
                          f"alter iimbalance dc = {imbalance_ua * 1e-6:.4e}")
 
+    def simulate(self, *commands):
+        """Run commands; retry once with Gear integration if the time step collapses."""
+        try:
+            return self.session.run(*commands)
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"  retrying with Gear integration: {error}", flush=True)
+            self.session.run("destroy all", "option method=gear")
+            try:
+                return self.session.run(*commands)
+            finally:
+                self.session.run("option method=trap")
+
     def decide(self, vin_mv):
         """One store and one strobe; True when the core reads vin above the tap."""
         vin = TAP_V + vin_mv * 1e-3
         at = self.stop - 0.1
-        text = self.session.run(
+        text = self.simulate(
             f"alter vin dc = {vin:.7f}",
             f"tran {STEP_NS}n {self.stop}n",
             f"meas tran outp_v find v(outp) at={at}n",
@@ -165,7 +179,7 @@ class Core:
     def output_difference(self, vin_mv):
         """Preamplifier output difference at the end of the amplify half, in mV."""
         at = PERIOD_NS - 0.2
-        text = self.session.run(
+        text = self.simulate(
             f"alter vin dc = {TAP_V + vin_mv * 1e-3:.7f}",
             f"tran {STEP_NS}n {PERIOD_NS}n",
             f"meas tran plus_v find v({PREAMP_OUT[0]}) at={at}n",
