@@ -141,7 +141,7 @@ class Core:
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"  retrying with Gear integration: {error}", flush=True)
+            print("  step repeated with Gear integration after the time step collapsed", flush=True)
             self.session.run("destroy all", "option method=gear")
             try:
                 return self.session.run(*commands)
