@@ -88,6 +88,23 @@ Lost vectors after reset
    run are gone, so the start-up bench repeats its ``save`` lines and keeps
    results from one run to the next in ``set`` variables.
 
+Offset search too slow and too loose
+   With Gear integration and a 20 ps step limit one ss_cold sample took 60 s
+   of CPU against 20 s. A 0.5 ns step limit with trapezoidal integration and
+   reltol of 1e-4 takes about 15 s and gives the same crossing as reltol of
+   1e-5 to 0.001 mV, while the default reltol of 1e-3 moved one sample's
+   crossing by 0.4 mV. A step whose time step collapses (one sample of 30 at
+   ss_cold did) is repeated once with Gear integration. On a tt sample that
+   both methods finished, their crossings agreed to 0.001 mV.
+
+Start-up glitch with the latch cleared only through the flip-flops
+   On the 10 ns ramp at tt, with the flip-flops and the SR latch tipped to 1,
+   ``sd`` was high for 2.4 ns while vdd passed 0.6 to 0.75 V, because the clear
+   waited for the flip-flops' own reset. The SR latch is now also cleared
+   through two gates from ``en`` and ``rdy``, which shortens the glitch to
+   1.5 ns. What is left happens below 0.75 V, while the supply is still far
+   below its range.
+
 Noise of the latch at a metastable point
    A .noise of the latch at its balanced operating point gave a gain of 0.01,
    because that point has the input pair in triode, so the input-referred
