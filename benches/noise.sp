@@ -35,6 +35,11 @@ xcore vdd 0 vin tap ibias vcml phi_l phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1b 
 cload_p outp 0 3f
 cload_n outn 0 3f
 
+* Give the floating plates their stored level for the operating point
+* 1 GOhm on 100 fF puts the corner at 1.6 kHz, far below the 1 MHz start of the sweeps.
+rplate_p xcore.lp vcml 1g noisy=0
+rplate_n xcore.ln vcml 1g noisy=0
+
 * Stored error on the plates, the plate voltage less its share of the preamplifier output
 .param share = 0.82
 bstore stored 0 v = v(xcore.lp) - v(xcore.ln) - share * (v(xcore.xpre.amp_p) - v(xcore.xpre.amp_n))

@@ -64,6 +64,7 @@ let sd_low_supply = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.6)
 meas tran ramp_fast integ sd_low_supply from=0 to=800n
 meas tran ready1_fast max v(xslicer.xout.ready1) from=0 to=$&rdy_fast
 meas tran release_fast max v(xslicer.xout.release) from=0 to=$&rdy_fast
+meas tran release_at_rdy_fast find v(xslicer.xout.release) at=$&rdy_fast
 let tail_fast_ua = tail_fast * 1e6
 let rdy_fast_ns = rdy_fast * 1e9
 let sd_fast_ns = sd_fast * 1e9
@@ -71,6 +72,7 @@ let sd_ramp_fast_ns = ramp_fast * 1e9
 print rdy_fast_ns
 print ready1_fast
 print release_fast
+print release_at_rdy_fast
 print sd_ramp_fast_ns
 print sd_fast_ns
 print tail_fast_ua
@@ -98,6 +100,7 @@ let sd_low_supply = (v(sd) gt 0.5 * v(vdd)) * (v(vdd) gt 0.6)
 meas tran ramp_slow integ sd_low_supply from=0 to=11.8u
 meas tran ready1_slow max v(xslicer.xout.ready1) from=0 to=11u
 meas tran release_slow max v(xslicer.xout.release) from=0 to=11u
+meas tran release_at_rdy_slow find v(xslicer.xout.release) at=$&rdy_slow
 let tail_slow_ua = tail_slow * 1e6
 let rdy_slow_ns = rdy_slow * 1e9
 let sd_slow_ns = sd_slow * 1e9
@@ -105,6 +108,7 @@ let sd_ramp_slow_ns = ramp_slow * 1e9
 print rdy_slow_ns
 print ready1_slow
 print release_slow
+print release_at_rdy_slow
 print sd_ramp_slow_ns
 print sd_slow_ns
 print tail_slow_ua

@@ -58,16 +58,20 @@ Findings on the plan
      - serious
      - ``en`` low or ``rdy`` low clears both flip-flops at once, and ``rdy`` is
        low at zero tail current.
-     - Bench ``startup`` (row bias_startup) at both ramps, with the flip-flops
-       tipped to 1 during the ramp and the clock starting 1 us after the slow
-       ramp. It prints the time ``sd`` is high and when ``rdy`` rises.
+     - Bench ``startup`` (rows bias_startup and startup_false_high) at both
+       ramps and every corner, with the flip-flops and the SR latch tipped to 1
+       early in the ramp and the clock starting 1 us after the slow ramp. It
+       prints when ``rdy`` rises, the second flip-flop's output at that moment,
+       and the time ``sd`` is high. The SR latch is also cleared through gates
+       from ``en`` and ``rdy``, so a ``rdy`` dropout clears it at once.
    * - R6
      - The offset row on the whole circuit would take 18 to 48 minutes of CI.
      - serious
      - The offset bench holds only the core and the phase generator, and keeps
        one ngspice process for each sample.
-     - Bench ``offset`` prints ``cpu_s`` for each sample. The closing figures
-       are in the README.
+     - Bench ``offset`` prints ``cpu_s`` for each sample. In the CI run one
+       ss_cold sample took 14.3 s of CPU on average and 18.7 s at most, and
+       the whole run took 346 s of wall time on 8 cores.
    * - R7
      - A slow tap path adds enough noise to take the sum near 0.5 mV.
      - serious
@@ -81,7 +85,8 @@ Findings on the plan
      - minor
      - Latch input length of 0.25 um or more, sized through the storage
        capacitors.
-     - ``make latch-mismatch``, run outside CI. Its figures are in the README.
+     - ``make latch-mismatch``, run outside CI: 6.0 mV at tt and 5.65 mV at
+       ss_cold over seeds 1 to 30. The offset row then gave 0.71 to 1.24 mV.
    * - R9
      - With vin below tap 0 the test frame reads the same as a threshold at
        tap 0.

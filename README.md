@@ -18,7 +18,36 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25), which ran `signoff run signoff/midlos.toml`. Each comes from the schematic with estimated wire loads, because the core is not drawn yet. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner.
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | schematic | CI, bench `whole` |
+| main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | schematic | CI, bench `whole` |
+| offset_sigma, residual offset sigma | at most 2.5 mV | 1.24 mV (tt 0.95, ss_cold 0.71) | ff_hot, 30 samples | schematic, not extracted | CI, bench `offset` |
+| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.24 mV | ff_hot, 30 samples | schematic, not extracted | CI, bench `offset` |
+| noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.350 mV rms | tt, 85 C | schematic | CI, bench `noise` |
+| delay, 10 mV overdrive, worse edge | at most 8 ns | 1.63 ns | ss_cold | schematic, not extracted | CI, bench `delay` |
+| wake, enable to first correct decision | at most 250 ns | 110.7 ns | ss_cold | schematic | CI, bench `wake` |
+| supply_current at 20 MHz | at most 90 uA | 43.6 uA | tt | schematic | CI, bench `supply` |
+| powerdown_current | at most 1 uA | 0.69 uA | ff_hot | schematic | CI, bench `powerdown` |
+| bias_startup, tail current after both ramps | at least 10 uA | 12.75 uA | ss_cold | schematic | CI, bench `startup` |
+| model_crossing | at most 1 mV | not built | tt | model | pending |
+| sequencer and flow rows | | not built | | logic | pending |
+
+The project adds rows of its own for the review findings. All are met at every corner that they name.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| tap_error, end and middle taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | CI, bench `string_dc` |
+| tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.057 mV | ss_cold | CI, bench `tap_settle` |
+| release_false_high, stale 1 in the SR latch at the release | at most 0 ns | 0 ns | every corner | CI, bench `out_release` |
+| release_follows | at least 1 | 1 | every corner | CI, bench `out_release` |
+| wake_false_high, sd high before the first correct decision or 2 mV below the tap | at most 0 ns | 0 ns | every corner | CI, bench `wake` |
+| startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | CI, bench `startup` |
+| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0088 | ss_cold | CI, bench `nocal` |
+
+The CI run took 346 s of wall time and 40 min of CPU on 8 cores. One offset sample took 14.3 s of CPU on average at ss_cold and 18.7 s at most, against 20 s.
 
 ## Set-up and use
 
