@@ -70,8 +70,8 @@ Findings on the plan
      - The offset bench holds only the core and the phase generator, and keeps
        one ngspice process for each sample.
      - Bench ``offset`` prints ``cpu_s`` for each sample. In the CI run one
-       ss_cold sample took 14.3 s of CPU on average and 18.7 s at most, and
-       the whole run took 346 s of wall time on 8 cores.
+       ss_cold sample took 11.8 s of CPU on average and 13.6 s at most, and
+       the whole run took 316 s of wall time on 8 cores.
    * - R7
      - A slow tap path adds enough noise to take the sum near 0.5 mV.
      - serious

@@ -47,7 +47,7 @@ The project adds rows of its own for the review findings. All are met at every c
 | startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | CI, bench `startup` |
 | nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0088 | ss_cold | CI, bench `nocal` |
 
-The CI run took 346 s of wall time and 40 min of CPU on 8 cores. One offset sample took 14.3 s of CPU on average at ss_cold and 18.7 s at most, against 20 s.
+The CI run took 316 s of wall time and 37 min of CPU on 8 cores. One offset sample took 11.8 s of CPU on average at ss_cold and 13.6 s at most, against 20 s.
 
 ## Set-up and use
 
