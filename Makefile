@@ -1,7 +1,6 @@
 # midlos build and test
 
 VENV := build/venv
-PACKAGES := numpy scipy matplotlib pytest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
@@ -38,7 +37,7 @@ latch-mismatch:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/latch_mismatch/
 	cd build/latch_mismatch && PDK=ihp-sg13g2 ngspice -b ../../benches/latch_mismatch.sp | tee run.log
 
-$(VENV)/ready:
+$(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet $(PACKAGES)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
