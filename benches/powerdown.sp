@@ -1,4 +1,4 @@
-midlos power-down current
+midlos power-down current, entered from running
 .include ../ip/midlos_slicer.spice
 
 * Supply and references
@@ -8,10 +8,10 @@ rrefh refh_src refh 50
 vrefl refl_src 0 0.700
 rrefl refl_src refl 50
 
-* Clock running, enable held low
+* Clock running throughout, enable high from 20 ns to 420 ns
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
-ven en_src 0 0
+ven en_src 0 pwl(0 0 20n 0 20.5n {vdd} 420n {vdd} 420.5n 0)
 ren en_src en 100
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
@@ -36,19 +36,29 @@ cload sd 0 20f
 
 .control
 option num_threads=1
-save i(vdd) i(vrefh) v(sd) v(rdy)
-tran 1n 600n
+save i(vdd) i(vrefh) i(vrefl) i(vin) v(sd) v(rdy)
+tran 1n 1400n
 
-* Average over four cycles once the nodes have settled
-meas tran supply_avg avg i(vdd) from=400n to=600n
-meas tran ref_avg avg i(vrefh) from=400n to=600n
-meas tran sd_level max v(sd) from=0 to=600n
-meas tran rdy_level max v(rdy) from=100n to=600n
-let iref_ua = -ref_avg * 1e6
-let i_ua = -supply_avg * 1e6
-print sd_level
+* Average every pin over four cycles once power-down has settled
+meas tran supply_avg avg i(vdd) from=1200n to=1400n
+meas tran refh_avg avg i(vrefh) from=1200n to=1400n
+meas tran refl_avg avg i(vrefl) from=1200n to=1400n
+meas tran vin_avg avg i(vin) from=1200n to=1400n
+meas tran rdy_running find v(rdy) at=400n
+meas tran rdy_level max v(rdy) from=1200n to=1400n
+meas tran sd_level max v(sd) from=1200n to=1400n
+let vdd_ua = -supply_avg * 1e6
+let refh_ua = -refh_avg * 1e6
+let refl_ua = -refl_avg * 1e6
+let vin_ua = -vin_avg * 1e6
+let i_ua = abs(vdd_ua) + abs(refh_ua) + abs(refl_ua) + abs(vin_ua)
+print rdy_running
 print rdy_level
-print iref_ua
+print sd_level
+print vdd_ua
+print refh_ua
+print refl_ua
+print vin_ua
 print i_ua
 .endc
 .end

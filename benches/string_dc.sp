@@ -28,40 +28,37 @@ Cgate tap 0 60f
 
 .control
 option num_threads=1
-* code 0
 op
 let high = v(vdd)
 set high = $&high
-let err0 = (v(tap) - 0.700) * 1000
-set err0 = $&err0
 
-* code 15
-alter vcode0 dc = $high
-alter vcode1 dc = $high
-alter vcode2 dc = $high
-alter vcode3 dc = $high
-op
-let err15 = (v(tap) - 0.700 - 15 * 0.002) * 1000
-set err15 = $&err15
-
-* code 31
-alter vcode4 dc = $high
-op
-let err31 = (v(tap) - 0.700 - 31 * 0.002) * 1000
-set err31 = $&err31
-
-* report
-let worst = abs($err0)
-if abs($err15) > worst
-  let worst = abs($err15)
+* step the code through all 32 taps
+* Each op starts a new plot, so the loop keeps its state in variables.
+set code = 0
+set worst = 0
+while $code < 32
+  let bits = $code
+  let bit = 0
+  while bit < 5
+    let level = 0
+    if bits - 2 * floor(bits / 2) > 0.5
+      let level = $high
+    end
+    alter vcode$&bit dc = $&level
+    let bits = floor(bits / 2)
+    let bit = bit + 1
+  end
+  op
+  let error = (v(tap) - 0.700 - $code * 0.002) * 1000
+  echo "code$code error_mv = $&error"
+  if abs(error) > $worst
+    let magnitude = abs(error)
+    set worst = $&magnitude
+  end
+  let next = $code + 1
+  set code = $&next
 end
-if abs($err31) > worst
-  let worst = abs($err31)
-end
-echo "err0_mv = $err0"
-echo "err15_mv = $err15"
-echo "err31_mv = $err31"
-echo "err_max_mv = $&worst"
+echo "err_max_mv = $worst"
 .endc
 
 .end

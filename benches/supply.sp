@@ -38,15 +38,20 @@ cload sd 0 20f
 
 .control
 option num_threads=1
-save i(vdd) i(vrefh) v(sd)
+save i(vdd) i(vrefh) i(vrefl) v(sd)
 tran 0.5n 920n
 
 * Average over the ten cycles from 410 ns
 meas tran supply_avg avg i(vdd) from=410n to=910n
 meas tran ref_avg avg i(vrefh) from=410n to=910n
-let i_ua = -supply_avg * 1e6
+meas tran refl_avg avg i(vrefl) from=410n to=910n
+let vdd_ua = -supply_avg * 1e6
 let iref_ua = -ref_avg * 1e6
+let refl_ua = -refl_avg * 1e6
+let i_ua = vdd_ua + iref_ua
+print vdd_ua
 print iref_ua
+print refl_ua
 print i_ua
 .endc
 .end

@@ -1,7 +1,13 @@
-midlos wake-up from enable at five clock phases
+midlos wake-up at the worst enable phases and after a power-down
 .include ../ip/midlos_slicer.spice
-.param en_at = 111n
-.param vin_level = 0.732
+.param en_at = 61n
+.param down_at = 2u
+.param up_at = 3u
+
+* Gear integration at a 0.5 ns step
+* Trapezoidal integration at this step can ring on the rdy edge and set a ready
+* flip-flop with no clock edge, which releases sd one cycle early.
+.option method=gear
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -14,9 +20,12 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* Enable at en_at, code 15, nocal low
-ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd})
+* Enable at en_at, low again from down_at to up_at
+ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd} {down_at} {vdd} {down_at + 0.5n} 0
++ {up_at} 0 {up_at + 0.5n} {vdd})
 ren en_src en 100
+
+* Code 15, nocal low
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
 vhigh code_src 0 {vdd}
@@ -27,8 +36,8 @@ rcode3 code_src code3 100
 vlow code4_src 0 0
 rcode4 code4_src code4 100
 
-* Input 2 mV from the tap (0.730 V)
-vin vin_src 0 {vin_level}
+* Input 2 mV above the tap (0.730 V)
+vin vin_src 0 0.732
 rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
@@ -37,43 +46,47 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Each run writes wake_<level>_<phase>.txt for the post script
+* Each run writes wake_above_<run>.txt for the post script
 .control
 option num_threads=1
-save v(en) v(clk) v(sd) v(rdy)
 
-* Run 2 mV above the tap at five phases
-alterparam vin_level = 0.732
-alterparam en_at = 111n
-reset
-tran 0.5n 460n
-wrdata wake_above_1.txt v(en) v(clk) v(sd) v(rdy)
-alterparam en_at = 121n
-reset
-tran 0.5n 460n
-wrdata wake_above_2.txt v(en) v(clk) v(sd) v(rdy)
-alterparam en_at = 131n
-reset
-tran 0.5n 460n
-wrdata wake_above_3.txt v(en) v(clk) v(sd) v(rdy)
-alterparam en_at = 141n
-reset
-tran 0.5n 460n
-wrdata wake_above_4.txt v(en) v(clk) v(sd) v(rdy)
-alterparam en_at = 151n
-reset
-tran 0.5n 460n
-wrdata wake_above_5.txt v(en) v(clk) v(sd) v(rdy)
+* Run a first phase for the rdy delay and the next strobe
+save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
+tran 0.5n 320n
+wrdata wake_above_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
+let half = v(vdd)[0] / 2
+meas tran en_rise when v(en)=$&half rise=1
+meas tran rdy_rise when v(rdy)=$&half rise=1
+meas tran strobe when v(xslicer.phi_l)=$&half rise=1 td=$&rdy_rise
+let rdy_delay_ns = (rdy_rise - en_rise) * 1e9
+print rdy_delay_ns
+let shift = strobe - rdy_rise
+set shift = "$&shift"
 
-* Run 2 mV below the tap, where sd must never rise
-alterparam vin_level = 0.728
-alterparam en_at = 111n
+* Move enable so that rdy lands just before the strobe, then 0.5, 2 and 5 ns after it
+* A rdy that misses the strobe waits a whole extra cycle, so these phases hold the
+* longest wake-up.
+set run = 1
+foreach offset -0.3n 0.5n 2n 5n
+  let en_next = 61n + $shift + $offset
+  set en_next = "$&en_next"
+  echo run $run offset $offset enable at $en_next
+  alterparam en_at = $en_next
+  reset
+  save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
+  tran 0.5n 320n
+  wrdata wake_above_{$run}.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
+  let run = $run + 1
+  set run = "$&run"
+end
+
+* Re-wake after 200 ns of power-down, both enable edges 5 ns after a clock edge
+alterparam en_at = 15n
+alterparam down_at = 215n
+alterparam up_at = 415n
 reset
-tran 0.5n 460n
-wrdata wake_below_1.txt v(en) v(clk) v(sd) v(rdy)
-alterparam en_at = 131n
-reset
-tran 0.5n 460n
-wrdata wake_below_3.txt v(en) v(clk) v(sd) v(rdy)
+save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
+tran 0.5n 580n
+wrdata wake_above_rewake.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 .endc
 .end

@@ -31,7 +31,7 @@ FAILURE_SIGNS = ("error", "failed", "not available", "no such", "too small")
 
 
 def offset_deck(header, netlist, vdd):
-    """The core and phase generator at one store and one strobe."""
+    """The core, phase generator and tail bias at one store and one strobe."""
     half = PERIOD_NS / 2
     stop = PERIOD_NS + DECIDE_NS
     return f"""midlos core residual offset
@@ -49,11 +49,8 @@ rnocal nocal_src nocal 100
 vclk clk_src 0 pulse({{vdd}} 0 {half}n 0.5n 0.5n {half - 0.5}n {PERIOD_NS}n)
 rclk clk_src clk 100
 
-* tail reference and latch common mode from the bench
-ibias vdd ibias 5u
-vcml vcml_src 0 {0.72 * vdd:.4f}
-rcml vcml_src vcml 1k
-xcml vcml 0 cap_cmim w=30u l=30u
+* tail reference and latch common mode from the slicer's own bias
+xbias vdd 0 en ibias vcml rdy midlos_bias
 
 * tap through an rppd resistor like the tap path, with the tap capacitor
 vtap tap_src 0 {TAP_V}
