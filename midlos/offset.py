@@ -28,6 +28,8 @@ IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
 PREAMP_OUT = "xcore.xpre.amp_p", "xcore.xpre.amp_n"
 FAILURE_SIGNS = ("error", "failed", "not available", "no such", "too small")
+# ngspice goes on to the next method after these, and prints an error if the last one fails
+STEPPING_NOTES = ("gmin stepping failed", "source stepping failed")
 
 
 def offset_deck(header, netlist, vdd):
@@ -105,7 +107,10 @@ class Session:
             raise spice.SpiceError("ngspice ended early:\n" + "".join(lines[-15:]))
         text = "".join(lines)
         for line in lines:
-            if "->" not in line and any(sign in line.lower() for sign in FAILURE_SIGNS):
+            lower = line.lower()
+            if any(note in lower for note in STEPPING_NOTES):
+                continue
+            if "->" not in line and any(sign in lower for sign in FAILURE_SIGNS):
                 raise spice.SpiceError(f"ngspice reported: {line.strip()}")
         return text
 
