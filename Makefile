@@ -18,6 +18,7 @@ signoff: $(VENV)/ready
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
+	python3 -m midlos.stats build/signoff/midlos/spec/values.csv
 
 # Run the whole-circuit bench at typical
 whole: $(VENV)/ready

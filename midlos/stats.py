@@ -1,8 +1,15 @@
 """Confidence of a sigma taken from a few mismatch samples."""
 
+import argparse
+import csv
 import math
+import re
+import sys
+from pathlib import Path
 
 from scipy import stats
+
+SIGMA_WHERE = re.compile(r"(\w+), sigma of (\d+) samples")
 
 
 def sample_sigma(values):
@@ -25,3 +32,50 @@ def sigma_upper_bound(sigma, count, confidence=0.95):
     if count < 2:
         raise ValueError("a sigma needs two samples or more")
     return sigma * math.sqrt((count - 1) / stats.chi2.ppf(1 - confidence, count - 1))
+
+
+def sigma_rows(path, row="offset_sigma"):
+    """Read (corner, sigma, count) of a sigma row from a sign-off values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"values file {path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} has no row, where and value columns")
+        found = []
+        for record in reader:
+            if record["row"] != row:
+                continue
+            match = SIGMA_WHERE.fullmatch(record["where"] or "")
+            if not match:
+                raise ValueError(f"{path}: cannot read the samples of {record['where']!r}")
+            try:
+                sigma = float(record["value"])
+            except (TypeError, ValueError) as error:
+                raise ValueError(f"{path}: {row} has no number in {record['value']!r}") from error
+            found.append((match.group(1), sigma, int(match.group(2))))
+    if not found:
+        raise ValueError(f"{path} holds no {row} row")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="95% upper confidence bounds of sigma rows")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--row", default="offset_sigma")
+    options = parser.parse_args(argv)
+    try:
+        rows = sigma_rows(options.values, options.row)
+    except ValueError as error:
+        print(f"stats: {error}", file=sys.stderr)
+        return 1
+    for corner, sigma, count in rows:
+        bound = sigma_upper_bound(sigma, count)
+        print(f"{options.row} {corner}: sigma {sigma:.3f} over {count} samples, "
+              f"95% upper bound {bound:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 import pytest
 
-from midlos.stats import sample_sigma, sigma_spread, sigma_upper_bound
+from midlos.stats import main, sample_sigma, sigma_rows, sigma_spread, sigma_upper_bound
 
 
 def test_sample_sigma_known_answer():
@@ -18,3 +18,35 @@ def test_too_few_samples_fail():
         sample_sigma([1.0])
     with pytest.raises(ValueError):
         sigma_upper_bound(1.0, 1)
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_sigma_rows_known_answer(tmp_path, capsys):
+    values = write_values(tmp_path / "values.csv", [
+        'offset_sigma,"tt, sigma of 30 samples",1.0,mV,extracted',
+        'offset_sigma,"ss_cold, sigma of 30 samples",2.0,mV,extracted',
+        'offset_sigma_stretch,"tt, sigma of 30 samples",1.0,mV,extracted',
+        'delay,ss_cold,1.6,ns,extracted'])
+    assert sigma_rows(values) == [("tt", 1.0, 30), ("ss_cold", 2.0, 30)]
+    assert main([str(values)]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_sigma ss_cold: sigma 2.000 over 30 samples, 95% upper bound 2.559" in printed
+
+
+def test_sigma_rows_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        sigma_rows(tmp_path / "none.csv")
+    garbled = write_values(tmp_path / "garbled.csv", ['offset_sigma,"tt, 30 runs",1.0,mV,x'])
+    with pytest.raises(ValueError, match="cannot read"):
+        sigma_rows(garbled)
+    no_number = write_values(tmp_path / "nan.csv", ['offset_sigma,"tt, sigma of 30 samples",,mV,x'])
+    with pytest.raises(ValueError, match="no number"):
+        sigma_rows(no_number)
+    other = write_values(tmp_path / "other.csv", ['delay,ss_cold,1.6,ns,x'])
+    with pytest.raises(ValueError, match="no offset_sigma"):
+        sigma_rows(other)
+    assert main([str(tmp_path / "none.csv")]) == 1
