@@ -4,28 +4,23 @@ midlos wake-up at the worst enable phases and after a power-down
 .param down_at = 2u
 .param up_at = 3u
 
-* Gear integration at a 0.5 ns step
-* Trapezoidal integration at this step can ring on the rdy edge and set a ready
-* flip-flop with no clock edge, which releases sd one cycle early.
-.option method=gear
-
-* Supply and references
+* Drive the supply and references
 vdd vdd 0 {vdd}
 vrefh refh_src 0 0.764
 rrefh refh_src refh 50
 vrefl refl_src 0 0.700
 rrefl refl_src refl 50
 
-* Clock, rising at 10 ns + 50 ns * k
+* Run the clock, rising at 10 ns + 50 ns * k
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* Enable at en_at, low again from down_at to up_at
+* Enable at en_at, power down from down_at to up_at
 ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd} {down_at} {vdd} {down_at + 0.5n} 0
 + {up_at} 0 {up_at + 0.5n} {vdd})
 ren en_src en 100
 
-* Code 15, nocal low
+* Select code 15 with nocal low
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
 vhigh code_src 0 {vdd}
@@ -36,23 +31,25 @@ rcode3 code_src code3 100
 vlow code4_src 0 0
 rcode4 code4_src code4 100
 
-* Input 2 mV above the tap (0.730 V)
+* Hold the input 2 mV above the tap (0.730 V)
 vin vin_src 0 0.732
 rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
-* Output load, a kit flip-flop and 20 fF
+* Load sd with a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Each run writes wake_above_<run>.txt for the post script
 .control
 option num_threads=1
 
 * Run a first phase for the rdy delay and the next strobe
+* Every run is trapezoidal with a 0.1 ns step limit. At a 0.5 ns step the rdy edge can
+* ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
+* to finish and took longer.
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.5n 320n
+tran 0.1n 320n 0 0.1n
 wrdata wake_above_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1
@@ -63,30 +60,30 @@ print rdy_delay_ns
 let shift = strobe - rdy_rise
 set shift = "$&shift"
 
-* Move enable so that rdy lands just before the strobe, then 0.5, 2 and 5 ns after it
-* A rdy that misses the strobe waits a whole extra cycle, so these phases hold the
-* longest wake-up.
+* Move enable so that rdy lands 0.3 ns before a strobe, then 0.5, 2 and 5 ns after one
+* A rdy that just misses a strobe waits a whole extra cycle, so the longest wake-up
+* lies among these phases.
 set run = 1
 foreach offset -0.3n 0.5n 2n 5n
   let en_next = 61n + $shift + $offset
   set en_next = "$&en_next"
-  echo run $run offset $offset enable at $en_next
+  echo run $run, rdy $offset from a strobe, enable at $en_next
   alterparam en_at = $en_next
   reset
   save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-  tran 0.5n 320n
+  tran 0.1n 320n 0 0.1n
   wrdata wake_above_{$run}.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
   let run = $run + 1
   set run = "$&run"
 end
 
-* Re-wake after 200 ns of power-down, both enable edges 5 ns after a clock edge
+* Wake again after 200 ns of power-down, both enable edges 5 ns after a clock edge
 alterparam en_at = 15n
 alterparam down_at = 215n
 alterparam up_at = 415n
 reset
 save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.5n 580n
+tran 0.1n 580n 0 0.1n
 wrdata wake_above_rewake.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 .endc
 .end
