@@ -9,6 +9,7 @@ part of it that the store still cancels with nocal high.
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -26,17 +27,36 @@ DECIDE_NS = 4.0
 STEP_NS = 0.5
 IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
-PREAMP_OUT = "xcore.xpre.amp_p", "xcore.xpre.amp_n"
+PREAMP_NETS = "amp_p", "amp_n"
 FAILURE_SIGNS = ("error", "failed", "not available", "no such", "too small")
 # ngspice goes on to the next method after these, and prints an error if the last one fails
 STEPPING_NOTES = ("gmin stepping failed", "source stepping failed")
 
 
+def preamp_outputs(netlist):
+    """Names of the preamplifier outputs inside xcore, from the schematic or the extraction.
+
+    An extracted core is flat, so its inner nets read xpre_amp_p where the
+    schematic has xpre.amp_p.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise spice.SpiceError(f"netlist {path} is missing")
+    text = path.read_text()
+    if all(re.search(rf"\bxpre_{net}\b", text) for net in PREAMP_NETS):
+        return tuple(f"xcore.xpre_{net}" for net in PREAMP_NETS)
+    preamp = re.search(r"^\.subckt\s+midlos_preamp\b.*?^\.ends", text, re.M | re.S | re.I)
+    if preamp and all(re.search(rf"\b{net}\b", preamp.group(0)) for net in PREAMP_NETS):
+        return tuple(f"xcore.xpre.{net}" for net in PREAMP_NETS)
+    raise spice.SpiceError(f"no preamplifier outputs {PREAMP_NETS} in {path}")
+
+
 def offset_deck(header, netlist, vdd):
     """The core, phase generator and tail bias at one store and one strobe."""
+    outputs = preamp_outputs(netlist)
     half = PERIOD_NS / 2
     stop = PERIOD_NS + DECIDE_NS
-    return f"""midlos core residual offset
+    deck = f"""midlos core residual offset
 .include {header}
 .include {netlist}
 
@@ -69,15 +89,16 @@ cload_p outp 0 3f
 cload_n outn 0 3f
 
 * planted preamplifier imbalance, off unless the nocal check sets it
-iimbalance 0 {PREAMP_OUT[0]} 0
+iimbalance 0 {outputs[0]} 0
 
 .options reltol=1e-4
 .control
 option num_threads=1
-save v(outp) v(outn) v(tap) v({PREAMP_OUT[0]}) v({PREAMP_OUT[1]})
+save v(outp) v(outn) v(tap) v({outputs[0]}) v({outputs[1]})
 .endc
 .end
-""", stop
+"""
+    return deck, stop, outputs
 
 
 class Session:
@@ -126,7 +147,7 @@ class Core:
 
     def __init__(self, header, netlist, vdd, folder):
         folder = Path(folder)
-        deck, self.stop = offset_deck(header, netlist, vdd)
+        deck, self.stop, self.outputs = offset_deck(header, netlist, vdd)
         (folder / "offset.sp").write_text(deck)
         self.vdd = vdd
         self.taps = []
@@ -184,8 +205,8 @@ class Core:
         text = self.simulate(
             f"alter vin dc = {TAP_V + vin_mv * 1e-3:.7f}",
             f"tran {STEP_NS}n {PERIOD_NS}n",
-            f"meas tran plus_v find v({PREAMP_OUT[0]}) at={at}n",
-            f"meas tran minus_v find v({PREAMP_OUT[1]}) at={at}n",
+            f"meas tran plus_v find v({self.outputs[0]}) at={at}n",
+            f"meas tran minus_v find v({self.outputs[1]}) at={at}n",
             "print plus_v minus_v",
             "destroy all")
         values = spice.parse_values(text, ["plus_v", "minus_v"])
