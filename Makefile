@@ -5,24 +5,45 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff whole tables plots latch-mismatch
+.PHONY: test pytest signoff whole tables plots latch-mismatch crossings gds layout-rules layout-png
 
 # Run the unit tests, then every sign-off configuration
-test: pytest signoff
+test: pytest gds layout-rules signoff
 
 pytest: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
 	python3 -m midlos.stats build/signoff/midlos/spec/values.csv
 
+# Draw the core's layout
+gds: $(VENV)/ready
+	python3 layout/midlos_core.py
+
+# Check the core's substrate tie distance and wide-metal spacing
+layout-rules: gds
+	python3 -m midlos.layout_rules build/gds/midlos_core.gds
+
+# Draw the picture of the core's layout
+layout-png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/midlos_core.gds \
+	  -rd png=doc/layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
+
 # Run the whole-circuit bench at typical
 whole: $(VENV)/ready
 	signoff sim signoff/midlos.toml whole --corner tt
+
+# Run each block's shortest bench and the whole bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_hot,ss_high_cold,tt_low_cold,tt_high_hot,ss_bcs_low_cold,ss_bcs_high_cold,ff_wcs_low_hot
+CROSSING_BENCHES := string_dc tap_settle phase startup out_release offset whole
+crossings: $(VENV)/ready
+	signoff sim crossings/midlos_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j $$(nproc) --out build/crossings
+	cat build/crossings/spec/table.md
 
 # Rebuild the gm/ID, switch and delay tables
 tables: $(VENV)/ready

@@ -44,6 +44,8 @@ rplate_n xcore.ln vcml 1g noisy=0
 .param share = 0.82
 bstore stored 0 v = v(xcore.lp) - v(xcore.ln) - share * (v(xcore.xpre.amp_p) - v(xcore.xpre.amp_n))
 
+.include ../ip/midlos_latch.spice
+
 * Latch alone at the start of its evaluation, inputs at the latch common mode
 * Bench sources hold its precharged internal nodes at 0.9 vdd, so the input pair
 * is biased as it is while it integrates, and its drain current difference is the output.

@@ -6,9 +6,4 @@
 
 XPRE vdd vss vin tap ibias vcml phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1b phi_e phi_eb lp ln midlos_preamp
 XLAT vdd vss phi_l lp ln outp outn midlos_latch
-
-* Wire estimates
-CW1 lp vss 2f
-CW2 ln vss 2f
-
 .ends midlos_core

@@ -46,13 +46,4 @@ XMPN lp phi_c1 vcml vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMPP lp phi_c1b vcml vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 7 kOhm at 0.78 V ss_cold, small for low charge injection
 XMNN ln phi_c1 vcml vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNP ln phi_c1b vcml vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Wire estimates
-CW1 gate_p vss 2f
-CW2 gate_n vss 2f
-CW3 tail vss 2f
-CW4 amp_p vss 3f
-CW5 amp_n vss 3f
-CW6 ibias vss 3f
-
 .ends midlos_preamp
