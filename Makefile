@@ -34,13 +34,13 @@ layout-png: gds
 	  -rd png=doc/layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
 
 # Run the whole-circuit bench at typical
-whole: $(VENV)/ready
+whole: $(VENV)/ready gds
 	signoff sim signoff/midlos.toml whole --corner tt
 
 # Run each block's shortest bench and the whole bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_low_hot,ss_high_cold,tt_low_cold,tt_high_hot,ss_bcs_low_cold,ss_bcs_high_cold,ff_wcs_low_hot
 CROSSING_BENCHES := string_dc tap_settle phase startup out_release offset whole
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready gds
 	signoff sim crossings/midlos_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $$(nproc) --out build/crossings
 	cat build/crossings/spec/table.md

@@ -31,6 +31,11 @@ rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
+* Seed the operating point with the store NOR stacks high
+* With en low at ss_cold both devices of each stack are off, and the Newton step from the
+* all-zero guess turns to NaN, which gmin and source stepping then inherit.
+.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
+
 * Output load, a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f

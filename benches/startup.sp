@@ -3,6 +3,7 @@ midlos bias start-up on supply ramps with enable high
 .param ramp = 10n
 .param clock_at = 10n
 .param tip_at = 1n
+.option method=gear reltol=1e-4
 
 * Supply ramp, enable and code pins follow it
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -47,14 +48,16 @@ itip3 0 xslicer.xout.latch pwl(0 0 {tip_at} 0 {tip_at + 0.2n} 40u {tip_at + 2n} 
 
 .control
 option num_threads=1
+
+* Tail current, four times the bias output
+* The core mirrors ibias 1:4, and the bias output device (XM5 of midlos_bias) stays a
+* schematic when the core is extracted, so its current is probed instead of the tail's.
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
-save @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
-save @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+save @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
 
 * Run the 10 ns ramp with the clock running
 tran 0.5n 800n
-let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
-let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_fast find tail at=790n
 meas tran rdy_fast when v(rdy)=0.5 rise=1
 meas tran vdd_fast find v(vdd) at=790n
@@ -86,11 +89,9 @@ alterparam clock_at = 11u
 alterparam tip_at = 1u
 reset
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
-save @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
-save @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+save @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
 tran 2n 11.8u
-let tail = @n.xslicer.xcore.xpre.xmt1.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt2.nsg13_lv_nmos[ids]
-let tail = tail + @n.xslicer.xcore.xpre.xmt3.nsg13_lv_nmos[ids] + @n.xslicer.xcore.xpre.xmt4.nsg13_lv_nmos[ids]
+let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_slow find tail at=11.79u
 meas tran rdy_slow when v(rdy)=0.5 rise=1
 meas tran vdd_slow find v(vdd) at=11.79u

@@ -36,6 +36,9 @@ vddload vdd_load 0 {vdd}
 xload load_q load_qn clk sd vdd_load vdd_load 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
+* Seed the phase generator's store NOR stacks, held only by off devices with en low
+.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
+
 .control
 option num_threads=1
 save i(vdd) i(vrefh) i(vrefl) v(sd)

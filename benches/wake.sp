@@ -41,6 +41,9 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
+* Seed the phase generator's store NOR stacks, held only by off devices with en low
+.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
+
 .control
 option num_threads=1
 

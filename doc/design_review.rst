@@ -122,4 +122,127 @@ Cases from the second review
      - serious
      - A script of the project's own measures both rules on the core's GDS,
        with one violating shape for each rule as its test.
-     - Not built yet, because the core layout is not drawn (pending).
+     - ``make layout-rules`` in CI on the drawn core, and
+       tests/test_layout_rules.py with one planted shape for each rule.
+
+Findings on the first cut
+-------------------------
+
+The first transistor-level landing was reviewed from its netlists, benches and
+scripts, a clean-clone CI run and runs of cases that its benches did not hold.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The offset and ``nocal`` benches fed the core from an ideal 5 uA source
+       and an ideal ``vcml``, so every corner ran a 20 uA tail at the wrong
+       gain and common mode.
+     - serious
+     - Both benches hold ``midlos_bias``, so the tail current and ``vcml``
+       follow the corner as in the slicer.
+     - Bench ``offset`` (rows offset_sigma and offset_sigma_stretch) and bench
+       ``nocal`` at every corner. ``make test`` prints each sigma with its 95%
+       upper confidence bound over the 30 samples.
+   * - F2
+     - With ``en`` high, only the power-down clamp pulled the ready
+       comparator's node low, so after a supply dip ``rdy`` could stay high
+       with no tail current.
+     - serious
+     - A stopped-loop detector: a long PMOS against four copies of the
+       bias loop's NMOS flags a loop below about a quarter of its current and
+       pulls the comparator node low, so ``rdy`` falls within about 12 ns of
+       the loop stopping.
+     - Bench ``startup_dip`` at every corner: ``en`` high and vdd dipping to
+       0.4 V for 1 us (rows dip_tail_restart, dip_rdy_follows, dip_rdy_early
+       and dip_false_high).
+   * - F3
+     - Every run added 1 TOhm from each node to ground, which hid the floating
+       plates while ``phi_c1`` is open at the operating point, the precharge
+       divider in power-down and the node of F2.
+     - serious
+     - The plate switches are held closed while ``en`` is low, the precharge
+       divider's bottom is held at ground in power-down, and the node of F2 has
+       its detector. The option is gone. The phase generator's store NOR
+       stacks, held only by off devices while ``en`` is low, get a
+       ``.nodeset`` to ``vdd`` in the whole-circuit benches.
+     - Every bench of both configurations converges without it at every
+       corner (CI run). The remaining ``.nodeset`` lines are listed in the
+       failure notes.
+   * - F4
+     - The phase generator had no bench, and its non-overlap was a hand-run
+       figure taken on the NMOS halves, while at ss_cold the PMOS halves
+       switch.
+     - serious
+     - A phase bench at every corner.
+     - Bench ``phase`` (rows phase_nonoverlap, phase_equalize_width and
+       phase_plate_hold), each switch pair taken at the turn-on level
+       of the half that conducts.
+   * - F5
+     - The power-down figure was the vdd current alone, entered from the
+       operating point, and the supply figure left out ``refh``.
+     - minor
+     - Power-down sums vdd, ``refh``, ``refl`` and ``vin`` after ``en`` falls
+       with the clock running. The supply figure adds ``refh``.
+     - Rows powerdown_current and supply_current.
+   * - F6
+     - Five fixed enable phases missed the worst one, ``rdy`` just after a
+       strobe, and no bench re-enabled after a power-down.
+     - minor
+     - The wake bench measures the ``rdy`` delay and places ``rdy`` 0.3 ns
+       before and 0.5, 2 and 5 ns after a strobe, and a re-wake follows 200 ns
+       of power-down with both ``en`` edges 5 ns after a rising clock edge.
+     - Benches ``wake``, ``wake_below`` and ``rewake`` at every corner (rows
+       wake, wake_false_high, wake_below_false_high, rewake_false_high and the
+       three release_strobes rows).
+   * - F7
+     - The same ``rdy`` edge was the first ready flip-flop's data and its
+       reset release, and a re-wake at ff_hot at a 0.5 ns step released
+       ``sd`` one cycle early.
+     - serious
+     - The reset is released only after a delayed copy of ``rdy`` has risen,
+       so the data is settled first. The timing-sensitive benches run at a
+       step that resolves the flip-flop edges or with Gear.
+     - Benches ``wake``, ``wake_below``, ``rewake``, ``startup``,
+       ``startup_dip`` and ``out_release`` at every corner. A re-wake at ff_hot
+       at the 0.5 ns step on the mended latch waited for two strobes.
+   * - F8
+     - The string bench checked codes 0, 15 and 31 only, so a swapped pair of
+       middle decode bits would pass.
+     - minor
+     - All 32 taps in one DC run.
+     - Row tap_error at every corner, and the planted fault
+       ``string_bit_order``.
+   * - F9
+     - A stray process-id file was committed, the Python packages were not
+       pinned, and the README did not name ``signoff`` as an installed command.
+     - minor
+     - File removed, requirements.txt pins every package, and the README and
+       ``.ci/run`` name the version.
+     - The clean-clone CI run with an empty HOME.
+   * - F10
+     - A circuit fault planted in the preamplifier or latch moves nothing once
+       the extracted core is simulated in their place.
+     - serious
+     - Both circuit faults sit in blocks that stay schematic (string and
+       output latch), and the layout fault patches the gdstk script.
+     - The faults checks of both configurations, run after the core was drawn.
+   * - F11
+     - The sequencer acts in every run, yet no whole-circuit bench holds it.
+     - serious
+     - The whole-circuit benches will hold its synthesised netlist.
+     - Open: the sequencer is not built yet (pending).
+   * - F12
+     - A noiseless model counts 0 or 64 ones at every code, so a sequencer
+       that compares with 33 instead of 32 passes.
+     - serious
+     - Seed the model's input noise and add codes that count exactly 32 and
+       33 ones.
+     - Open: the model and the sequencer are not built yet (pending).

@@ -49,6 +49,27 @@ Precharge disturbed vcml
    precharge now connects through a TG at the divider tap, with the pulse
    sharpened by two inverters.
 
+Undriven nodes without the node shunts
+   The kit's OSDI transistors get no gmin, so with ``rshunt`` gone the
+   operating point at ss_cold started from all zeros and returned NaN. The
+   precharge divider's bottom is now held at ground in power-down by XMFD, the
+   plate switches are held closed while ``en`` is low, and the phase
+   generator's store NOR stacks get a ``.nodeset`` in the whole-circuit
+   benches.
+
+Divider hold switch leakage
+   The PMOS that holds the divider's top in power-down (XMFP) leaks at ff_hot
+   and raised the power-down current from 0.701 uA to 0.885 uA (scratch run,
+   reltol 1e-4), still under its limit.
+
+Fixed pull-down on the ready node too slow
+   A fixed 35 to 70 nA pull-down on the ready comparator node took 249 ns at
+   ss_cold to take ``rdy`` low after the loop stopped, and it ate into the
+   comparator's margin at ff_hot. It is replaced by a stopped-loop detector:
+   a long PMOS against four copies of the loop's NMOS pulls the node low once
+   the loop runs below about a quarter of its current, and ``rdy`` falls within
+   about 12 ns.
+
 Phase generator and output
 --------------------------
 
@@ -66,13 +87,55 @@ Complements crossing off mid-rail
    Final drivers with a PMOS to NMOS ratio of 2 crossed at 56% of vdd. A ratio
    of 1.5 brings the crossings to 46 to 51% at tt.
 
+Ready edge as data and reset release
+   The first ready flip-flop took ``rdy`` as its reset release and, through
+   the second flip-flop's chain, as data from the same edge, so the order of
+   the two depended on the integration step. The reset NAND now also waits for
+   a copy of ``rdy`` delayed by about 1 ns through two long-channel inverters, so the data
+   is settled before the reset is released.
+
+Core layout
+-----------
+
+Plates coupled to the latch nodes
+   The first routing ran the plate tracks (``lp``, ``ln``) beside ``node_n`` and
+   ``node_p``, with about 10 fF from each plate to a latch node. The latch reset
+   kicked the plates just before ``phi_c1`` opened, and the store kept the kick,
+   so the extracted core read every 2 mV decision the same way (4 of 8 at tt).
+   The plates now lie between their own preamplifier output, ``vcml`` and supply
+   shields, with under 0.3 fF to any latch node.
+
+Latch nodes loaded unequally by the routing
+   Tracks in an arbitrary order gave 15.5 fF from ``node_n`` to ``buf_p`` against
+   9.6 fF for the matching pair on ``node_p``, and the extracted latch flipped
+   every decision the other way (4 of 8 at tt). The latch is now mirrored about
+   its own links with p and n swapped, each channel's track order reads the same
+   from both ends, and ``node_n`` and ``node_p`` differ by 0.4 fF.
+
+Plate-to-plate coupling cut the store's gain
+   Adjacent ``lp`` and ``ln`` tracks put 12 fF between the plates, so the plates
+   followed only 0.64 of the preamplifier output swing (0.84 on the schematic,
+   tt). A free or ``vcml`` track between them leaves 2 fF, and the plates follow
+   0.735 of the swing.
+
+Floating shield track
+   The ``vss`` strap stopped above the lowest channel, so that channel's shield
+   floated. LVS still matched, because a floating wire is no device, and only an
+   extracted net with a generated name showed it. The strap now reaches every
+   ``vss`` track.
+
 Benches
 -------
 
 Operating point at ss_cold with en low
    The whole slicer's operating point failed at ss_cold with en low, although
-   each pair of blocks converged alone. Every sign-off run now adds 1 TOhm
-   from each node to ground (``rshunt``), about 1 pA a node.
+   each pair of blocks converged alone. The first cut added 1 TOhm from each
+   node to ground (``rshunt``), which hid three undriven nodes: the latch-side
+   plates while ``phi_c1`` is open, the precharge divider with both of its
+   switches off, and the ready comparator node. With the shunts dropped the
+   whole slicer at ss_cold and the offset bench with the real bias both failed
+   their operating points. The nodes are now driven (see the tail bias and
+   phase generator notes), and no run uses ``rshunt``.
 
 SR latch preset with .ic
    An ``.ic`` on the SR latch held it at 1 through the operating point against
@@ -104,6 +167,39 @@ Start-up glitch with the latch cleared only through the flip-flops
    through two gates from ``en`` and ``rdy``, which shortens the glitch to
    1.5 ns. What is left happens below 0.75 V, while the supply is still far
    below its range.
+
+Loop state lost between operating points
+   Each ``op`` in an ngspice control loop starts a new plot, and the vectors of
+   the previous one are gone, so the 32-code string bench first lost its
+   error vector after the second code. The loop keeps its code and its worst
+   error in ``set`` variables.
+
+Wake phases missed the worst case
+   Five fixed enable phases 10 ns apart gave 110.0 ns at tt, while ``rdy``
+   just missing a strobe gives about 114 ns. The wake bench now measures the
+   ``rdy`` delay in a first run and places enable so that ``rdy`` lands 0.3 ns
+   before a strobe and 0.5, 2 and 5 ns after one.
+
+Gear stopped in the wake bench
+   Gear at a 0.5 ns step with the default reltol stopped at 187.5 ns at tt with
+   "timestep too small" on node ``refh``. Gear with reltol of 1e-4 took 175 s and
+   trapezoidal integration with a 0.1 ns step limit 133 s, so the wake benches
+   use the 0.1 ns step.
+
+Re-wake released sd with rdy at a 0.5 ns step
+   At ff_hot, 2 mV below the tap, with trapezoidal integration at 0.5 ns and the
+   first cut's output latch, the second ready flip-flop rose together with
+   ``rdy`` with no clock edge between them, and ``sd`` showed a false 1 for
+   84 ns. With a 0.1 ns step, or with the mended output latch, the release
+   waits for two strobes. Every wake bench now prints the strobes from ``rdy``
+   to the release, and a row requires at least 2.
+
+Inner nets of the extracted core
+   The extracted core is flat, so the preamplifier outputs read ``xpre_amp_p``
+   where the schematic has ``xpre.amp_p``, and the ``nocal`` check stopped on a
+   missing vector. The offset bench now reads the names from the netlist it is
+   given. The noise bench placed ``midlos_latch`` alone, which the flat core no
+   longer defines, so it includes the latch's schematic itself.
 
 Noise of the latch at a metastable point
    A .noise of the latch at its balanced operating point gave a gain of 0.01,

@@ -22,6 +22,17 @@ XM5 ibias gatep vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u
 XM6 detect gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 detect gaten detsource vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 = 4^0.8 trips at 80% of the loop current
 XR2 detsource vss vss rppd w=0.5u l=214u
+
+* hold detect low while the loop is stopped
+* A long PMOS (0.45 to 0.71 uA over the corners) against four copies of XM1 marks the loop as
+* stopped below about a quarter of its current. detect would otherwise keep its charge with
+* en high and the loop stopped, so rdy could stay high and hold the start-up kick off.
+XML1 stopped enb vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XML2 stopped gaten vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u
+XML3 detect stopped vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4 stopped enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; holds stopped low in power-down, where XMCD holds detect
+
+* buffer rdy
 XMRDP readyb detect vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRDN readyb detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRBP rdy readyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -97,6 +108,7 @@ XRF16 fast15 fast16 vss rppd w=2u l=4.02u
 XRF17 fast16 fast17 vss rppd w=2u l=4.02u
 XRF18 fast17 fastbottom vss rppd w=2u l=4.02u
 XMFN fastbottom precharge vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMFD fastbottom enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the divider at ground in power-down
 
 * connect the precharge tap
 * The tap is switched, not the divider ends, because the divider's own switches dump

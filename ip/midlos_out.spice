@@ -2,11 +2,21 @@
 
 .subckt midlos_out vdd vss outp outn phi_l en rdy sd
 
+* delay rdy for the reset release
+XMY1 rdy_slowb rdy vdd vdd sg13_lv_pmos w=0.3u l=1.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L, about 1 ns for the pair
+XMY2 rdy_slowb rdy vss vss sg13_lv_nmos w=0.15u l=1.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMY3 rdy_late rdy_slowb vdd vdd sg13_lv_pmos w=0.3u l=1.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMY4 rdy_late rdy_slowb vss vss sg13_lv_nmos w=0.15u l=1.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * clear the ready flip-flops while en or rdy is low
+* rdy clears them at once, but the reset is released only after the delayed copy of rdy has
+* risen, so the first flip-flop's data is settled before its reset lets go.
 XMR1 resetn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR2 resetn rdy vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMR3 resetn en rseries vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMR4 rseries rdy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMR2B resetn rdy_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMR3 resetn en rseries vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three in series
+XMR4 rseries rdy rlate vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMR4B rlate rdy_late vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMR5 reset_b resetn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMR6 reset_b resetn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

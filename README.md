@@ -51,9 +51,9 @@ The CI run took 316 s of wall time and 37 min of CPU on 8 cores. One offset samp
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
 
-On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` with numpy, scipy, matplotlib and pytest):
+On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
 | Command | What it does |
 |---|---|
