@@ -194,6 +194,15 @@ Re-wake released sd with rdy at a 0.5 ns step
    waits for two strobes. Every wake bench now prints the strobes from ``rdy``
    to the release, and a row requires at least 2.
 
+Extracted latch undecided 4 ns after the strobe
+   The offset search read the latch 4 ns after the strobe. With the extracted
+   core at ss_cold, six of 30 samples in the first CI run of the drawn core
+   stopped with the latch undecided (for example outp 1.075 V and outn 0.871 V)
+   at an input within 0.08 mV of its crossing, because the routing capacitance
+   slows the regeneration from so small a difference. The search now reads the
+   latch 20 ns after the strobe, still inside the latch half of the clock, as
+   the output latch of the slicer does.
+
 Inner nets of the extracted core
    The extracted core is flat, so the preamplifier outputs read ``xpre_amp_p``
    where the schematic has ``xpre.amp_p``, and the ``nocal`` check stopped on a
