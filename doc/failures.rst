@@ -97,6 +97,18 @@ Ready edge as data and reset release
 Core layout
 -----------
 
+Systematic offset of the drawn core
+   The first extracted core showed a residual offset of -0.68 mV at tt with
+   mismatch off, against -0.02 mV on the schematic. The latch kicks both
+   floating plates alike at the strobe, and the kick divides by each plate's
+   load, which includes its preamplifier output through the storage capacitor.
+   ``amp_p`` ran beside a full-length vss track where ``amp_n`` ran beside the
+   short ``ibias`` track, and the ``lp`` switch strip lay between two ``vcml``
+   strips, so ``amp_p`` carried 3.4 fF more than ``amp_n`` and ``lp`` 0.8 fF
+   more than ``ln``. A vss track now runs beside ``amp_n`` and the ``ln``
+   switches are mirrored, which brings both pairs within 0.4 fF and the offset
+   to -0.02 mV at tt (``signoff sim`` of the offset bench with mismatch off).
+
 Plates coupled to the latch nodes
    The first routing ran the plate tracks (``lp``, ``ln``) beside ``node_n`` and
    ``node_p``, with about 10 fF from each plate to a latch node. The latch reset

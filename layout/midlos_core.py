@@ -292,7 +292,9 @@ def main():
     # Preamplifier mirror and input pair
     bottom = core.channel("agate", bottom, ["gate_p", "ibias", "gate_n"])
     row_y = bottom - 5.8
-    sd_bottom = core.channel("asd", row_y - 1.5, ["ibias", "amp_n", "tail", "amp_p", "vss"])
+    # Give amp_p and amp_n the same neighbours, because the latch kicks both plates alike at the
+    # strobe and any difference in their load turns the kick into offset that the store never sees.
+    sd_bottom = core.channel("asd", row_y - 1.5, ["ibias", "vss.2", "amp_n", "tail", "amp_p", "vss"])
     right_a = core.row("nmos", left, row_y, [
         ("MT1", 10, 2, 2, "tail", "ibias", "vss"),
         ("MT2", 10, 2, 2, "tail", "ibias", "vss"),
@@ -380,7 +382,8 @@ def main():
     sd_bottom = core.channel("nsd", row_y - 1.5, ["outn", "buf_n", "mid_n", "node_n", "ltail", "node_p", "mid_p",
                                                   "buf_p", "outp", "vss", "vin", "gate_p", "amp_p", "lp", "",
                                                   "vcml", "", "ln", "amp_n", "gate_n", "tap", "vdd"])
-    core.row("nmos", left, row_y, switches_n, "vss", "nsd", "ngate")
+    # MNN and MNP are mirrored, so each plate strip lies between the other plate and vcml
+    core.row("nmos", left, row_y, switches_n, "vss", "nsd", "ngate", flip_from=5)
     latch_x = snap(axis - core.row_width("nmos", latch_n) / 2)
     right_n = core.row("nmos", latch_x, row_y, latch_n, "vss", "nsd", "ngate", flip_from=12)
     rails.append(("ptap", left, right_n, row_y - 0.6))
@@ -393,7 +396,7 @@ def main():
     sd_bottom = core.channel("psd", row_y - 1.5, ["outn", "buf_n", "mid_n", "node_n", "node_p", "mid_p", "buf_p",
                                                   "outp", "vss", "vin", "gate_p", "amp_p", "lp", "", "vcml", "",
                                                   "ln", "amp_n", "gate_n", "tap", "vdd"])
-    core.row("pmos", left, row_y, switches_p, "vdd", "psd", "pgate")
+    core.row("pmos", left, row_y, switches_p, "vdd", "psd", "pgate", flip_from=5)
     latch_x = snap(axis - core.row_width("pmos", latch_p) / 2)
     right_p = core.row("pmos", latch_x, row_y, latch_p, "vdd", "psd", "pgate", flip_from=6)
     rails.append(("ntap", left, right_p, row_y - 0.6))
