@@ -18,36 +18,46 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25), which ran `signoff run signoff/midlos.toml`. Each comes from the schematic with estimated wire loads, because the core is not drawn yet. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 9018eef), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | schematic | CI, bench `whole` |
-| main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | schematic | CI, bench `whole` |
-| offset_sigma, residual offset sigma | at most 2.5 mV | 1.24 mV (tt 0.95, ss_cold 0.71) | ff_hot, 30 samples | schematic, not extracted | CI, bench `offset` |
-| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.24 mV | ff_hot, 30 samples | schematic, not extracted | CI, bench `offset` |
-| noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.350 mV rms | tt, 85 C | schematic | CI, bench `noise` |
-| delay, 10 mV overdrive, worse edge | at most 8 ns | 1.63 ns | ss_cold | schematic, not extracted | CI, bench `delay` |
-| wake, enable to first correct decision | at most 250 ns | 110.7 ns | ss_cold | schematic | CI, bench `wake` |
-| supply_current at 20 MHz | at most 90 uA | 43.6 uA | tt | schematic | CI, bench `supply` |
-| powerdown_current | at most 1 uA | 0.69 uA | ff_hot | schematic | CI, bench `powerdown` |
-| bias_startup, tail current after both ramps | at least 10 uA | 12.75 uA | ss_cold | schematic | CI, bench `startup` |
+| main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core | CI, bench `whole` |
+| main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `whole` |
+| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 1.08 mV (1.38 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.08 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.267 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
+| delay, 10 mV overdrive, worse edge | at most 8 ns | 2.45 ns | ss_cold | extracted core | CI, bench `delay` |
+| wake, enable to first correct decision, worst phase | at most 250 ns | 124.7 ns | ss_cold | extracted core | CI, bench `wake` |
+| supply_current at 20 MHz, vdd and refh | at most 90 uA | 51.5 uA | tt | extracted core | CI, bench `supply` |
+| powerdown_current, every pin | at most 1 uA | 0.884 uA | ff_hot | extracted core | CI, bench `powerdown` |
+| bias_startup, tail current after both ramps | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup` |
+| core_function, drawn core alone, 8 decisions | at least 8 | 8 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `core` |
 | model_crossing | at most 1 mV | not built | tt | model | pending |
 | sequencer and flow rows | | not built | | logic | pending |
 
+The drawn core has no DRC error and matches its netlist in LVS (CI, `signoff run signoff/midlos_core.toml`), and the project's own check of the substrate tie distance and wide-metal spacing finds no violation (CI, `make layout-rules`).
+
 The project adds rows of its own for the review findings. All are met at every corner that they name.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| tap_error, end and middle taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | CI, bench `string_dc` |
-| tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.057 mV | ss_cold | CI, bench `tap_settle` |
-| release_false_high, stale 1 in the SR latch at the release | at most 0 ns | 0 ns | every corner | CI, bench `out_release` |
-| release_follows | at least 1 | 1 | every corner | CI, bench `out_release` |
-| wake_false_high, sd high before the first correct decision or 2 mV below the tap | at most 0 ns | 0 ns | every corner | CI, bench `wake` |
-| startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | CI, bench `startup` |
-| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0088 | ss_cold | CI, bench `nocal` |
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| tap_error, all 32 taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | schematic | CI, bench `string_dc` |
+| tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.0569 mV | ss_cold | schematic | CI, bench `tap_settle` |
+| phase_nonoverlap, input and store switch pairs | at least 0.05 ns | 0.32 ns | ff_hot | schematic | CI, bench `phase` |
+| phase_equalize_width, phi_e | 2 to 4.5 ns | 2.90 to 3.04 ns | every corner | schematic | CI, bench `phase` |
+| phase_plate_hold, phi_l falling to the plates opening | at least 0.5 ns | 1.19 ns | ff_hot | schematic | CI, bench `phase` |
+| release_false_high and release_follows | 0 ns, a pass | 0 ns, pass | every corner | schematic | CI, bench `out_release` |
+| wake_false_high, wake_below_false_high, rewake_false_high | at most 0 ns | 0 ns | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake` |
+| release_strobes rows, strobes from rdy to the release | at least 2 | 2 | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake` |
+| startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | extracted core | CI, bench `startup` |
+| dip_tail_restart, tail current after a dip to 0.4 V with en high | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup_dip` |
+| dip_false_high, dip_rdy_early, dip_rdy_follows | 0 ns, 0 ns, a pass | 0 ns, 0 ns, pass | every corner | extracted core | CI, bench `startup_dip` |
+| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0206 | tt | extracted core | CI, bench `nocal` |
 
-The CI run took 316 s of wall time and 37 min of CPU on 8 cores. One offset sample took 11.8 s of CPU on average at ss_cold and 13.6 s at most, against 20 s.
+Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
+
+The CI run took 1318 s of wall time on 8 cores.
 
 ## Set-up and use
 
@@ -60,7 +70,7 @@ On a fresh machine these two commands do all set-up (each makes the Python envir
 | `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. Other targets are `make tables` (the gm/ID, switch and delay tables), `make latch-mismatch` (the latch-alone mismatch run, kept outside CI) and `python3 ip/midlos_string.py` (which types out the regular string netlist).
+CI runs `.ci/run`, which installs what is missing and calls `make test`. Other targets are `make gds` (draws the core's GDS into build/gds), `make layout-rules` (the substrate tie and wide-metal check on that GDS), `make layout-png` (the layout picture in doc/), `make crossings` (each block's shortest bench and the whole bench at the seven crossings of the ranges, outside CI), `make tables` (the gm/ID, switch and delay tables), `make latch-mismatch` (the latch-alone mismatch run, kept outside CI) and `python3 ip/midlos_string.py` (which types out the regular string netlist).
 
 ## Ports
 
@@ -92,8 +102,10 @@ At enable the bias starts through its start-up path, `vcml` is precharged, and `
 |---|---|
 | ip/ | one block a file: `midlos_preamp`, `midlos_latch`, `midlos_core`, `midlos_string` (typed out by `midlos_string.py`), `midlos_phase`, `midlos_bias`, `midlos_out` and the top level `midlos_slicer` |
 | benches/ | plain ngspice decks; `offset` and `nocal` are the Python command bench `midlos.offset` |
-| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma |
+| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`) |
 | midlos/tables/ | generated gm/ID, switch and delay tables |
-| signoff/ | the sign-off configuration, the copied locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | design review table and design failures |
+| layout/ | the gdstk script that draws `midlos_core` from the kit's PCells, and the picture script |
+| signoff/ | the sign-off configurations of the slicer and of the drawn core, the copied locked limits and the pending list |
+| crossings/ | the configuration that adds the crossing corners, run by `make crossings` |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design failures and plots |
