@@ -120,6 +120,6 @@ let tail_after_ua = vecmin(both)
 let sd_dip_ns = $sd_tipped + sd_stopped_ns
 let rdy_follows = $follows_tipped * follows_stopped
 let rdy_early_ns = $rdy_early_tipped
-print tail_after_ua sd_dip_ns rdy_follows rdy_early_ns rdy_stopped_ns
+print tail_after_ua sd_dip_ns rdy_follows rdy_early_ns
 .endc
 .end

@@ -161,8 +161,9 @@ No limit was eased.
        pulls the comparator node low, so ``rdy`` falls within about 12 ns of
        the loop stopping.
      - Bench ``startup_dip`` at every corner: ``en`` high and vdd dipping to
-       0.4 V for 1 us (rows dip_tail_restart, dip_rdy_follows, dip_rdy_early
-       and dip_false_high).
+       0.4 V for 1 us, once with the flip-flops tipped and once with the loop
+       stopped and ``detect`` charged (rows dip_tail_restart, dip_rdy_follows,
+       dip_rdy_early, dip_rdy_stopped and dip_false_high).
    * - F3
      - Every run added 1 TOhm from each node to ground, which hid the floating
        plates while ``phi_c1`` is open at the operating point, the precharge

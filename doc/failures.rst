@@ -215,6 +215,13 @@ Extracted latch undecided 4 ns after the strobe
    latch 20 ns after the strobe, still inside the latch half of the clock, as
    the output latch of the slicer does.
 
+Stopped-loop dip run without a row
+   The supply-dip bench printed how long ``rdy`` stayed high with the loop
+   stopped and ``detect`` charged (12.2 ns at ss_cold in the CI run of commit
+   9018eef), but no row judged it, so only the run with the flip-flops tipped
+   was gated. Row dip_rdy_stopped now holds that time under half a clock
+   period, because the release needs ``rdy`` high at two strobes.
+
 Inner nets of the extracted core
    The extracted core is flat, so the preamplifier outputs read ``xpre_amp_p``
    where the schematic has ``xpre.amp_p``, and the ``nocal`` check stopped on a
