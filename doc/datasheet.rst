@@ -11,7 +11,7 @@ and every figure that involves it is taken on its extracted layout. The string,
 phase generator, tail bias and output latch are simulated from their netlists
 with estimated wire loads. Unless another run is named, each figure below was
 printed by the CI run (``.ci/run`` on a clean clone of main, 2026-12-25, commit
-9018eef).
+719c09f).
 
 Corners
 -------
@@ -193,7 +193,10 @@ balances.
 
 The supply figure is 47.5 uA from vdd and 3.95 uA from ``refh``. The power-down figure sums the currents of vdd, ``refh``, ``refl``
 and ``vin`` after ``en`` has fallen with the clock running, and nearly all of it
-is vdd leakage at ff_hot.
+is vdd leakage at ff_hot. The vdd current is still falling when it is averaged
+(0.963 uA over 800 to 1000 ns, 0.916 uA over 1000 to 1200 ns and 0.881 uA over
+1200 to 1400 ns, in a copy of the CI run's ff_hot deck with the two earlier
+averages added), so the figure bounds the settled leakage from above.
 
 Rows of the project's own
 -------------------------
@@ -276,6 +279,13 @@ through a re-wake (``wake``, ``wake_below``, ``rewake``), on both supply ramps
 requires ``rdy`` to be low while the tail current is below half its settled
 value, and ``rdy`` and the release to be high again at its end. Every one of
 these is 0 ns, or a pass, at every corner.
+
+In a second dip run the bench stops the bias loop and charges ``detect`` late
+in the dip. Once the supply is back, ``rdy`` stays high with the tail current
+below half its settled value for 5.6 ns (tt), 12.2 ns (ss_cold) and 0 ns
+(ff_hot) before the stopped-loop detector pulls it low. Row dip_rdy_stopped
+holds this time under 25 ns, half a clock period, because the release needs
+``rdy`` high at two strobes.
 
 The wake figure holds the worst enable phase. The bench measures the ``rdy``
 delay in a first run and then places ``en`` so that ``rdy`` arrives 0.3 ns

@@ -18,7 +18,7 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 9018eef), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 719c09f), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -53,11 +53,12 @@ The project adds rows of its own for the review findings. All are met at every c
 | startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | extracted core | CI, bench `startup` |
 | dip_tail_restart, tail current after a dip to 0.4 V with en high | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup_dip` |
 | dip_false_high, dip_rdy_early, dip_rdy_follows | 0 ns, 0 ns, a pass | 0 ns, 0 ns, pass | every corner | extracted core | CI, bench `startup_dip` |
+| dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.2 ns | ss_cold | extracted core | CI, bench `startup_dip` |
 | nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0206 | tt | extracted core | CI, bench `nocal` |
 
 Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 1318 s of wall time on 8 cores.
+The CI run took 1092 s of wall time on 8 cores.
 
 ## Set-up and use
 
