@@ -25,8 +25,15 @@ rcode3 code_src code3 100
 vlow code4_src 0 0
 rcode4 code4_src code4 100
 
-* Input 10 mV below the tap, above it for the strobe at 410 ns
-vin vin_src 0 pwl(0 0.720 365n 0.720 365.5n 0.740 415n 0.740 415.5n 0.720)
+* Input below the tap by the overdrive, above it for the strobe at 410 ns
+* The sign-off row takes the default of 10 mV, and make delay-sweep sets others with --at.
+* signoff accepts a swept parameter only where the deck reads it as {overdrive} alone,
+* so it is copied once before the arithmetic.
+.param overdrive = 10m
+.param step = {overdrive}
+.param vin_low = {0.730 - step}
+.param vin_high = {0.730 + step}
+vin vin_src 0 pwl(0 {vin_low} 365n {vin_low} 365.5n {vin_high} 415n {vin_high} 415.5n {vin_low})
 rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer

@@ -1,5 +1,6 @@
 midlos input-referred noise, an estimate from .noise
-* The 5 kOhm source belongs to the TIA model, so it is noiseless here.
+* The 5 kOhm source belongs to the TIA model, so it is noiseless for the row's figure.
+* A last pass repeats the amplify and store phases with its thermal noise switched on.
 * Phases are held by bench sources in the amplify state, then the store state.
 
 * Supply and references
@@ -100,5 +101,20 @@ print all > store.txt
 * Latch over an equivalent bandwidth of 1 GHz, one over twice its 0.5 ns integration time
 noise v(latch_diff) vlatch_p dec 20 1e6 1e9 1
 print all > latch.txt
+
+* Store phase again with the source's thermal noise
+alter rin noisy = 1
+noise v(stored) vin dec 20 1e6 1e10 1
+print all > store_source.txt
+
+* Amplify phase again with the source's thermal noise
+alter vphi_a dc = $vdd_value
+alter vphi_ab dc = 0
+alter vphi_c2 dc = 0
+alter vphi_c2b dc = $vdd_value
+alter vphi_c1 dc = 0
+alter vphi_c1b dc = $vdd_value
+noise v(xcore.xpre.amp_p, xcore.xpre.amp_n) vin dec 20 1e6 1e10 1
+print all > amplify_source.txt
 .endc
 .end

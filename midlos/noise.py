@@ -28,6 +28,8 @@ PHASES = {
 }
 # listings taken at the preamplifier gates, so already input-referred
 NETWORK = {"tap_path": "tap.txt", "input_network": "inputs.txt"}
+# second pass with the 5 kOhm source's thermal noise, which the latch never sees
+SOURCE_PHASES = {"amplify": "amplify_source.txt", "store": "store_source.txt"}
 
 
 class NoiseError(ValueError):
@@ -89,6 +91,23 @@ def evaluate(folder):
     return total, phases, network
 
 
+def with_source(folder, phases):
+    """Input-referred noise in V rms with the source's thermal noise, and each phase."""
+    folder = Path(folder)
+    noisy = dict(phases)
+    for phase, listing in SOURCE_PHASES.items():
+        kind, gain_name = PHASES[phase]
+        totals = read_totals(folder / listing)
+        noisy[phase] = totals[kind] / read_gain(folder / "gain.txt", gain_name)
+
+        # A noisy source can only add, so a lower figure means swapped or stale listings
+        if noisy[phase] < phases[phase] * (1 - 1e-6):
+            raise NoiseError(f"{listing} gives {noisy[phase]:.4g} V, less than "
+                             f"{phases[phase]:.4g} V without the source")
+    total = math.sqrt(sum(value ** 2 for value in noisy.values()))
+    return total, noisy
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -96,6 +115,7 @@ def main():
         return 2
     try:
         total, phases, network = evaluate(folder)
+        noisy_total, noisy_phases = with_source(folder, phases)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -106,6 +126,10 @@ def main():
     for name, value in network.items():
         print(f"{name}_mv = {value * 1e3:.4f}")
     print(f"vn_mv = {total * 1e3:.4f}")
+    print("Same estimate with the 5 kOhm source's thermal noise, not a row")
+    for phase in SOURCE_PHASES:
+        print(f"{phase}_source_mv = {noisy_phases[phase] * 1e3:.4f}")
+    print(f"vn_source_mv = {noisy_total * 1e3:.4f}")
     return 0
 
 

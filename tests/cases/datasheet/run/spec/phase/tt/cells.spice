@@ -1,0 +1,2 @@
+* The cells of bench phase
+* midlos_phase

@@ -1,0 +1,2 @@
+* The cells of bench string_dc
+* midlos_string
