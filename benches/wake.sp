@@ -6,6 +6,7 @@ midlos wake-up at the worst enable phases and after a power-down
 
 * Drive the supply and references
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vrefh refh_src 0 0.764
 rrefh refh_src refh 50
 vrefl refl_src 0 0.700
@@ -20,20 +21,27 @@ ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd} {down_at} {vdd} {down_at + 0
 + {up_at} 0 {up_at + 0.5n} {vdd})
 ren en_src en 100
 
-* Select code 15 with nocal low
+* Select code 15 at code_pin, with nocal and test low
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
+vtest test_src 0 0
+rtest test_src test 100
 vhigh code_src 0 {vdd}
-rcode0 code_src code0 100
-rcode1 code_src code1 100
-rcode2 code_src code2 100
-rcode3 code_src code3 100
+rcode0 code_src code_pin0 100
+rcode1 code_src code_pin1 100
+rcode2 code_src code_pin2 100
+rcode3 code_src code_pin3 100
 vlow code4_src 0 0
-rcode4 code4_src code4 100
+rcode4 code4_src code_pin4 100
 
 * Hold the input 2 mV above the tap (0.730 V)
 vin vin_src 0 0.732
 rin vin_src vin 5k
+
+* Test sequencer on vddd, passing code_pin to the slicer
+xseq vddd 0 clk en rdy test code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so
++ midlos_seq
+cso so 0 20f
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
@@ -43,6 +51,11 @@ cload sd 0 20f
 
 * Seed the phase generator's store NOR stacks, held only by off devices with en low
 .nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
+
+* Solve with KLU
+* With the sequencer's standard cells in the matrix, Sparse 1.3 ran ten times slower.
+* A netlist option, because reset drops one set in .control.
+.options klu
 
 .control
 option num_threads=1

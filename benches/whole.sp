@@ -1,8 +1,9 @@
 midlos whole slicer, 12 decisions after wake-up
 .include ../ip/midlos_slicer.spice
 
-* Supply and references
+* Supplies and references
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vrefh refh_src 0 0.764
 rrefh refh_src refh 50
 vrefl refl_src 0 0.700
@@ -12,23 +13,25 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* Enable after 20 ns, nocal low
+* Enable after 20 ns, nocal and test low
 ven en_src 0 pwl(0 0 20n 0 20.5n {vdd})
 ren en_src en 100
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
+vtest test_src 0 0
+rtest test_src test 100
 
-* Code 0, then 15 from 765 ns, then 31 from 1165 ns
+* Code 0 at code_pin, then 15 from 765 ns, then 31 from 1165 ns
 vcode0 code0_src 0 pwl(0 0 765n 0 765.5n {vdd})
 vcode1 code1_src 0 pwl(0 0 765n 0 765.5n {vdd})
 vcode2 code2_src 0 pwl(0 0 765n 0 765.5n {vdd})
 vcode3 code3_src 0 pwl(0 0 765n 0 765.5n {vdd})
 vcode4 code4_src 0 pwl(0 0 1165n 0 1165.5n {vdd})
-rcode0 code0_src code0 100
-rcode1 code1_src code1 100
-rcode2 code2_src code2 100
-rcode3 code3_src code3 100
-rcode4 code4_src code4 100
+rcode0 code0_src code_pin0 100
+rcode1 code1_src code_pin1 100
+rcode2 code2_src code_pin2 100
+rcode3 code3_src code_pin3 100
+rcode4 code4_src code_pin4 100
 
 * Input through the TIA's 5 kOhm
 * Each counted level (tap -/+ 2 mV) follows a cycle at 1.0 V or 0.65 V.
@@ -41,6 +44,11 @@ vin vin_src 0 pwl(0n 0.7 365n 0.7 365.5n 1 415n 1 415.5n 0.698 465n 0.698 465.5n
 + 1515.5n 0.764)
 rin vin_src vin 5k
 
+* Test sequencer on vddd, passing code_pin to the slicer
+xseq vddd 0 clk en rdy test code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so
++ midlos_seq
+cso so 0 20f
+
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
 * Seed the operating point with the store NOR stacks high
@@ -51,6 +59,11 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 * Output load, a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
+
+* Solve with KLU
+* With the sequencer's standard cells in the matrix, Sparse 1.3 ran ten times slower.
+* A netlist option, because reset drops one set in .control.
+.options klu
 
 .control
 option num_threads=1

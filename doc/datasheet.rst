@@ -1,17 +1,163 @@
 midlos datasheet
 ================
 
-midlos compares ``vin`` with one of 32 taps between 0.700 V and 0.762 V once
-per clock cycle and gives ``sd`` high when ``vin`` is above the tap. Each
-decision follows an output offset store in the same cycle. Between bursts the
-macro sleeps, and it gives a correct decision well within 250 ns of enable.
+midlos is a loss-of-signal slicer for optical-link receivers on IHP SG13G2.
+Once per 20 MHz clock cycle it compares the TIA peak-detector output ``vin``
+with one of 32 thresholds between 0.700 V and 0.762 V, and it gives a
+registered signal-detect bit ``sd`` that is high when ``vin`` is above the
+selected tap. Every decision follows an output offset store in the same
+cycle, so the residual offset is set by the latch offset divided by the
+preamplifier gain, not by the input pair. Between bursts you can hold the
+macro in power-down, and it gives a correct decision well within 250 ns of
+enable.
 
-The core (preamplifier, latch, plate switches and storage capacitors) is drawn
-and every figure that involves it is taken on its extracted layout. The string,
-phase generator, tail bias and output latch are simulated from their netlists
-with estimated wire loads. Unless another run is named, each figure below was
-printed by the CI run (``.ci/run`` on a clean clone of main, 2026-12-25, commit
-719c09f).
+The core (preamplifier, latch, plate switches and storage capacitors) is
+drawn, and every figure that involves it is taken on its extracted layout. The
+string, phase generator, tail bias and output latch are simulated from their
+netlists with estimated wire loads. Unless another run is named, each figure
+below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
+at commit 719c09f (2026-12-25). It ran ``signoff run`` on both configurations.
+
+Block diagram
+-------------
+
+::
+
+    vin ──5k──┐   ┌──────────── midlos_core (drawn) ─────────────────┐
+              ├─TG┤ NMOS pair, rppd loads ──┬─ C 100f ──┬─ StrongARM ─┼─ outp, outn ─┐
+    tap ──────┴─TG┤ tail mirrored from ibias├─ C 100f ──┤   latch     │              │
+      ▲           │          equalizing TG ─┘  TG to vcml             │              ▼
+      │           └───────────────────────────────────────────────────┘      midlos_out
+    midlos_string  32-tap rppd string, TG tree, 0.5 pF     ◄── code[4:0]      SR latch with clear,
+    refh, refl ────┘  (opened in power-down)                                  two ready flip-flops ─► sd
+    clk, en, nocal ─► midlos_phase  phi_l, phi_a, phi_c2, phi_c1, phi_e and complements
+    en ─► midlos_bias   beta-multiplier bias, fast start, vcml, rdy ────────────────────────┘
+    test, code_pin, sd, rdy ─► midlos_seq (standard cells on vddd)  code[4:0], so
+
+The top level ``midlos_slicer`` holds the six blocks. The preamplifier is an
+NMOS pair with rppd loads and a 20 uA tail (gain about 6), and its output
+offset is stored on two 100 fF cap_cmim capacitors against the latch common
+mode ``vcml``. The StrongARM latch sits behind the capacitors. The string
+divides ``refh`` to ``refl`` into 32 taps, and a transmission-gate tree
+decoded from ``code[4:0]`` selects one. The bias block is a self-biased beta
+multiplier with a fast start-up path, and it raises ``rdy`` when the tail
+current passes 80% of its settled value.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+     - Supply of the six analog blocks (sg13_lv devices).
+   * - ``vddd``
+     - supply
+     - equal to ``vdd``
+     - Supply of the test sequencer's standard cells.
+   * - ``vin``
+     - in
+     - 0.65 to 1.0 V
+     - TIA peak-detector output, from a 5 kOhm source.
+   * - ``refh``, ``refl``
+     - in
+     - 0.764 V, 0.700 V
+     - Reference pair. Tap k is refl + k (refh - refl)/32.
+   * - ``clk``
+     - in
+     - 20 MHz, 50%
+     - Decision clock. The latch strobes on the rising edge.
+   * - ``en``
+     - in
+     - CMOS
+     - Enable. Low is power-down.
+   * - ``code_pin[4:0]``
+     - in
+     - CMOS
+     - Threshold code in normal mode, ``code_pin[4]`` is the MSB.
+   * - ``test``
+     - in
+     - CMOS, static
+     - Test mode. The sequencer steps the code and sends the 50% code on
+       ``so``.
+   * - ``nocal``
+     - in
+     - CMOS, static
+     - Skips the offset store so that the raw offset can be screened.
+   * - ``sd``
+     - out
+     - CMOS
+     - Signal-detect bit, high when ``vin`` is above the selected tap. Low
+       until released.
+   * - ``rdy``
+     - out
+     - CMOS
+     - Bias ready flag.
+   * - ``so``
+     - out
+     - CMOS
+     - Serial result of the test mode, low outside it.
+
+The analog top level ``midlos_slicer`` carries every port except ``vddd``,
+``test``, ``code_pin`` and ``so``, and it takes its code from the sequencer.
+
+Every bench drives ``vin`` through 5 kOhm, the references through 50 Ohm, and
+the clock and digital pins through 100 Ohm with 0.5 ns edges. ``sd`` is loaded
+with a kit flip-flop and 20 fF in the delay bench.
+
+Operation
+---------
+
+The clock is buffered once, gated by ``en``, and split into five phases. At
+the rising edge ``phi_l`` strobes the latch on the amplified input. About
+2 ns later ``phi_a`` disconnects ``vin``, both preamplifier inputs are tied
+to the tap (``phi_c2``), the latch-side plates are tied to ``vcml``
+(``phi_c1``), and ``phi_e`` shorts the preamplifier outputs for about 3 ns,
+so the store starts from zero whatever the last input was. At the falling
+edge the latch resets while the plates are still held, then ``phi_c1`` opens,
+then ``phi_c2``, and ``phi_a`` reconnects ``vin`` last. The low half
+amplifies. A decision made at a rising edge reaches ``sd`` within 2.9 ns at
+tt, ss_cold and ff_hot for an overdrive of 1 mV or more (see the delay curve
+below).
+
+To use the slicer, you set the code, raise ``en`` with the clock running and
+read ``sd`` on the clock's falling edge once it has been released. ``en`` low
+or ``rdy`` low clears both ready flip-flops, and the SR latch stays cleared
+until the second flip-flop is set. Because ``sd`` is taken from the latch
+itself, no decision made before the release can reach the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - Power-down
+     - ``en`` low
+     - Tail and ``vcml`` off, string path open, clock gated at the first
+       stage, ``sd`` and ``rdy`` low.
+   * - Wake-up
+     - ``en`` rising
+     - The bias starts through its start-up path and ``vcml`` is
+       precharged. ``rdy`` rises, and ``sd`` is released at least two rising
+       clock edges later.
+   * - Normal
+     - ``en`` high
+     - One store and one decision each cycle at the selected code.
+   * - Raw offset screen
+     - ``nocal`` high
+     - ``phi_e`` stays closed from ``phi_c2`` rising until after ``phi_c1``
+       has opened, so the plates store zero and the raw offset reaches the
+       latch.
+   * - Test
+     - ``test`` high
+     - Run by the test sequencer (see its section).
 
 Corners
 -------
@@ -89,209 +235,249 @@ of the specification's ranges were run once outside CI (``make crossings``).
      - wcs
      - crossings
 
-Rows of the specification
--------------------------
+Rows
+----
 
-The margin is the distance from the worst figure to its limit. "Extracted core" means the
-drawn core's extracted netlist with the other blocks from their netlists, and
-"schematic" means every block from its netlist.
+The table below is generated from the CI run by ``make datasheet-tables``,
+with ``RUN`` set to the run's folder. It lists every row at every corner that
+it names. The margin is the signed distance of the figure from the row's limit
+in the row's unit, positive when the row is met. A band row takes the nearer
+of its two limits. "Extracted core" means the drawn core's extracted netlist
+with the other blocks from their netlists, and "schematic" means that the
+bench holds no drawn block. Rows that print no figure yet are listed as not
+built, and signoff/pending holds them.
 
-.. list-table::
-   :header-rows: 1
+.. include:: rows.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Margin
-     - From
-     - Bench
-   * - Correct decisions of 12 (codes 0, 15 and 31, 2 mV overdrive of
-       either sign, after wake-up)
-     - at least 12
-     - 12
-     - 12
-     - 12
-     - 0
-     - extracted core
-     - ``whole``
-   * - Residual offset sigma over 30 samples (95% upper bound)
-     - at most 2.5 mV (stretch 1.5 mV)
-     - 0.96 mV (1.23)
-     - 0.89 mV (1.14)
-     - 1.08 mV (1.38)
-     - 1.42 mV
-     - extracted core
-     - ``offset``
-   * - Input-referred noise, estimated from .noise (tt, 85 C)
-     - at most 0.5 mV rms
-     - 0.267 mV rms
-     -
-     -
-     - 0.233 mV
-     - extracted core
-     - ``noise``
-   * - Delay at 10 mV overdrive, worse output edge
-     - at most 8 ns
-     -
-     - 2.45 ns
-     -
-     - 5.55 ns
-     - extracted core
-     - ``delay``
-   * - Enable to the first correct decision, worst enable phase
-     - at most 250 ns
-     - 121.4 ns
-     - 124.7 ns
-     - 119.3 ns
-     - 125.3 ns
-     - extracted core
-     - ``wake``
-   * - Supply current at 20 MHz (vdd and ``refh``)
-     - at most 90 uA
-     - 51.5 uA
-     -
-     -
-     - 38.5 uA
-     - extracted core
-     - ``supply``
-   * - Power-down current, every pin, entered from running
-     - at most 1 uA
-     -
-     -
-     - 0.884 uA
-     - 0.116 uA
-     - extracted core
-     - ``powerdown``
-   * - Tail current after slow and fast supply ramps
-     - at least 10 uA
-     - 21.0 uA
-     - 13.1 uA
-     - 31.0 uA
-     - 3.1 uA
-     - extracted core
-     - ``startup``
-   * - Model threshold against the transistors
-     - at most 1 mV
-     - not built
-     -
-     -
-     -
-     - model
-     - pending
-
-The offset sigma is the sample standard deviation of the residual offset found
-by bisection to 0.05 mV, and its upper bound is the one-sided 95% bound of a
-chi-square interval over 30 samples (``python3 -m midlos.stats``, printed at
-the end of the CI run). With mismatch off the residual offset of the extracted
-core is -0.020 mV at tt, +0.057 mV at ss_cold and +0.099 mV at
-ff_hot (``signoff sim`` of bench ``offset`` with ``--samples 0`` on the
-layout of commit 9018eef). The first drawn core showed -0.68 mV at tt from
-unequal wiring on the preamplifier outputs and plates, which the layout now
-balances.
-
-The supply figure is 47.5 uA from vdd and 3.95 uA from ``refh``. The power-down figure sums the currents of vdd, ``refh``, ``refl``
-and ``vin`` after ``en`` has fallen with the clock running, and nearly all of it
-is vdd leakage at ff_hot. The vdd current is still falling when it is averaged
-(0.963 uA over 800 to 1000 ns, 0.916 uA over 1000 to 1200 ns and 0.881 uA over
-1200 to 1400 ns, in a copy of the CI run's ff_hot deck with the two earlier
-averages added), so the figure bounds the settled leakage from above.
-
-Rows of the project's own
--------------------------
-
-These rows cover the review's findings. All are met at every corner.
+The rows measure the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - From
-     - Bench
-   * - Worst tap error over all 32 codes
-     - at most 0.5 mV
-     - 0.327 mV
-     - 0.351 mV
-     - 0.317 mV
-     - schematic
-     - ``string_dc``
-   * - Tap error 47 ns after an input gate at 1.0 V is dumped on the tap
-     - at most 0.1 mV
-     -
-     - 0.0569 mV
-     -
-     - schematic
-     - ``tap_settle``
-   * - Least non-overlap of the input and store switch pairs, at the
-       turn-on level of the half that conducts
-     - at least 0.05 ns
-     - 0.43 ns
-     - 0.64 ns
-     - 0.32 ns
-     - schematic
-     - ``phase``
-   * - Width of ``phi_e``
-     - 2 to 4.5 ns
-     - 2.90 ns
-     - 3.04 ns
-     - 2.97 ns
-     - schematic
-     - ``phase``
-   * - ``phi_l`` falling to the later plate switch half turning off
-     - at least 0.5 ns
-     - 1.29 ns
-     - 1.46 ns
-     - 1.19 ns
-     - schematic
-     - ``phase``
-   * - Tail current 1.5 us after vdd dips to 0.4 V for 1 us with ``en`` high
-     - at least 10 uA
-     - 21.0 uA
-     - 13.1 uA
-     - 31.0 uA
-     - extracted core
-     - ``startup_dip``
-   * - Share of a planted imbalance stored with ``nocal`` high
-     - at most 0.05
-     - 0.0206
-     - 0.0110
-     - 0.0185
-     - extracted core
-     - ``nocal``
-   * - Rising ``phi_l`` edges from ``rdy`` to the release of ``sd``, fewest
-       over the enable phases, below the tap and in the re-wake
-     - at least 2
-     - 2
-     - 2
-     - 2
-     - extracted core
-     - ``wake``, ``wake_below``, ``rewake``
+     - What is measured
+   * - ``main_function_tt``, ``main_function``
+     - Correct decisions of 12 in the whole circuit at codes 0, 15 and 31
+       with 2 mV overdrive of either sign, after wake-up. Each counted
+       decision follows a cycle at the far end of the input range. A margin
+       of 0 means that every decision was correct.
+   * - ``offset_sigma``, ``offset_sigma_stretch``
+     - Residual input-referred offset sigma after offset storage, before any
+       trim, over 30 fixed-seed mismatch samples (see Offset).
+   * - ``noise``
+     - Input-referred noise over both phases, estimated from .noise at
+       85 C (see Noise).
+   * - ``delay``
+     - Strobe edge to ``sd`` at mid-rail with 10 mV overdrive, worse of both
+       output edges.
+   * - ``wake``
+     - Enable to the first correct decision, worst enable phase against the
+       clock.
+   * - ``supply_current``
+     - Average current from vdd and ``refh`` at 20 MHz, enabled and deciding.
+   * - ``powerdown_current``
+     - Current of every pin with ``en`` low, entered from running.
+   * - ``bias_startup``
+     - Tail current after slow (10 us) and fast (10 ns) supply ramps with
+       ``en`` high, lower of both.
+   * - ``model_crossing``
+     - Threshold crossing of the real-number model against the transistors.
+   * - ``tap_error``
+     - Worst tap error over all 32 codes against the ideal taps.
+   * - ``tap_settling``
+     - Tap error 47 ns after an input gate at 1.0 V is dumped on the tap line.
+   * - ``release_false_high``, ``release_follows``
+     - ``sd`` stays low when the latch held a 1 before the release and the
+       release decision is 0, and follows a later 1.
+   * - ``wake_false_high``, ``wake_below_false_high``, ``rewake_false_high``
+     - Time ``sd`` spends high before its first correct decision, above and
+       below the tap and through a re-wake.
+   * - ``wake_release_strobes``, ``wake_below_release_strobes``,
+       ``rewake_release_strobes``
+     - Rising ``phi_l`` edges from ``rdy`` to the release of ``sd``.
+   * - ``startup_false_high``
+     - Time ``sd`` spends high on both supply ramps with the flip-flops and
+       the SR latch tipped to 1, once vdd is within 10% of its final value.
+   * - ``dip_tail_restart``, ``dip_false_high``, ``dip_rdy_follows``,
+       ``dip_rdy_early``, ``dip_rdy_stopped``
+     - Recovery from a dip of vdd to 0.4 V for 1 us with ``en`` high.
+   * - ``phase_nonoverlap``
+     - Least gap between the input and store switch pairs, at the turn-on
+       level of the half that conducts.
+   * - ``phase_equalize_width``
+     - Width of ``phi_e`` at mid-rail.
+   * - ``phase_plate_hold``
+     - ``phi_l`` falling to the later plate switch half turning off.
+   * - ``nocal_stored_share``
+     - Share of a planted preamplifier imbalance that is still stored with
+       ``nocal`` high.
 
-Further rows require a time of 0 ns with ``sd`` falsely high: at the release
-of a stale 1 (``out_release``), during wake-up above and below the tap and
-through a re-wake (``wake``, ``wake_below``, ``rewake``), on both supply ramps
-(``startup``) and through the supply dip (``startup_dip``). The dip bench also
-requires ``rdy`` to be low while the tail current is below half its settled
-value, and ``rdy`` and the release to be high again at its end. Every one of
-these is 0 ns, or a pass, at every corner.
-
-In a second dip run the bench stops the bias loop and charges ``detect`` late
-in the dip. Once the supply is back, ``rdy`` stays high with the tail current
-below half its settled value for 5.6 ns (tt), 12.2 ns (ss_cold) and 0 ns
-(ff_hot) before the stopped-loop detector pulls it low. Row dip_rdy_stopped
-holds this time under 25 ns, half a clock period, because the release needs
-``rdy`` high at two strobes.
+The supply figure is 47.5 uA from vdd and 3.95 uA from ``refh``. The
+power-down figure sums the currents of vdd, ``refh``, ``refl`` and ``vin``
+after ``en`` has fallen with the clock running, and nearly all of it is vdd
+leakage at ff_hot (0.881 uA). The vdd current is still falling when it is
+averaged (0.963 uA over 800 to 1000 ns, 0.916 uA over 1000 to 1200 ns and
+0.881 uA over 1200 to 1400 ns, in a copy of the CI run's ff_hot deck with the
+two earlier averages added), so the figure bounds the settled leakage from
+above.
 
 The wake figure holds the worst enable phase. The bench measures the ``rdy``
 delay in a first run and then places ``en`` so that ``rdy`` arrives 0.3 ns
-before a strobe and 0.5, 2 and 5 ns after one. The re-wake holds ``en`` low for
-200 ns mid-run, with both edges 5 ns after a rising clock edge and the input
-2 mV below the tap.
+before a strobe and 0.5, 2 and 5 ns after one. The re-wake holds ``en`` low
+for 200 ns mid-run, with both edges 5 ns after a rising clock edge and the
+input 2 mV below the tap.
+
+The dip bench requires ``rdy`` to be low while the tail current is below half
+its settled value, and ``rdy`` and the release to be high again at its end.
+The tail current is taken as four times the drain current of the bias output
+device, because probes inside the core stop working once it is extracted. In
+a second dip run the bench stops the bias loop and charges ``detect`` late in
+the dip. Once the supply is back, ``rdy`` stays high with the tail current
+below half its settled value for 5.6 ns (tt), 12.2 ns (ss_cold) and 0 ns
+(ff_hot) before the stopped-loop detector pulls it low. Row
+``dip_rdy_stopped`` holds this time under 25 ns, half a clock period, because
+the release needs ``rdy`` high at two strobes.
+
+Offset
+------
+
+The offset sigma is the sample standard deviation of the residual offset,
+found by bisection to 0.05 mV on the core with its phase generator and tail
+bias. Its upper bound is the one-sided 95% bound of a chi-square interval
+over 30 samples (``python3 -m midlos.stats``, printed at the end of the CI
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of 30 samples
+     - 95% upper bound
+     - Nominal offset, mismatch off
+   * - tt
+     - 0.964 mV
+     - 1.234 mV
+     - -0.020 mV
+   * - ss_cold
+     - 0.891 mV
+     - 1.140 mV
+     - +0.057 mV
+   * - ff_hot
+     - 1.081 mV
+     - 1.383 mV
+     - +0.099 mV
+
+The sigmas and bounds come from the CI run. The nominal offsets come from
+``signoff sim`` of bench ``offset`` with ``--samples 0`` on the layout of
+commit 9018eef, outside CI. The first drawn core showed -0.68 mV at tt from
+unequal wiring on the preamplifier outputs and plates, which the layout now
+balances. Every bound is under the specification's 2.5 mV limit, and every
+sigma is under the stretch goal of 1.5 mV, which gates nothing.
+
+.. figure:: offset.png
+
+   Residual offset of the 30 mismatch samples at each corner, with the
+   sigma and its 95% upper bound (CI run, the ``vos_mv`` line of each
+   sample's log, drawn by ``make plots``).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+from .noise of each phase, and the three parts are added as uncorrelated.
+The row's figure is taken with the 5 kOhm source made noiseless, because the
+source belongs to the TIA. The noise bench then repeats the amplify and
+store phases with the source's thermal noise switched on and prints the same
+estimate beside the row, which is the figure to use when your source has
+5 kOhm of real resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (tt, 85 C, extracted core)
+     - Without the source
+     - With the source
+   * - Amplify phase, at the preamplifier outputs
+     - 0.212 mV
+     - 0.233 mV
+   * - Store phase, the error left on the plates
+     - 0.157 mV
+     - 0.157 mV
+   * - Latch at the start of its evaluation, over 1 GHz (latch netlist)
+     - 0.043 mV
+     - 0.043 mV
+   * - Estimate over both phases
+     - 0.267 mV rms
+     - 0.284 mV rms
+
+The column without the source is the CI run. The column with the source comes
+from one run of the noise bench outside CI (``signoff sim signoff/midlos.toml
+noise --corner tt``), on the revision that added the second pass, and that run
+printed the CI run's figures again for the noiseless column. The source adds
+about 0.096 mV rms in quadrature, all of it in the amplify phase, because
+``vin`` is disconnected during the store.
+
+Two further listings are taken at the preamplifier gates, before the
+preamplifier's own bandwidth, so they bound the input network's share of the
+amplify phase from above. The tap line alone (string, tree and power-down
+switch) gives 0.113 mV, and the whole input network gives 0.456 mV, neither
+band-limited (CI run).
+
+Curves
+------
+
+.. figure:: delay_overdrive.png
+
+   Strobe edge to ``sd`` at mid-rail, worse of both output edges, against the
+   input overdrive at tt, ss_cold and ff_hot. Bench ``delay`` with its
+   overdrive set by ``--at`` (``make delay-sweep``, outside CI, on the
+   revision that made the overdrive a deck parameter). Its run at 10 mV and
+   ss_cold gives the CI run's 2.449 ns. The record is
+   build/records/delay_overdrive.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 mV
+     - 1.77 ns
+     - 2.88 ns
+     - 1.27 ns
+   * - 2 mV
+     - 1.70 ns
+     - 2.72 ns
+     - 1.22 ns
+   * - 5 mV
+     - 1.61 ns
+     - 2.54 ns
+     - 1.17 ns
+   * - 10 mV
+     - 1.55 ns
+     - 2.45 ns
+     - 1.12 ns
+   * - 20 mV
+     - 1.51 ns
+     - 2.41 ns
+     - 1.07 ns
+   * - 50 mV
+     - 1.46 ns
+     - 2.31 ns
+     - 1.05 ns
+
+.. figure:: wake.png
+
+   Wake-up at ss_cold with ``rdy`` arriving 0.3 ns before a strobe, the
+   worst enable phase, and ``vin`` 2 mV above tap 15. ``sd`` rises at the
+   third rising ``phi_l`` edge after ``rdy``, 124.7 ns after ``en`` (run 1 of
+   bench ``wake`` in the CI run, drawn by ``make plots``).
+
+.. figure:: gmid.png
+
+   gm/ID of sg13_lv devices at tt against current density, from the
+   generated tables (``make tables``, then ``make plots``).
 
 Crossings
 ---------
@@ -409,33 +595,6 @@ The release column is a pass when no stale 1 reaches ``sd`` at the release
 and ``sd`` follows a later 1 (bench ``out_release``). The false-high column is
 the time ``sd`` spends high on both supply ramps (bench ``startup``).
 
-Noise
------
-
-ngspice has no periodic noise analysis, so the noise figure is an estimate
-from .noise of each phase with the 5 kOhm source made noiseless, and the three
-parts are added as uncorrelated. The source's own noise belongs to the TIA, so
-the row leaves it out.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part (tt, 85 C, extracted core)
-     - Input-referred rms
-   * - Amplify phase, at the preamplifier outputs
-     - 0.212 mV
-   * - Store phase, the error left on the plates
-     - 0.157 mV
-   * - Latch at the start of its evaluation, over 1 GHz (latch netlist)
-     - 0.043 mV
-   * - Tap line alone (string, tree, power-down switch), not band-limited
-     - 0.113 mV
-   * - Whole input network at the preamplifier gates, not band-limited
-     - 0.456 mV
-
-The last two rows are taken before the preamplifier's own bandwidth, so they
-bound the input network's share of the amplify phase from above.
-
 Layout of the core
 ------------------
 
@@ -452,10 +611,12 @@ strips between dummies. Every port is labelled on metal in the top cell.
 
    * - Check (CI run, ``signoff run signoff/midlos_core.toml``)
      - Result
-   * - Kit DRC
+   * - Kit DRC (density and antenna rules not run)
      - no violation
    * - LVS (Magic extraction, netgen)
      - 62 devices and 17 ports match
+   * - Extraction (capacitance only)
+     - 490.7 fF of wiring capacitance, no wire resistance
    * - Core alone, 8 decisions at a 0.73 V tap with 2 mV overdrive, after
        a cycle at the opposite extreme of the input range
      - 8 at tt, ss_cold and ff_hot
@@ -471,19 +632,270 @@ strips between dummies. Every port is labelled on metal in the top cell.
    the top, preamplifier row, switch and latch rows (NMOS, then PMOS), supply
    straps and the load resistors at the right.
 
-Curves
-------
+Real-number model
+-----------------
 
-.. figure:: gmid.png
+model/midlos_model.sv is a real-number SystemVerilog model of the slicer for
+system simulation and for records too long for transistors. ``vin``,
+``refh`` and ``refl`` are ``real`` ports and the rest are logic. It follows
+these equations:
 
-   gm/ID of sg13_lv devices at tt against current density, from the
-   generated tables (``make tables``, then ``make plots``).
+- Tap k is refl + k (refh - refl)/32 plus the tap error of code k.
+- At each rising ``clk`` edge with ``en`` high, the decision is 1 when
+  ``vin`` plus a Gaussian noise exceeds the tap plus the offset. With
+  ``nocal`` high the raw offset is used in place of the residual one.
+- ``sd`` takes the decision after the delay, but only once it reaches ``sd``
+  no earlier than the wake-up time after ``en`` rose.
+- ``rdy`` rises the ready time after ``en``. ``en`` low clears ``sd`` and
+  ``rdy`` at once and drops any update still on its way.
 
-.. figure:: wake.png
+The model reads its parameters from a text file given as
+``+midlos_model=FILE``, one ``name = value`` line each, and it stops with an
+error when the file is missing or garbled or lacks a parameter. Bench
+``model`` writes that file at every corner from simulations of the blocks
+(the string's 32 taps at DC, the core's residual offset with mismatch off and
+its raw offset with ``nocal`` high, the delay at 10 mV overdrive and the
+wake-up at the worst enable phase), each in its own ngspice run.
 
-   Wake-up at ss_cold with ``rdy`` arriving 0.3 ns before a strobe, the
-   worst enable phase, and ``vin`` 2 mV above tap 15 (run 1 of bench
-   ``wake`` in the CI run, drawn by ``python3 -m midlos.plots wake``).
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Residual offset ``offset_mv``, mismatch off
+     - MODEL_OFFSET_TT
+     - MODEL_OFFSET_SS
+     - MODEL_OFFSET_FF
+   * - Raw offset ``raw_offset_mv``, mismatch off
+     - MODEL_RAW_TT
+     - MODEL_RAW_SS
+     - MODEL_RAW_FF
+   * - Delay ``delay_ns``
+     - MODEL_DELAY_TT
+     - MODEL_DELAY_SS
+     - MODEL_DELAY_FF
+   * - Wake-up ``wake_ns``
+     - MODEL_WAKE_TT
+     - MODEL_WAKE_SS
+     - MODEL_WAKE_FF
+   * - Ready ``rdy_ns``
+     - MODEL_RDY_TT
+     - MODEL_RDY_SS
+     - MODEL_RDY_FF
+   * - Largest tap error
+     - MODEL_TAP_TT
+     - MODEL_TAP_SS
+     - MODEL_TAP_FF
+
+The noise is off (``noise_mv = 0``) in these files, because ngspice's
+devices are silent in a transient and the model must match them. For records
+you set it from the noise row.
+
+The same bench then finds the model's threshold crossing at codes 0, 15 and
+31 in Icarus by bisection to 0.001 mV, and the crossing of the whole slicer on
+transistors at the same codes, by bisection to 0.05 mV in one continuous
+transient for each code (one ngspice process each, stopped after every
+decision to set the next input). Every counted transistor decision follows a
+decision at 0.65 V. Row ``model_crossing`` takes the worst difference of the
+three codes and must be 1 mV or less at tt.
+
+.. list-table:: Crossings against the ideal tap (mV)
+   :header-rows: 1
+
+   * - Code
+     - Model, tt
+     - Transistors, tt
+     - Model, ss_cold
+     - Transistors, ss_cold
+     - Model, ff_hot
+     - Transistors, ff_hot
+   * - 0
+     - CROSS_M0_TT
+     - CROSS_T0_TT
+     - CROSS_M0_SS
+     - CROSS_T0_SS
+     - CROSS_M0_FF
+     - CROSS_T0_FF
+   * - 15
+     - CROSS_M15_TT
+     - CROSS_T15_TT
+     - CROSS_M15_SS
+     - CROSS_T15_SS
+     - CROSS_M15_FF
+     - CROSS_T15_FF
+   * - 31
+     - CROSS_M31_TT
+     - CROSS_T31_TT
+     - CROSS_M31_SS
+     - CROSS_T31_SS
+     - CROSS_M31_FF
+     - CROSS_T31_FF
+   * - Worst difference
+     - CROSS_ERR_TT
+     -
+     - CROSS_ERR_SS
+     -
+     - CROSS_ERR_FF
+     -
+
+The transistors cross 0.1 to 0.27 mV above the model at every code. The store
+keeps a small memory of the previous cycle's input, about 0.15 to 0.2% of its
+step, which the model leaves out. With a cycle at 1.0 V before each decision
+in place of 0.65 V, the transistor crossing at code 15 and tt moved from
++0.137 mV to -0.41 mV (one-off runs outside the bench).
+
+Records from the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` runs the model from the tt parameter file of the last
+model run. The threshold of every code is found by bisection with the noise
+off. With a seeded Gaussian noise equal to the noise row (0.267 mV rms at tt,
+85 C) it also counts the ones of 1000 decisions at each input from -1 mV to
++1 mV about tap 15, in steps of 0.1 mV. The results are in
+build/records/model_thresholds.csv and model_noise.csv.
+
+RECORDS_TEXT
+
+.. figure:: model_thresholds.png
+
+   Threshold of all 32 codes from the model at tt and its error against the
+   ideal tap (``make model-records``).
+
+.. figure:: model_noise.png
+
+   Probability of a one against the input about tap 15, from the model with
+   0.267 mV rms of seeded input noise, beside the Gaussian it should follow
+   (``make model-records``).
+
+Test sequencer
+--------------
+
+``midlos_seq`` (rtl/midlos_seq.sv) is synthesised to the kit's standard
+cells and runs on ``vddd``. It sits between the pins and the slicer's code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk``, ``en``, ``rdy``, ``sd``
+     - in
+     - The slicer's clock, enable, ready flag and decision.
+   * - ``test``
+     - in
+     - Test mode while high.
+   * - ``code_pin[4:0]``
+     - in
+     - Threshold code in normal mode.
+   * - ``code[4:0]``
+     - out
+     - Code to the slicer's string.
+   * - ``so``
+     - out
+     - Serial result of the test mode.
+
+With ``test`` low the sequencer is held in reset and ``code`` follows
+``code_pin`` through a multiplexer, so the code reaches the string with no
+clock delay. ``en`` low, ``rdy`` low or ``test`` low resets it at once, and
+the release is synchronised over two rising clock edges. ``nocal`` does not
+pass through the sequencer.
+
+With ``test`` high the sequencer steps the code from 0 to 31. It samples
+``sd`` on the falling clock edge, 25 ns after the decision's rising edge,
+which leaves 17 ns after the slowest delay of 8 ns. When the code steps at a
+rising edge, the decision of that edge still belongs to the old code, the next
+two are discarded while the tap line settles, and the following 64 are
+counted, so each code takes 67 cycles and a sweep takes 2144 cycles
+(107.2 us at 20 MHz).
+
+The sweep reports the first code that counts 32 or fewer ones, which is the
+50% code. Found is high only when that code is 1 to 31, because the code
+below it then counted more than 32. If code 0 already counts 32 or fewer, the
+frame carries found low and code 0 (input below range), and if no code does,
+found low and code 31 (input above range).
+
+The frame leaves on ``so`` from a flip-flop, one bit a clock cycle, changing
+just after rising edges, so you sample it on the falling edge. It starts at
+the rising edge that ends code 31 and is shifted out during the first eight
+cycles of the next sweep. The first start bit comes about 2146 rising edges
+after ``en``, ``rdy`` and ``test`` are all high, and a new frame follows
+every sweep while ``test`` stays high.
+
+::
+
+    clk    _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+    so     ___|‾‾‾|‾‾‾|‾‾‾|___|___|‾‾‾|___|_______
+    bit        start  F   c4  c3  c2  c1  c0 stop   (idle low)
+               (example frame: found, code 10110 = 22)
+
+.. list-table:: Frame
+   :header-rows: 1
+
+   * - Bit
+     - Value
+   * - 0
+     - Start bit, high. The line idles low, so the first high bit after reset
+       is a start bit.
+   * - 1
+     - Found flag.
+   * - 2 to 6
+     - Code, MSB (``code[4]``) first.
+   * - 7
+     - Stop bit, low.
+
+To screen the raw offset, you hold ``nocal`` high during a test sweep, and the
+reported code moves by the raw offset divided by the 2 mV step.
+
+.. list-table:: Sequencer checks
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Self-checking Icarus bench around the model, rows
+       ``sequencer_bench_failures`` and ``sequencer_bench_checks``
+     - SEQ_FAILURES failures in SEQ_CHECKS frame checks
+     - CI, bench ``seq``
+   * - Reset test, row ``sequencer_reset_unknowns``
+     - SEQ_UNKNOWN unknown outputs
+     - CI, bench ``seq``
+   * - Routed setup and hold slack at the slow corner, 5% derate
+     - FLOW_SETUP_SLOW ns, FLOW_HOLD_SLOW ns
+     - CI, bench ``flow``
+   * - Routed setup and hold slack at the fast corner, 5% derate
+     - FLOW_SETUP_FAST ns, FLOW_HOLD_FAST ns
+     - CI, bench ``flow``
+   * - Detailed-route violations
+     - FLOW_ROUTE
+     - CI, bench ``flow``
+   * - Planted fault ``seq_count_limit`` (count compared with 33)
+     - FAULT_SEQ
+     - CI, faults check
+
+The bench drives the model with seeded input noise (0.6 mV rms, the input
+0.5 mV below a threshold) so that counts between 0 and 64 occur. Its cases
+are thresholds below tap 0, just under taps 0, 15 and 31, above tap 31 and
+just under every tap, one code with ``nocal`` low and high on a model with a
+7.0 mV raw offset, and an enable with ``test`` already high. Scripted ``sd``
+streams make codes 0, 10 and 31 count exactly 32 and exactly 33 ones, so the
+found rule's boundary and the counting window are both tested. Every frame is
+checked against the frame that the bench's own counts give and against the
+expected frame.
+
+The flow script (``python3 -m midlos.flow``, configuration in flow/) takes
+the sequencer through the kit's stock OpenROAD flow with its slow and fast
+corners and times the routed design with each corner's Liberty loaded alone.
+The worst setup path runs from ``test`` to ``code`` through the multiplexer,
+set by the port budgets (inputs valid 5 ns after the edge, ``code`` valid
+10 ns after it). The worst hold path runs from ``code_pin`` to ``code``.
+
+In benches ``whole`` and ``wake`` the sequencer's synthesised netlist
+(SEQ_CELLS cells, SEQ_TRANSISTORS transistors, written by ``make seq-netlist``
+in every CI run and never committed) sits between the code pins and the
+slicer on its own ``vddd`` supply, with ``test`` low.
 
 Known limits
 ------------
@@ -491,9 +903,10 @@ Known limits
 On a slow supply ramp ``rdy`` rises when the bias loop has started, near
 0.5 V of supply at tt, so with the clock running the output can be released
 while the supply is still below its range. On a 10 ns ramp with the flip-flops
-and the SR latch forced to 1, ``sd`` can show a glitch of about 2 ns while the
-supply passes 0.6 to 0.9 V (printed as ``sd_ramp_fast_ns`` by bench
-``startup``). It is low once the supply is within 10% of its final value.
+and the SR latch forced to 1, ``sd`` can show a glitch while the supply passes
+0.6 to 0.9 V. Bench ``startup`` prints its length as ``sd_ramp_fast_ns``
+(1.36 ns at tt, 2.53 ns at ss_cold and 0.21 ns at ff_hot in the CI run).
+``sd`` is low once the supply is within 10% of its final value.
 
 The core's extraction holds 490.7 fF of wiring capacitance and no wire
 resistance, so the extracted figures leave out the RC delay of the core's own
@@ -502,5 +915,16 @@ routing.
 The tap settling row has its thinnest margin at the ss_high_cold crossing,
 0.0964 mV against 0.1 mV.
 
-The real-number model, the test sequencer and its flow are not built yet, and
-signoff/pending lists their rows.
+The noise figure is an estimate from .noise of each phase, because ngspice
+has no periodic noise analysis, and it leaves out the low-frequency
+cancellation of the offset store.
+
+The model has no memory of the previous cycle's input, which moves the
+transistor crossing by up to about 0.3 mV (see Real-number model).
+
+Only benches ``whole`` and ``wake`` hold the sequencer's transistor netlist.
+The other whole-slicer benches (``wake_below``, ``rewake``, ``delay``,
+``supply``, ``powerdown``, ``startup`` and ``startup_dip``) drive the slicer's
+code directly, because the sequencer's 1942 transistors make a run about four
+times longer and, with ``test`` low, the sequencer only passes ``code_pin``
+through. Its ``vddd`` current is not part of the supply or power-down rows.

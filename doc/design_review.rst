@@ -92,8 +92,12 @@ Findings on the plan
        tap 0.
      - minor
      - Found only when code k counts 32 or fewer ones and code k - 1 counted
-       more.
-     - The sequencer and its bench are not built yet (pending).
+       more. Otherwise found is low with code 0 (below range) or code 31
+       (above range).
+     - Bench ``seq`` (rows sequencer_bench_failures and
+       sequencer_bench_checks): thresholds below tap 0, just under taps 0, 15
+       and 31, above tap 31 and under every tap, each against its expected
+       frame.
 
 Cases from the second review
 ----------------------------
@@ -238,12 +242,17 @@ No limit was eased.
    * - F11
      - The sequencer acts in every run, yet no whole-circuit bench holds it.
      - serious
-     - The whole-circuit benches will hold its synthesised netlist.
-     - Open: the sequencer is not built yet (pending).
+     - Benches ``whole`` and ``wake`` hold the sequencer's synthesised netlist
+       in the kit's standard cells on ``vddd``, with ``test`` low and the code
+       entering at ``code_pin``. ``make seq-netlist`` writes it from the flow's
+       synthesis in every CI run.
+     - Rows main_function_tt, main_function, wake, wake_false_high and
+       wake_release_strobes at every corner.
    * - F12
      - A noiseless model counts 0 or 64 ones at every code, so a sequencer
        that compares with 33 instead of 32 passes.
      - serious
-     - Seed the model's input noise and add codes that count exactly 32 and
-       33 ones.
-     - Open: the model and the sequencer are not built yet (pending).
+     - The model's input noise is seeded, and scripted ``sd`` streams make
+       codes 0, 10 and 31 count exactly 32 and exactly 33 ones.
+     - Bench ``seq`` and the planted fault seq_count_limit (a count compared
+       with 33), which the bench must catch.

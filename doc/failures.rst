@@ -234,3 +234,30 @@ Noise of the latch at a metastable point
    because that point has the input pair in triode, so the input-referred
    noise read 11 V. The bench now holds the precharged internal nodes at
    0.9 vdd, which biases the input pair as it is while it integrates.
+
+Model and sequencer
+-------------------
+
+Model outputs after enable fell
+   The first model scheduled ``rdy`` and each decision with a plain delayed
+   assignment, so a pulse on ``en`` shorter than the ready time raised ``rdy``
+   with ``en`` low, and a decision still on its way when ``en`` fell set
+   ``sd`` high in power-down. Each delayed update now carries the count of
+   enables and is dropped when ``en`` has fallen since. The case is kept in
+   tests/cases/model_powerdown_tb.sv.
+
+Sequencer netlist without its cells
+   signoff includes a cell's netlist as it is, so the first Yosys-written
+   subcircuit of the sequencer stopped ngspice on ``unknown subckt:
+   sg13g2_inv_1``. ``make seq-netlist`` now copies the kit's subcircuits of
+   the cells that it uses into the netlist.
+
+Wake bench ten times slower with the sequencer
+   With the sequencer's 1942 transistors in the matrix, the first 320 ns of
+   the wake bench at ss_cold had not finished after 10 minutes with ngspice's
+   default Sparse 1.3 solver, against 26 s for the slicer alone. KLU ran the
+   first run in about 2 minutes, so benches ``whole`` and ``wake`` select KLU.
+   It must be a netlist option (``.options klu``), because ``reset`` between
+   the wake bench's runs drops an option set in ``.control`` and the second
+   run fell back to Sparse 1.3. KLU is not used in the noise bench, where it
+   breaks .noise.

@@ -1,0 +1,623 @@
+"""Real-number model against the transistors."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import spice
+from .offset import Core, Session
+from .search import SearchError, bisect_threshold, worst
+from .wake import NAMES as WAKE_NAMES, last_enable, wake_time
+from .waveform import WaveformError, crossings, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = [ROOT / "model/midlos_model.sv", ROOT / "model/threshold_tb.sv"]
+BENCHES = ROOT / "benches"
+SLICER = ROOT / "ip/midlos_slicer.spice"
+
+REFL = 0.700
+REFH = 0.764
+TAPS = 32
+CODES = (0, 15, 31)
+PERIOD_NS = 50.0
+READ_NS = 20.0
+CORES = 4
+
+SCALARS = ("offset_mv", "raw_offset_mv", "delay_ns", "wake_ns", "rdy_ns", "noise_mv")
+TAP_ERRORS = tuple(f"tap_error_mv_{code}" for code in range(TAPS))
+PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+MODEL_WINDOW_MV = 5.0
+MODEL_RESOLUTION_MV = 0.001
+WINDOW_MV = 5.0
+WIDEN_MV = (20.0,)
+RESOLUTION_MV = 0.05
+
+# Each counted decision at the transistors follows one decision at this input
+PRECONDITION_V = 0.65
+FIRST_STROBE_NS = 360.0
+MAX_DECISIONS = 24
+STEP_NS = 0.5
+
+SLICER_INCLUDE = ".include ../ip/midlos_slicer.spice"
+STRING_ERROR = re.compile(r"^code(\d+) error_mv = (\S+)\s*$", re.M)
+MISMATCH = re.compile(r"_(mismatch|stat)\b", re.I)
+
+
+class ModelError(RuntimeError):
+    """The model or its parameters cannot give a figure."""
+
+
+def ideal_tap(code):
+    return REFL + code * (REFH - REFL) / TAPS
+
+
+# Parameter file
+
+def write_parameters(path, parameters):
+    """Write one 'name = value' line a parameter, in the order the model lists them."""
+    names = list(SCALARS) + list(TAP_ERRORS)
+    missing = [name for name in names if name not in parameters]
+    if missing:
+        raise ModelError("no value for " + ", ".join(missing))
+    unknown = sorted(set(parameters) - set(names) - {"seed"})
+    if unknown:
+        raise ModelError("unknown parameters " + ", ".join(unknown))
+    lines = []
+    for name in names:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}")
+        lines.append(f"{name} = {value:.6f}")
+    if "seed" in parameters:
+        lines.append(f"seed = {int(parameters['seed'])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Read a parameter file; every parameter must be there exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} is missing")
+    known = set(SCALARS) | set(TAP_ERRORS) | {"seed"}
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = PARAMETER_LINE.match(line)
+        if not match:
+            raise ModelError(f"{path}:{number}: cannot read {line!r}")
+        name, text = match.groups()
+        if name not in known:
+            raise ModelError(f"{path}:{number}: unknown parameter {name}")
+        if name in parameters:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: {text!r} is not a number") from error
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} is {text}")
+        parameters[name] = value
+    missing = [name for name in SCALARS + TAP_ERRORS if name not in parameters]
+    if missing:
+        raise ModelError(f"{path} lacks " + ", ".join(missing))
+    return parameters
+
+
+# Model in Icarus
+
+def read_model_output(text, decisions):
+    """Number of ones that the threshold bench printed for a run of decisions."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(decisions|ones) = (\S+)$", line.strip())
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = int(match.group(2))
+        except ValueError as error:
+            raise ModelError(f"garbled model output: {line.strip()!r}") from error
+    missing = [name for name in ("decisions", "ones") if name not in values]
+    if missing:
+        raise ModelError("the model printed no " + " or ".join(missing))
+    if values["decisions"] != decisions:
+        raise ModelError(f"the model ran {values['decisions']} decisions, {decisions} asked")
+    if not 0 <= values["ones"] <= decisions:
+        raise ModelError(f"the model counted {values['ones']} ones in {decisions} decisions")
+    return values["ones"]
+
+
+def skip_strobes(parameters):
+    """Strobes to pass after enable before the model's decisions reach sd."""
+    delay, wake = parameters["delay_ns"], parameters["wake_ns"]
+    if not 0 <= delay < READ_NS:
+        raise ModelError(f"delay_ns {delay} does not fit before sd is read {READ_NS} ns after a strobe")
+    if wake < 0:
+        raise ModelError(f"wake_ns {wake} is negative")
+    return math.ceil(wake / PERIOD_NS) + 1
+
+
+class ModelBench:
+    """The model in its threshold bench, compiled once by Icarus."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.image = self.folder / "threshold.vvp"
+        self.runs = 0
+        command = ["iverilog", "-g2012", "-o", str(self.image)] + [str(path) for path in MODEL_SOURCES]
+        done = self._call(command)
+        if done.returncode != 0:
+            raise ModelError("iverilog failed:\n" + done.stdout + done.stderr)
+
+    @staticmethod
+    def _call(command):
+        try:
+            return subprocess.run(command, capture_output=True, text=True)
+        except FileNotFoundError as error:
+            raise ModelError(f"{command[0]} is not on PATH") from error
+
+    def count_ones(self, parameter_file, vin, code, decisions, skip):
+        """Run the model and return how many of its decisions read high."""
+        self.runs += 1
+        done = self._call(["vvp", "-n", str(self.image), f"+midlos_model={parameter_file}",
+                           f"+vin={vin:.9f}", f"+code={code}", f"+skip={skip}",
+                           f"+decisions={decisions}"])
+        output = done.stdout + done.stderr
+        if done.returncode != 0 or "FATAL" in output:
+            fatal = [line for line in output.splitlines() if "FATAL" in line or "midlos_model" in line]
+            raise ModelError(f"vvp failed (exit {done.returncode}): "
+                             + ("; ".join(fatal) if fatal else output[-500:]))
+        return read_model_output(done.stdout, decisions)
+
+    def crossing(self, parameter_file, code, log=None):
+        """Input at which the noise-free model turns high, in mV from the ideal tap."""
+        parameters = read_parameters(parameter_file)
+        if parameters["noise_mv"] != 0:
+            raise ModelError(f"{parameter_file} has noise on; a crossing needs noise_mv = 0")
+        skip = skip_strobes(parameters)
+
+        def decide(input_mv):
+            vin = ideal_tap(code) + input_mv * 1e-3
+            return self.count_ones(parameter_file, vin, code, 1, skip) == 1
+
+        return bisect_threshold(decide, -MODEL_WINDOW_MV, MODEL_WINDOW_MV, MODEL_RESOLUTION_MV,
+                                widen=WIDEN_MV, log=log)
+
+
+# Decks from the project's benches
+
+def check_header(header):
+    """Library sections of a model header, which must carry no mismatch."""
+    path = Path(header)
+    if not path.is_file():
+        raise ModelError(f"model header {path} is missing")
+    sections = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if MISMATCH.search(line):
+            raise ModelError(f"{path} carries mismatch ({line.strip()}); "
+                             "the model takes nominal parameters, so run it without samples")
+        if fields[0].lower() == ".lib" and len(fields) == 3:
+            sections.append(fields[2])
+    if not sections:
+        raise ModelError(f"{path} holds no .lib section")
+    return sections
+
+
+def slicer_body():
+    """The slicer's top level without its .include lines, which the netlist replaces."""
+    lines = SLICER.read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def bench_deck(name, header, netlist, slicer=True, edits=()):
+    """A deck of benches/ that includes the corner's header and cells instead of ip/.
+
+    Each edit is a (old, new) pair whose old text must occur exactly once.
+    """
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise ModelError(f"bench {path} is missing")
+    title, _, body = path.read_text().partition("\n")
+    includes = f".include {header}\n.include {netlist}\n"
+    if slicer:
+        if body.count(SLICER_INCLUDE) != 1:
+            raise ModelError(f"{path} does not include the slicer once as {SLICER_INCLUDE!r}")
+        body = body.replace(SLICER_INCLUDE, slicer_body())
+    for old, new in edits:
+        if body.count(old) != 1:
+            raise ModelError(f"{path} no longer holds {old.splitlines()[0]!r} exactly once")
+        body = body.replace(old, new)
+    return f"{title}\n{includes}{body}"
+
+
+def run_deck(deck, folder):
+    """Run one batch deck in its folder and keep its output there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    output = spice.run(deck, folder)
+    (folder / "run.log").write_text(output)
+    return output
+
+
+# Parameter runs
+
+def read_tap_errors(text):
+    """The 32 tap errors in mV that the string bench echoes, in code order."""
+    errors = {}
+    for code, value in STRING_ERROR.findall(text):
+        code = int(code)
+        if code in errors:
+            raise ModelError(f"tap {code} printed twice")
+        try:
+            errors[code] = float(value)
+        except ValueError as error:
+            raise ModelError(f"tap {code} error {value!r} is not a number") from error
+    missing = [code for code in range(TAPS) if code not in errors]
+    if missing:
+        raise ModelError("no tap error for codes " + ", ".join(map(str, missing)))
+    if len(errors) != TAPS:
+        raise ModelError(f"{len(errors)} tap errors printed, {TAPS} expected")
+    return [errors[code] for code in range(TAPS)]
+
+
+def tap_errors(header, netlist, folder, log):
+    """Error of each of the 32 taps against the ideal taps at DC, in mV."""
+    errors = read_tap_errors(run_deck(bench_deck("string_dc", header, netlist, slicer=False), folder))
+    worst_code, worst_error = worst({code: abs(error) for code, error in enumerate(errors)})
+    log(f"worst tap error {errors[worst_code]:+.4f} mV at code {worst_code}")
+    return {"tap_errors": errors, "tap_error_max_mv": worst_error}
+
+
+def offset(header, netlist, vdd, folder, log):
+    """Residual offset of the core with mismatch off, in mV."""
+    folder.mkdir(parents=True, exist_ok=True)
+    core = Core(header, netlist, vdd, folder)
+    try:
+        vos_mv, tap_mv = core.crossing(log=log)
+    finally:
+        core.close()
+    log(f"residual offset {vos_mv:+.4f} mV against a tap {tap_mv:+.4f} mV from 732 mV")
+    return {"offset_mv": vos_mv}
+
+
+def raw_offset(header, netlist, vdd, folder, log):
+    """Offset of the preamplifier with nocal high, in mV."""
+    folder.mkdir(parents=True, exist_ok=True)
+    core = Core(header, netlist, vdd, folder)
+    try:
+        core.set(nocal=True)
+        raw, gain = core.raw_offset()
+    finally:
+        core.close()
+    log(f"raw offset {raw:+.4f} mV at a preamplifier gain of {gain:.2f}")
+    return {"raw_offset_mv": raw}
+
+
+def delay(header, netlist, vdd, folder, log):
+    """Strobe to sd at mid-rail at 10 mV overdrive, worse edge, in ns."""
+    output = run_deck(bench_deck("delay", header, netlist), folder)
+    values = spice.parse_values(output, ["sd_before", "t_rise_ns", "t_fall_ns", "t_ns"])
+    if values["sd_before"] > vdd / 2:
+        raise ModelError(f"sd is high at {values['sd_before']:.3f} V before the 10 mV step")
+    for edge in ("t_rise_ns", "t_fall_ns"):
+        if not 0 < values[edge] < READ_NS:
+            raise ModelError(f"{edge} of {values[edge]} ns lies outside 0 to {READ_NS} ns")
+    log(f"delay {values['t_rise_ns']:.3f} ns rising, {values['t_fall_ns']:.3f} ns falling")
+    return {"delay_ns": max(values["t_rise_ns"], values["t_fall_ns"])}
+
+
+# Keep the reference run and the first enable phase of benches/wake.sp (rdy 0.3 ns ahead
+# of a strobe, which waits an extra cycle) and drop its re-wake.
+WAKE_EDITS = (
+    ("foreach offset -0.3n 0.5n 2n 5n", "foreach offset -0.3n"),
+)
+WAKE_CUT = "* Wake again after 200 ns of power-down"
+WAKE_RUNS = ("wake_above_ref", "wake_above_1")
+
+
+def ready_time(waves):
+    """Time from the last rise of en to the next rise of rdy."""
+    enable = last_enable(waves)
+    ready = crossings(waves["time"], waves["rdy"], waves["en"].max() / 2, "rise")
+    ready = ready[ready > enable]
+    if ready.size == 0:
+        raise WaveformError("rdy never rises after the last enable")
+    return float(ready[0]) - enable
+
+
+def wake(header, netlist, vdd, folder, log):
+    """Enable to the first correct decision and enable to rdy, in ns."""
+    deck = bench_deck("wake", header, netlist, edits=WAKE_EDITS)
+    head, cut, tail = deck.partition(WAKE_CUT)
+    if not cut or ".endc" not in tail:
+        raise ModelError(f"benches/wake.sp no longer holds {WAKE_CUT!r} ahead of .endc")
+    deck = head + tail[tail.index(".endc"):]
+    run_deck(deck, folder)
+
+    wakes, readies = {}, {}
+    for run in WAKE_RUNS:
+        waves = read_wrdata(folder / f"{run}.txt", WAKE_NAMES)
+        wakes[run], early = wake_time(waves)
+        readies[run] = ready_time(waves)
+        log(f"{run}: wake {wakes[run] * 1e9:.2f} ns, rdy {readies[run] * 1e9:.2f} ns, "
+            f"sd high before {early * 1e9:.2f} ns")
+    _, wake_s = worst(wakes)
+    _, ready_s = worst(readies)
+    return {"wake_ns": wake_s * 1e9, "rdy_ns": ready_s * 1e9}
+
+
+# Transistor crossing
+
+def code_sources(code):
+    """Code pin sources of one code, each through 100 Ohm."""
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vcode{bit} code{bit}_src 0 {level}")
+        lines.append(f"rcode{bit} code{bit}_src code{bit} 100")
+    return "\n".join(lines)
+
+
+def crossing_deck(header, netlist, code):
+    """The whole slicer at one code with vin left to alter between decisions."""
+    return f"""midlos slicer crossing at code {code}
+.include {header}
+.include {netlist}
+{slicer_body()}
+
+* Supply and references
+vdd vdd 0 {{vdd}}
+vrefh refh_src 0 {REFH}
+rrefh refh_src refh 50
+vrefl refl_src 0 {REFL}
+rrefl refl_src refl 50
+
+* Clock, rising at 10 ns + 50 ns * k
+vclk clk_src 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 24.5n 50n)
+rclk clk_src clk 100
+
+* Enable after 20 ns, nocal low
+ven en_src 0 pwl(0 0 20n 0 20.5n {{vdd}})
+ren en_src en 100
+vnocal nocal_src 0 0
+rnocal nocal_src nocal 100
+{code_sources(code)}
+
+* Input through the TIA's 5 kOhm
+vin vin_src 0 {PRECONDITION_V}
+rin vin_src vin 5k
+
+xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
+
+* Seed the store NOR stacks, as in the whole-circuit bench
+.nodeset v(xslicer.xphase.c1nor)={{vdd}} v(xslicer.xphase.c2nor)={{vdd}}
+
+* Output load, a kit flip-flop and 20 fF
+xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
+cload sd 0 20f
+
+.options reltol=1e-4
+.control
+option num_threads=1
+save v(sd)
+.endc
+.end
+"""
+
+
+class LoggedSession(Session):
+    """A pipe-mode session that keeps ngspice's output in a file."""
+
+    def __init__(self, deck, folder):
+        self.log_path = Path(folder) / "session.log"
+        self.log_path.write_text("")
+        super().__init__(deck, folder)
+
+    def run(self, *commands):
+        try:
+            text = super().run(*commands)
+        except spice.SpiceError as error:
+            with self.log_path.open("a") as log:
+                log.write(f"{error}\n")
+            raise
+        with self.log_path.open("a") as log:
+            log.write(text)
+        return text
+
+
+class Slicer:
+    """One continuous transient of the whole slicer, stopped after every strobe.
+
+    Each counted decision follows a decision at PRECONDITION_V, so every one
+    starts from sd low and the same input history.
+    """
+
+    def __init__(self, header, netlist, vdd, code, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "crossing.sp").write_text(crossing_deck(header, netlist, code))
+        self.vdd = vdd
+        self.code = code
+        self.strobe_ns = FIRST_STROBE_NS
+        self.started = False
+        self.decisions = 0
+        self.session = LoggedSession(folder / "crossing.sp", folder)
+
+    def advance(self, until_ns):
+        """Run to a time and return sd there."""
+        start = "resume" if self.started else \
+            f"tran {STEP_NS}n {FIRST_STROBE_NS + 2 * PERIOD_NS * MAX_DECISIONS}n"
+        self.started = True
+        text = self.session.run(
+            "delete all",
+            f"stop when time = {until_ns}n",
+            start,
+            "let sd_now = v(sd)[length(time) - 1]",
+            "let time_now = time[length(time) - 1] * 1e9",
+            "print sd_now time_now")
+        values = spice.parse_values(text, ["sd_now", "time_now"])
+        if abs(values["time_now"] - until_ns) > 1e-3:
+            raise spice.SpiceError(f"the transient stopped at {values['time_now']} ns, "
+                                   f"not at {until_ns} ns")
+        return values["sd_now"]
+
+    def level(self, sd, when):
+        if sd > 0.8 * self.vdd:
+            return True
+        if sd < 0.2 * self.vdd:
+            return False
+        raise SearchError(f"sd undecided at {sd:.3f} V {when}")
+
+    def decide(self, input_mv):
+        """One counted decision; True when the slicer reads vin above its tap."""
+        if self.decisions == MAX_DECISIONS:
+            raise SearchError(f"no crossing at code {self.code} after {MAX_DECISIONS} decisions")
+        self.decisions += 1
+        vin = ideal_tap(self.code) + input_mv * 1e-3
+        strobe = self.strobe_ns
+        before = self.advance(strobe - PERIOD_NS + READ_NS)
+        if self.level(before, f"after the decision at {PRECONDITION_V} V"):
+            raise SearchError(f"sd reads high at {PRECONDITION_V} V at code {self.code}")
+        self.session.run(f"alter vin dc = {vin:.7f}")
+        after = self.advance(strobe + READ_NS)
+        self.session.run(f"alter vin dc = {PRECONDITION_V}")
+        self.strobe_ns += 2 * PERIOD_NS
+        return self.level(after, f"{READ_NS} ns after the strobe at {strobe} ns")
+
+    def close(self):
+        self.session.close()
+
+
+def transistor_crossing(header, netlist, vdd, code, folder, log):
+    """Input at which the whole slicer turns high, in mV from the ideal tap."""
+    slicer = Slicer(header, netlist, vdd, code, folder)
+    try:
+        found = bisect_threshold(slicer.decide, -WINDOW_MV, WINDOW_MV, RESOLUTION_MV,
+                                 widen=WIDEN_MV, log=log)
+    finally:
+        slicer.close()
+    log(f"transistor crossing {found:+.4f} mV from the ideal tap after {slicer.decisions} decisions")
+    return {f"transistor_crossing_mv_{code}": found}
+
+
+# Bench
+
+def worst_difference(model, transistor):
+    """Return (code, |model - transistor|) of the code where they differ most."""
+    if set(model) != set(transistor):
+        raise ModelError(f"crossings of codes {sorted(model)} and {sorted(transistor)} differ")
+    return worst({code: abs(model[code] - transistor[code]) for code in model})
+
+
+def model_parameters(results):
+    """The parameter set of the model from the runs' results, with the noise off."""
+    parameters = {name: results[name] for name in SCALARS if name != "noise_mv"}
+    parameters["noise_mv"] = 0.0
+    parameters["seed"] = 1
+    for code, error in enumerate(results["tap_errors"]):
+        parameters[f"tap_error_mv_{code}"] = error
+    return parameters
+
+
+def run_all(jobs, log_lock):
+    """Run named jobs at most CORES at a time; every job must succeed."""
+    results, failures = {}, []
+
+    def start(name, job):
+        def log(text):
+            with log_lock:
+                print(f"{name}: {text.strip()}", flush=True)
+        log("started")
+        begun = time.monotonic()
+        figures = job(log)
+        log(f"done in {time.monotonic() - begun:.0f} s")
+        return figures
+
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        futures = {name: pool.submit(start, name, job) for name, job in jobs}
+        for name, future in futures.items():
+            try:
+                results.update(future.result())
+            except (spice.SpiceError, SearchError, ModelError, WaveformError, OSError) as error:
+                failures.append(f"{name}: {error}")
+    if failures:
+        raise ModelError("\n".join(failures))
+    return results
+
+
+def main():
+    try:
+        header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
+        netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    begun = time.monotonic()
+    lock = threading.Lock()
+    print(f"model against transistors at {corner}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+          flush=True)
+
+    try:
+        # check the corner is nominal
+        sections = check_header(header)
+        print(f"header sections {', '.join(sections)}, no mismatch", flush=True)
+
+        # run the parameters and the transistor crossings side by side, longest first
+        jobs = [(f"crossing_{code}",
+                 lambda log, code=code: transistor_crossing(header, netlist, vdd, code,
+                                                            folder / f"crossing_{code}", log))
+                for code in CODES]
+        jobs += [
+            ("wake", lambda log: wake(header, netlist, vdd, folder / "wake", log)),
+            ("offset", lambda log: offset(header, netlist, vdd, folder / "offset", log)),
+            ("raw_offset", lambda log: raw_offset(header, netlist, vdd, folder / "raw_offset", log)),
+            ("delay", lambda log: delay(header, netlist, vdd, folder / "delay", log)),
+            ("string", lambda log: tap_errors(header, netlist, folder / "string", log)),
+        ]
+        results = run_all(jobs, lock)
+
+        # write the parameters and find the model's crossings
+        parameter_file = folder / "model_parameters.txt"
+        write_parameters(parameter_file, model_parameters(results))
+        print(f"parameters written to {parameter_file}", flush=True)
+        bench = ModelBench(folder / "icarus")
+        model = {}
+        for code in CODES:
+            model[code] = bench.crossing(parameter_file, code)
+            print(f"model crossing {model[code]:+.4f} mV from the ideal tap at code {code}, "
+                  f"{bench.runs} runs of vvp so far", flush=True)
+        transistor = {code: results[f"transistor_crossing_mv_{code}"] for code in CODES}
+        worst_code, error_mv = worst_difference(model, transistor)
+    except (spice.SpiceError, SearchError, ModelError, WaveformError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"crossings in mV from the ideal tap; worst at code {worst_code}")
+    for name in ("offset_mv", "raw_offset_mv", "delay_ns", "wake_ns", "rdy_ns", "tap_error_max_mv"):
+        print(f"{name} = {results[name]:.4f}")
+    for code in CODES:
+        print(f"model_crossing_mv_{code} = {model[code]:.4f}")
+        print(f"transistor_crossing_mv_{code} = {transistor[code]:.4f}")
+    print(f"crossing_err_mv = {error_mv:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - begun:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+from scipy import stats
+
+from midlos.model import (ModelBench, ModelError, bench_deck, check_header, read_model_output,
+                          read_parameters, read_tap_errors, ready_time, skip_strobes,
+                          worst_difference, write_parameters)
+from midlos.model_records import (fit_sigma, find_parameter_file, read_noise, threshold_table,
+                                  worst_error)
+from midlos.spice import parse_values
+from midlos.wake import NAMES
+from midlos.waveform import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+KNOWN = CASES / "model_parameters.txt"
+
+
+def parameters(offset_mv=1.2):
+    values = {"offset_mv": offset_mv, "raw_offset_mv": -3.0, "delay_ns": 2.5, "wake_ns": 120.0,
+              "rdy_ns": 20.0, "noise_mv": 0.0}
+    for code in range(32):
+        values[f"tap_error_mv_{code}"] = 0.01 * code - 0.2
+    return values
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    print("compile the model and its threshold bench in Icarus")
+    return ModelBench(tmp_path_factory.mktemp("icarus"))
+
+
+# Parameter file
+
+def test_parameters_round_trip(tmp_path):
+    print("write a parameter set and read it back")
+    path = tmp_path / "parameters.txt"
+    written = dict(parameters(), seed=7)
+    write_parameters(path, written)
+    assert "offset_mv = 1.200000" in path.read_text().splitlines()
+    read = read_parameters(path)
+    assert read == pytest.approx(written, abs=1e-6)
+
+
+def test_known_parameter_file():
+    print("read the known parameter file")
+    read = read_parameters(KNOWN)
+    assert read["offset_mv"] == 1.2
+    assert read["raw_offset_mv"] == -3.0
+    assert read["tap_error_mv_15"] == 0.35
+    assert read["tap_error_mv_0"] == -0.2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_parameters_garbled.txt", "cannot read"),
+    ("model_parameters_no_tap.txt", "tap_error_mv_7"),
+    ("none.txt", "missing"),
+])
+def test_bad_parameter_file_fails(case, message):
+    print(f"read {case}")
+    with pytest.raises(ModelError, match=message):
+        read_parameters(CASES / case)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("offset_mv = abc", "not a number"),
+    ("offset_mv = nan", "offset_mv is nan"),
+    ("offset_mv = 1.0", "given twice"),
+    ("gain_db = 3", "unknown parameter"),
+])
+def test_bad_parameter_line_fails(tmp_path, line, message):
+    print(f"read a file with {line!r}")
+    path = tmp_path / "parameters.txt"
+    text = KNOWN.read_text()
+    if "twice" not in message:
+        text = text.replace("offset_mv = 1.200000\n", "", 1)
+    path.write_text(text + line + "\n")
+    with pytest.raises(ModelError, match=message):
+        read_parameters(path)
+
+
+def test_writer_refuses_missing_or_bad_values(tmp_path):
+    print("write incomplete and non-finite parameter sets")
+    incomplete = parameters()
+    del incomplete["tap_error_mv_31"]
+    with pytest.raises(ModelError, match="tap_error_mv_31"):
+        write_parameters(tmp_path / "a.txt", incomplete)
+    with pytest.raises(ModelError, match="delay_ns"):
+        write_parameters(tmp_path / "b.txt", dict(parameters(), delay_ns=float("nan")))
+    with pytest.raises(ModelError, match="unknown"):
+        write_parameters(tmp_path / "c.txt", dict(parameters(), gain_db=3.0))
+
+
+# Model output and strobes to skip
+
+def test_model_output_known_answer():
+    print("read a count of ones")
+    text = "decisions = 1000\nones = 437\nthreshold_tb.sv:52: $finish called at 50030000 (1ps)\n"
+    assert read_model_output(text, 1000) == 437
+
+
+@pytest.mark.parametrize("text, message", [
+    ("decisions = 1000\n", "no ones"),
+    ("", "no decisions or ones"),
+    ("decisions = 1000\nones = 4x7\n", "garbled"),
+    ("decisions = 999\nones = 437\n", "999 decisions"),
+    ("decisions = 1000\nones = 1001\n", "1001 ones"),
+])
+def test_bad_model_output_fails(text, message):
+    print(f"read model output {text!r}")
+    with pytest.raises(ModelError, match=message):
+        read_model_output(text, 1000)
+
+
+def test_skip_strobes():
+    print("strobes to pass for a 121.4 ns wake-up")
+    assert skip_strobes(dict(parameters(), wake_ns=121.4)) == 4
+    with pytest.raises(ModelError, match="delay_ns"):
+        skip_strobes(dict(parameters(), delay_ns=25.0))
+    with pytest.raises(ModelError, match="negative"):
+        skip_strobes(dict(parameters(), wake_ns=-1.0))
+
+
+# Worst of three codes
+
+@pytest.mark.parametrize("order", [(0, 15, 31), (31, 15, 0)])
+def test_worst_difference_in_both_orders(order):
+    print(f"pick the worst code in the order {order}")
+    model = {0: 0.1, 15: 0.2, 31: -0.3}
+    transistor = {0: 0.4, 15: 0.25, 31: -0.2}
+    model = {code: model[code] for code in order}
+    transistor = {code: transistor[code] for code in order}
+    code, difference = worst_difference(model, transistor)
+    assert code == 0 and difference == pytest.approx(0.3)
+    code, difference = worst_difference(transistor, model)
+    assert code == 0 and difference == pytest.approx(0.3)
+
+
+def test_worst_difference_needs_the_same_codes():
+    print("compare crossings of different codes")
+    with pytest.raises(ModelError):
+        worst_difference({0: 0.1, 15: 0.2}, {0: 0.1, 31: 0.2})
+
+
+# Measurements on the parameter runs
+
+def test_tap_errors_known_answer():
+    print("read 32 echoed tap errors")
+    text = "\n".join(f"code{code} error_mv = {0.01 * code - 0.1:.4f}" for code in range(32))
+    errors = read_tap_errors("header\n" + text + "\nerr_max_mv = 0.21\n")
+    assert len(errors) == 32
+    assert errors[0] == pytest.approx(-0.1)
+    assert errors[31] == pytest.approx(0.21)
+
+
+def test_tap_errors_missing_or_garbled_fail():
+    print("read tap errors with one missing, then one garbled")
+    lines = [f"code{code} error_mv = 0.1" for code in range(32)]
+    with pytest.raises(ModelError, match="codes 7"):
+        read_tap_errors("\n".join(lines[:7] + lines[8:]))
+    lines[3] = "code3 error_mv = 0.1.2"
+    with pytest.raises(ModelError, match="not a number"):
+        read_tap_errors("\n".join(lines))
+
+
+def test_ready_time_known_answer():
+    print("rdy delay of the wake case")
+    waves = read_wrdata(CASES / "wake_above_1.txt", NAMES)
+    assert ready_time(waves) == pytest.approx(12e-9, abs=0.01e-9)
+
+
+def test_header_with_mismatch_fails(tmp_path):
+    print("check nominal, mismatch and missing headers")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+                      ".option seed=1\n.temp 27\n")
+    assert check_header(header) == ["mos_tt", "res_typ"]
+    header.write_text("* tt sample 3\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n")
+    with pytest.raises(ModelError, match="mismatch"):
+        check_header(header)
+    with pytest.raises(ModelError, match="missing"):
+        check_header(tmp_path / "none.spice")
+
+
+def test_wake_deck_keeps_the_worst_phase():
+    print("cut the wake bench down to its reference run and worst phase")
+    deck = bench_deck("wake", "/h.spice", "/n.spice",
+                      edits=(("foreach offset -0.3n 0.5n 2n 5n", "foreach offset -0.3n"),))
+    assert ".include /h.spice\n.include /n.spice\n" in deck
+    assert ".subckt midlos_slicer" in deck and "../ip/" not in deck
+    assert "foreach offset -0.3n\n" in deck
+    with pytest.raises(ModelError, match="exactly once"):
+        bench_deck("wake", "/h.spice", "/n.spice", edits=(("foreach offset 1n", "x"),))
+
+
+# Model in Icarus
+
+def test_model_crossing_known_answer(bench):
+    print("crossing of the known parameters at codes 15 and 0")
+    assert bench.crossing(KNOWN, 15) == pytest.approx(1.55, abs=0.002)
+    assert bench.crossing(KNOWN, 0) == pytest.approx(1.0, abs=0.002)
+
+
+def test_model_counts_noisy_decisions(bench, tmp_path):
+    print("1000 decisions with 0.5 mV of noise at and 1.5 mV above the threshold")
+    path = tmp_path / "noisy.txt"
+    write_parameters(path, dict(read_parameters(KNOWN), noise_mv=0.5, seed=11))
+    at = bench.count_ones(path, 0.730 + 1.55e-3, 15, 1000, 4)
+    above = bench.count_ones(path, 0.730 + 3.05e-3, 15, 1000, 4)
+    assert 430 < at < 570
+    assert above > 990
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_parameters_garbled.txt", "garbled line"),
+    ("model_parameters_no_tap.txt", "lacks parameters"),
+])
+def test_vvp_fails_on_bad_file(bench, case, message):
+    print(f"run the model on {case}")
+    with pytest.raises(ModelError, match=message):
+        bench.count_ones(CASES / case, 0.731, 15, 1, 4)
+
+
+# Records
+
+VALUES = ("row,where,value,unit,netlist\noffset_sigma,tt,0.96,mV,layout\n"
+          "noise,tt temp=85,0.2671,mV rms,schematic\n")
+
+
+def test_noise_row_known_answer(tmp_path):
+    print("read the noise row of a values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert read_noise(path) == (0.2671, "tt temp=85")
+
+
+@pytest.mark.parametrize("text, message", [
+    (VALUES.replace("noise,", "noise_margin,"), "no noise row"),
+    (VALUES.replace("0.2671", "0.2.671"), "not a number"),
+    (VALUES.replace("0.2671", "-0.2671"), "noise of"),
+])
+def test_bad_noise_row_fails(tmp_path, text, message):
+    print(f"read a values.csv that fails with {message!r}")
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        read_noise(path)
+    with pytest.raises(ModelError, match="missing"):
+        read_noise(tmp_path / "none.csv")
+
+
+def test_parameter_file_of_a_run(tmp_path):
+    print("find the typical parameter file of a run, then fail on an empty run")
+    with pytest.raises(ModelError, match="model bench at tt"):
+        find_parameter_file(tmp_path)
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_parameters.txt").write_text(KNOWN.read_text())
+    assert find_parameter_file(tmp_path) == folder / "model_parameters.txt"
+
+
+def test_threshold_table_known_answer():
+    print("table of thresholds with a 0.4 mV step error at code 9")
+    crossings = {code: 0.1 for code in range(32)}
+    crossings[10] = 0.5
+    rows = threshold_table(crossings)
+    assert rows[10]["threshold_v"] == pytest.approx(0.7205)
+    assert rows[9]["step_mv"] == pytest.approx(2.4)
+    assert rows[10]["step_mv"] == pytest.approx(1.6)
+    assert rows[31]["step_mv"] is None
+    del crossings[31]
+    with pytest.raises(ModelError, match="31 codes"):
+        threshold_table(crossings)
+
+
+@pytest.mark.parametrize("errors", [(0.2, -0.35), (-0.35, 0.2)])
+def test_worst_threshold_error_in_both_orders(errors):
+    print(f"worst threshold error with codes 3 and 20 at {errors}")
+    crossings = {code: 0.0 for code in range(32)}
+    crossings[3], crossings[20] = errors
+    code, error = worst_error(threshold_table(crossings))
+    assert error == -0.35
+    assert code == (20 if errors[1] == -0.35 else 3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sigma_fit_known_answer(reverse):
+    print("fit a Gaussian CDF of 0.267 mV centred at -0.08 mV")
+    inputs = [index * 0.1 - 1.0 for index in range(21)]
+    probabilities = [stats.norm.cdf((value + 0.08) / 0.267) for value in inputs]
+    if reverse:
+        inputs, probabilities = inputs[::-1], probabilities[::-1]
+    centre, sigma = fit_sigma(inputs, probabilities)
+    assert sigma == pytest.approx(0.267, rel=1e-3)
+    assert centre == pytest.approx(-0.08, abs=1e-4)
+
+
+def test_sigma_fit_of_a_step_fails():
+    print("fit a curve with no point between 0 and 1")
+    with pytest.raises(ModelError, match="no width"):
+        fit_sigma([-0.2, -0.1, 0.0, 0.1, 0.2], [0, 0, 0, 1, 1])
+    with pytest.raises(ModelError, match="outside 0 to 1"):
+        fit_sigma([-0.2, -0.1, 0.0, 0.1, 0.2], [0, 0.2, 0.5, 1.2, 1])
+
+
+def test_model_power_down_drops_updates_in_flight(tmp_path):
+    print("power down the model during its rdy delay and with a decision in flight")
+    image = tmp_path / "powerdown.vvp"
+    sources = [Path(__file__).parents[1] / "model/midlos_model.sv", CASES / "model_powerdown_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+midlos_model={KNOWN}"],
+                          capture_output=True, text=True, check=True)
+    values = parse_values(done.stdout, ["errors", "rdy_rise_ns", "sd_rise_ns"])
+    assert values["errors"] == 0
+    assert values["rdy_rise_ns"] == pytest.approx(160.0)
+    assert values["sd_rise_ns"] == pytest.approx(262.5)
+    assert "sd_end = 0" in done.stdout

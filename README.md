@@ -62,7 +62,7 @@ The CI run took 1092 s of wall time on 8 cores.
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
 
 On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
@@ -71,23 +71,38 @@ On a fresh machine these two commands do all set-up (each makes the Python envir
 | `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. Other targets are `make gds` (draws the core's GDS into build/gds), `make layout-rules` (the substrate tie and wide-metal check on that GDS), `make layout-png` (the layout picture in doc/), `make crossings` (each block's shortest bench and the whole bench at the seven crossings of the ranges, outside CI), `make tables` (the gm/ID, switch and delay tables), `make latch-mismatch` (the latch-alone mismatch run, kept outside CI) and `python3 ip/midlos_string.py` (which types out the regular string netlist).
+CI runs `.ci/run`, which installs what is missing and calls `make test`. Both commands also build the sequencer's transistor netlist (`make seq-netlist`, through the stock OpenROAD flow's synthesis under `FLOW_HOME`, default /opt/orfs/flow, and Yosys), and the tests need Icarus Verilog. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make gds`, `make layout-rules`, `make layout-png` | draws the core's GDS into build/gds, runs the substrate tie and wide-metal check on it, and draws the layout picture in doc/ |
+| `make seq-netlist` | writes build/seq/midlos_seq.spice, the synthesised sequencer in the kit's standard cells |
+| `make crossings` | each block's shortest bench and the whole bench at the seven crossings of the ranges, outside CI |
+| `make model-records` | the model's threshold at all 32 codes and its probability of a one with seeded input noise, outside CI (`MODEL_RUN`, `NOISE_VALUES`) |
+| `make delay-sweep` | delay against overdrive at tt, ss_cold and ff_hot, outside CI |
+| `make datasheet-tables`, `make plots` | the datasheet's rows table and curves from a sign-off run (`RUN`, `RUN_NAME`) |
+| `make tables`, `make latch-mismatch` | the gm/ID, switch and delay tables, and the latch-alone mismatch run |
+
+`python3 ip/midlos_string.py` types out the regular string netlist.
 
 ## Ports
 
 | Port | Dir | Level | Description |
 |---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | supply of the six blocks |
+| vdd, vss | supply | 1.08 to 1.32 V | supply of the six analog blocks |
+| vddd | supply | equal to vdd | supply of the test sequencer's standard cells |
 | vin | in | 0.65 to 1.0 V | TIA peak-detector output, 5 kOhm source |
 | refh, refl | in | 0.764 V, 0.700 V | reference pair; tap k is refl + k (refh - refl)/32 |
 | clk | in | 20 MHz | decision clock; the latch strobes on the rising edge |
 | en | in | CMOS | enable; low is power-down |
-| code0 to code4 | in | CMOS | threshold code, code4 is the MSB |
+| code_pin[4:0] | in | CMOS | threshold code in normal mode, code_pin[4] is the MSB |
+| test | in | CMOS, static | test mode: the sequencer steps the code and sends the 50% code on so |
 | nocal | in | CMOS, static | skips the offset store so that the raw offset can be screened |
 | sd | out | CMOS | signal-detect bit, high when vin is above the selected tap; low until released |
 | rdy | out | CMOS | bias ready flag |
+| so | out | CMOS | serial result of the test mode, low outside it |
 
-The test sequencer (`test`, `code_pin`, `so`) is not built yet.
+The analog top level `midlos_slicer` takes its code from the test sequencer `midlos_seq`, which passes `code_pin` through while `test` is low.
 
 ## Operation
 
@@ -101,9 +116,12 @@ At enable the bias starts through its start-up path, `vcml` is precharged, and `
 
 | Path | Contents |
 |---|---|
+| rtl/ | the test sequencer `midlos_seq` in synthesisable SystemVerilog |
+| model/ | the real-number SystemVerilog model `midlos_model` and its threshold testbench |
+| flow/ | the sequencer's settings for the kit's stock OpenROAD flow (config.mk, SDC, track and routing scripts, the timing script) |
 | ip/ | one block a file: `midlos_preamp`, `midlos_latch`, `midlos_core`, `midlos_string` (typed out by `midlos_string.py`), `midlos_phase`, `midlos_bias`, `midlos_out` and the top level `midlos_slicer` |
-| benches/ | plain ngspice decks; `offset` and `nocal` are the Python command bench `midlos.offset` |
-| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`) |
+| benches/ | plain ngspice decks, and the sequencer's Icarus testbenches (`seq_tb.sv`, `seq_reset_tb.sv`); `offset` and `nocal` are the Python command bench `midlos.offset`, and `model`, `seq` and `flow` are `midlos.model`, `midlos.seq` and `midlos.flow` |
+| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`), the model bench and its records (`model`, `model_records`), the sequencer's benches, flow and netlist (`seq`, `flow`, `netlist`), datasheet tables and plots (`datasheet`, `plots`) |
 | midlos/tables/ | generated gm/ID, switch and delay tables |
 | layout/ | the gdstk script that draws `midlos_core` from the kit's PCells, and the picture script |
 | signoff/ | the sign-off configurations of the slicer and of the drawn core, the copied locked limits and the pending list |
