@@ -15,11 +15,12 @@ pytest: $(VENV)/ready
 	python3 -m pytest -q tests
 
 signoff: $(VENV)/ready gds seq-netlist
-	@for config in $(CONFIGS); do \
+	signoff run signoff/midlos.toml
+	python3 -m midlos.stats build/signoff/midlos/spec/values.csv
+	@for config in $(filter-out signoff/midlos.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
-	python3 -m midlos.stats build/signoff/midlos/spec/values.csv
 
 # Draw the core's layout
 gds: $(VENV)/ready
