@@ -16,7 +16,8 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-at commit 719c09f (2026-12-25). It ran ``signoff run`` on both configurations.
+at commit b55c787 (2026-12-25). It ran ``signoff run`` on both configurations,
+and both gave SIGNOFF PASS.
 
 Block diagram
 -------------
@@ -244,8 +245,10 @@ it names. The margin is the signed distance of the figure from the row's limit
 in the row's unit, positive when the row is met. A band row takes the nearer
 of its two limits. "Extracted core" means the drawn core's extracted netlist
 with the other blocks from their netlists, and "schematic" means that the
-bench holds no drawn block. Rows that print no figure yet are listed as not
-built, and signoff/pending holds them.
+bench holds no drawn block. "Model" rows compare the real-number model with
+the whole slicer on transistors, and "logic" rows come from the sequencer's
+Icarus benches and its routed layout. A row without a figure would be listed
+as not built. In this run every row has one.
 
 .. include:: rows.rst
 
@@ -280,8 +283,20 @@ The rows measure the following.
    * - ``bias_startup``
      - Tail current after slow (10 us) and fast (10 ns) supply ramps with
        ``en`` high, lower of both.
-   * - ``model_crossing``
-     - Threshold crossing of the real-number model against the transistors.
+   * - ``model_crossing``, ``model_crossing_corners``
+     - Threshold crossing of the real-number model against the whole slicer
+       on transistors, worst of codes 0, 15 and 31, at tt (the
+       specification's row) and at every corner with that corner's
+       parameters (see Real-number model).
+   * - ``sequencer_bench_failures``, ``sequencer_bench_checks``,
+       ``sequencer_reset_unknowns``
+     - Failures and frame checks of the sequencer's self-checking bench, and
+       unknown outputs after reset (see Test sequencer).
+   * - ``flow_setup_slack_slow``, ``flow_hold_slack_slow``,
+       ``flow_setup_slack_fast``, ``flow_hold_slack_fast``,
+       ``flow_route_violations``
+     - Routed setup and hold slack of the sequencer at the slow and fast
+       corners with a 5% derate, and detailed-route violations.
    * - ``tap_error``
      - Worst tap error over all 32 codes against the ideal taps.
    * - ``tap_settling``
@@ -410,10 +425,8 @@ estimate beside the row, which is the figure to use when your source has
      - 0.267 mV rms
      - 0.284 mV rms
 
-The column without the source is the CI run. The column with the source comes
-from one run of the noise bench outside CI (``signoff sim signoff/midlos.toml
-noise --corner tt``), on the revision that added the second pass, and that run
-printed the CI run's figures again for the noiseless column. The source adds
+Both columns come from the CI run, in which the noise bench prints the
+estimate with the source beside the row's figure. The source adds
 about 0.096 mV rms in quadrature, all of it in the amplify phase, because
 ``vin`` is disconnected during the store.
 
@@ -431,7 +444,7 @@ Curves
    Strobe edge to ``sd`` at mid-rail, worse of both output edges, against the
    input overdrive at tt, ss_cold and ff_hot. Bench ``delay`` with its
    overdrive set by ``--at`` (``make delay-sweep``, outside CI, on the
-   revision that made the overdrive a deck parameter). Its run at 10 mV and
+   delay deck of commit f96223f). Its run at 10 mV and
    ss_cold gives the CI run's 2.449 ns. The record is
    build/records/delay_overdrive.csv.
 
@@ -483,7 +496,8 @@ Crossings
 ---------
 
 Each block's shortest bench and the whole bench ran once at each crossing
-(``make crossings`` on commit 9018eef, 2026-12-25, outside CI). The
+(``make crossings`` on commit 9018eef, 2026-12-25, outside CI), before the
+sequencer's netlist joined the whole bench. The
 offset is one nominal sample with mismatch off. Every row is met at every
 crossing.
 
@@ -665,29 +679,29 @@ wake-up at the worst enable phase), each in its own ngspice run.
      - ss_cold
      - ff_hot
    * - Residual offset ``offset_mv``, mismatch off
-     - MODEL_OFFSET_TT
-     - MODEL_OFFSET_SS
-     - MODEL_OFFSET_FF
+     - -0.019 mV
+     - +0.057 mV
+     - +0.099 mV
    * - Raw offset ``raw_offset_mv``, mismatch off
-     - MODEL_RAW_TT
-     - MODEL_RAW_SS
-     - MODEL_RAW_FF
+     - -0.002 mV
+     - -0.002 mV
+     - -0.003 mV
    * - Delay ``delay_ns``
-     - MODEL_DELAY_TT
-     - MODEL_DELAY_SS
-     - MODEL_DELAY_FF
+     - 1.55 ns
+     - 2.45 ns
+     - 1.12 ns
    * - Wake-up ``wake_ns``
-     - MODEL_WAKE_TT
-     - MODEL_WAKE_SS
-     - MODEL_WAKE_FF
+     - 121.4 ns
+     - 124.7 ns
+     - 119.3 ns
    * - Ready ``rdy_ns``
-     - MODEL_RDY_TT
-     - MODEL_RDY_SS
-     - MODEL_RDY_FF
+     - 19.7 ns
+     - 22.1 ns
+     - 18.0 ns
    * - Largest tap error
-     - MODEL_TAP_TT
-     - MODEL_TAP_SS
-     - MODEL_TAP_FF
+     - 0.327 mV
+     - 0.351 mV
+     - 0.317 mV
 
 The noise is off (``noise_mv = 0``) in these files, because ngspice's
 devices are silent in a transient and the model must match them. For records
@@ -699,7 +713,8 @@ transistors at the same codes, by bisection to 0.05 mV in one continuous
 transient for each code (one ngspice process each, stopped after every
 decision to set the next input). Every counted transistor decision follows a
 decision at 0.65 V. Row ``model_crossing`` takes the worst difference of the
-three codes and must be 1 mV or less at tt.
+three codes and must be 1 mV or less at tt, and the project's row
+``model_crossing_corners`` holds the same limit at every corner.
 
 .. list-table:: Crossings against the ideal tap (mV)
    :header-rows: 1
@@ -712,39 +727,49 @@ three codes and must be 1 mV or less at tt.
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - CROSS_M0_TT
-     - CROSS_T0_TT
-     - CROSS_M0_SS
-     - CROSS_T0_SS
-     - CROSS_M0_FF
-     - CROSS_T0_FF
+     - +0.178
+     - +0.332
+     - +0.240
+     - +0.449
+     - +0.317
+     - +0.410
    * - 15
-     - CROSS_M15_TT
-     - CROSS_T15_TT
-     - CROSS_M15_SS
-     - CROSS_T15_SS
-     - CROSS_M15_FF
-     - CROSS_T15_FF
+     - -0.077
+     - +0.137
+     - -0.019
+     - +0.254
+     - +0.059
+     - +0.137
    * - 31
-     - CROSS_M31_TT
-     - CROSS_T31_TT
-     - CROSS_M31_SS
-     - CROSS_T31_SS
-     - CROSS_M31_FF
-     - CROSS_T31_FF
+     - -0.346
+     - -0.098
+     - -0.293
+     - -0.019
+     - -0.218
+     - -0.098
    * - Worst difference
-     - CROSS_ERR_TT
+     - 0.249
      -
-     - CROSS_ERR_SS
+     - 0.274
      -
-     - CROSS_ERR_FF
+     - 0.120
      -
 
-The transistors cross 0.1 to 0.27 mV above the model at every code. The store
+The transistors cross 0.08 to 0.27 mV above the model at every code and
+corner. The store
 keeps a small memory of the previous cycle's input, about 0.15 to 0.2% of its
 step, which the model leaves out. With a cycle at 1.0 V before each decision
 in place of 0.65 V, the transistor crossing at code 15 and tt moved from
-+0.137 mV to -0.41 mV (one-off runs outside the bench).
++0.137 mV to -0.41 mV (one-off runs of the bench's crossing deck at tt,
+outside CI).
+
+The model follows the circuit's faults through its parameters. With the
+planted fault string_bit_order (a reversed decode order in the string)
+applied to a copy of commit 9900adb, the model bench's string run read a tap
+error of -41.9 mV at code 28, against 0.327 mV without it, and the bench then
+stopped with an error, because its delay and wake runs at code 15 no longer
+saw their input on the expected side of the tap (``signoff sim
+signoff/midlos.toml model --corner tt``, outside CI).
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -756,7 +781,15 @@ off. With a seeded Gaussian noise equal to the noise row (0.267 mV rms at tt,
 +1 mV about tap 15, in steps of 0.1 mV. The results are in
 build/records/model_thresholds.csv and model_noise.csv.
 
-RECORDS_TEXT
+The last run of ``make model-records`` took the tt parameters and the noise
+row of the CI run and completed with no failure. The model's thresholds step
+by 1.982 to 1.985 mV from code to code, and their worst error against the
+ideal taps is -0.346 mV at code 31, which is the string's own tap error
+(row ``tap_error``). Over 21 inputs about tap 15 the probability of a one
+follows a Gaussian with a fitted sigma of 0.275 mV, against the 0.267 mV of
+the noise row (ratio 1.03), centred at -0.063 mV against the noise-free
+threshold of -0.077 mV. Every input point uses the same seed, so the 21 points
+share one set of 1000 noise draws.
 
 .. figure:: model_thresholds.png
 
@@ -826,10 +859,13 @@ every sweep while ``test`` stays high.
 
 ::
 
-    clk    _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
-    so     ___|‾‾‾|‾‾‾|‾‾‾|___|___|‾‾‾|___|_______
-    bit        start  F   c4  c3  c2  c1  c0 stop   (idle low)
-               (example frame: found, code 10110 = 22)
+    clk  ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__
+    so   ____‾‾‾‾‾‾‾‾‾‾‾‾____‾‾‾‾‾‾‾‾____________
+    bit      st  F   c4  c3  c2  c1  c0  sp
+
+    (frame of found, code 10110 = 22, after an idle low line; st is the start
+    bit, F the found flag, c4 to c0 the code and sp the stop bit; each bit
+    changes just after a rising clk edge and is read at the falling edge)
 
 .. list-table:: Frame
    :header-rows: 1
@@ -857,22 +893,22 @@ reported code moves by the raw offset divided by the 2 mV step.
      - Run
    * - Self-checking Icarus bench around the model, rows
        ``sequencer_bench_failures`` and ``sequencer_bench_checks``
-     - SEQ_FAILURES failures in SEQ_CHECKS frame checks
+     - 0 failures in 104 frame checks
      - CI, bench ``seq``
    * - Reset test, row ``sequencer_reset_unknowns``
-     - SEQ_UNKNOWN unknown outputs
+     - 0 unknown outputs
      - CI, bench ``seq``
    * - Routed setup and hold slack at the slow corner, 5% derate
-     - FLOW_SETUP_SLOW ns, FLOW_HOLD_SLOW ns
+     - 4.07 ns, 0.3065 ns
      - CI, bench ``flow``
    * - Routed setup and hold slack at the fast corner, 5% derate
-     - FLOW_SETUP_FAST ns, FLOW_HOLD_FAST ns
+     - 4.50 ns, 0.0949 ns
      - CI, bench ``flow``
    * - Detailed-route violations
-     - FLOW_ROUTE
+     - 0
      - CI, bench ``flow``
    * - Planted fault ``seq_count_limit`` (count compared with 33)
-     - FAULT_SEQ
+     - caught, the bench reports 15 failures
      - CI, faults check
 
 The bench drives the model with seeded input noise (0.6 mV rms, the input
@@ -893,7 +929,7 @@ set by the port budgets (inputs valid 5 ns after the edge, ``code`` valid
 10 ns after it). The worst hold path runs from ``code_pin`` to ``code``.
 
 In benches ``whole`` and ``wake`` the sequencer's synthesised netlist
-(SEQ_CELLS cells, SEQ_TRANSISTORS transistors, written by ``make seq-netlist``
+(164 cells, 1942 transistors, written by ``make seq-netlist``
 in every CI run and never committed) sits between the code pins and the
 slicer on its own ``vddd`` supply, with ``test`` low.
 

@@ -18,23 +18,28 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 719c09f), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit b55c787), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `wake` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core | CI, bench `whole` |
-| main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `whole` |
+| main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core, sequencer netlist | CI, bench `whole` |
+| main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
 | offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 1.08 mV (1.38 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
 | offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.08 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
 | noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.267 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
 | delay, 10 mV overdrive, worse edge | at most 8 ns | 2.45 ns | ss_cold | extracted core | CI, bench `delay` |
-| wake, enable to first correct decision, worst phase | at most 250 ns | 124.7 ns | ss_cold | extracted core | CI, bench `wake` |
+| wake, enable to first correct decision, worst phase | at most 250 ns | 124.7 ns | ss_cold | extracted core, sequencer netlist | CI, bench `wake` |
 | supply_current at 20 MHz, vdd and refh | at most 90 uA | 51.5 uA | tt | extracted core | CI, bench `supply` |
 | powerdown_current, every pin | at most 1 uA | 0.884 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | bias_startup, tail current after both ramps | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup` |
 | core_function, drawn core alone, 8 decisions | at least 8 | 8 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `core` |
-| model_crossing | at most 1 mV | not built | tt | model | pending |
-| sequencer and flow rows | | not built | | logic | pending |
+| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.249 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
+| sequencer_bench_failures, self-checking Icarus bench around the model | at most 0 | 0 | once | logic | CI, bench `seq` |
+| sequencer_bench_checks, 50% codes compared | at least 32 | 104 | once | logic | CI, bench `seq` |
+| sequencer_reset_unknowns, outputs unknown after reset | at most 0 | 0 | once | logic | CI, bench `seq` |
+| flow_setup_slack_slow, flow_hold_slack_slow (routed, 5% derate) | at least 0 ns | 4.07 ns, 0.3065 ns | slow | routed sequencer | CI, bench `flow` |
+| flow_setup_slack_fast, flow_hold_slack_fast (routed, 5% derate) | at least 0 ns | 4.50 ns, 0.0949 ns | fast | routed sequencer | CI, bench `flow` |
+| flow_route_violations, detailed-route DRC | at most 0 | 0 | once | routed sequencer | CI, bench `flow` |
 
 The drawn core has no DRC error and matches its netlist in LVS (CI, `signoff run signoff/midlos_core.toml`), and the project's own check of the substrate tie distance and wide-metal spacing finds no violation (CI, `make layout-rules`).
 
@@ -55,14 +60,15 @@ The project adds rows of its own for the review findings. All are met at every c
 | dip_false_high, dip_rdy_early, dip_rdy_follows | 0 ns, 0 ns, a pass | 0 ns, 0 ns, pass | every corner | extracted core | CI, bench `startup_dip` |
 | dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.2 ns | ss_cold | extracted core | CI, bench `startup_dip` |
 | nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0206 | tt | extracted core | CI, bench `nocal` |
+| model_crossing_corners, model crossing at every corner with that corner's parameters | at most 1 mV | 0.274 mV | ss_cold | model against the whole slicer (extracted core) | CI, bench `model` |
 
-Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
+Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 1092 s of wall time on 8 cores.
+The CI run took 1726 s of wall time on 8 cores, and both configurations gave SIGNOFF PASS.
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and [signoff/pending](signoff/pending) lists what is open.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), which is empty now, and the verdict is then SIGNOFF OPEN.
 
 On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
