@@ -247,22 +247,18 @@ Model outputs after enable fell
    tests/cases/model_powerdown_tb.sv.
 
 Sequencer netlist without its cells
-   The first Yosys-written subcircuit of the sequencer, given to signoff as a
-   netlist that it includes as it is, stopped ngspice on ``unknown subckt:
-   sg13g2_inv_1``. ``make seq-netlist`` now copies the kit's subcircuits of
-   the cells that it uses into the netlist, so it also runs alone
-   (``make seq-netlist-check``).
-
-Sequencer netlist refused at the other corners
-   With the netlist given under signoff's ``netlist`` key, the rows that run
-   at every corner (main_function, wake) stopped with "schematic of
-   midlos_seq: there is no file ip/midlos_seq.spice" in the CI run of commit
-   4001e67, while main_function_tt ran. signoff 1.6c reads the ports of each
-   cell from its schematic when it checks that a bench's supplies follow the
-   corner, and a cell with only a ``netlist`` has none. The netlist is now the
-   sequencer's ``schematic`` in signoff/midlos.toml, which is what it is: the
+   signoff includes a cell given under its ``netlist`` key as it is, so the
+   first Yosys-written subcircuit of the sequencer stopped ngspice on
+   ``unknown subckt: sg13g2_inv_1``. Copying the kit's subcircuits into the
+   netlist let the run at tt pass, but the rows that run at every corner
+   (main_function, wake) then stopped with "schematic of midlos_seq: there
+   is no file ip/midlos_seq.spice" in the CI run of commit 4001e67, because
+   signoff 1.6c reads each cell's ports from its schematic when it checks
+   that a bench's supplies follow the corner. The netlist is now the
+   sequencer's ``schematic`` in signoff/midlos.toml, which is what it is (the
    SPICE of the synthesised block in the kit's standard cells, simulated with
-   no parasitics.
+   no parasitics), and signoff adds the kit's cells to it as it does for the
+   output latch's flip-flops. The copies were removed.
 
 Wake bench ten times slower with the sequencer
    With the sequencer's 1942 transistors in the matrix, the first 320 ns of

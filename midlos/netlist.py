@@ -51,16 +51,6 @@ def read_subcircuits(text):
     return cells
 
 
-def cell_definitions(text, kinds):
-    """The kit's .subckt blocks of the given cells, in the order given."""
-    blocks = {match.group(1): match.group(0) for match in
-              re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)}
-    missing = [kind for kind in kinds if kind not in blocks]
-    if missing:
-        raise NetlistError("no .subckt in the standard-cell SPICE for " + ", ".join(missing))
-    return "\n\n".join(blocks[kind] for kind in kinds) + "\n"
-
-
 def net_name(name):
     """SPICE name of a Yosys net, code_pin[3] as code_pin3."""
     name = name.lstrip("\\")
@@ -149,17 +139,11 @@ def synthesise(work, flow_home):
 def build():
     WORK.mkdir(parents=True, exist_ok=True)
     module = synthesise(WORK, Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")))
-    library = stdcell_spice().read_text()
-    cells = read_subcircuits(library)
+    cells = read_subcircuits(stdcell_spice().read_text())
     text, transistors, instances = write_subcircuit(module, cells)
-    kinds = sorted({cell["type"] for cell in module["cells"].values()})
     header = (f"* {DESIGN} in the kit's standard cells, from the OpenROAD flow's synthesis\n"
               f"* {instances} cells, {transistors} transistors\n")
-
-    # Carry the cells' own subcircuits, because signoff includes a netlist cell as it is
-    definitions = cell_definitions(library, kinds)
-    OUTPUT.write_text(header + text + f"\n* Standard cells, copied from {stdcell_spice()}\n"
-                      + definitions)
+    OUTPUT.write_text(header + text)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {instances} cells, {transistors} transistors")
 
 
@@ -182,6 +166,7 @@ def check_deck():
     pin_lines, measure_lines = "\n".join(pins), "\n".join(measures)
     return f"""midlos_seq netlist check
 {spice.model_header()}
+.include {stdcell_spice()}
 .include {OUTPUT}
 .param vdd = 1.2
 
