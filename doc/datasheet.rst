@@ -16,7 +16,7 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-at commit b55c787 (2026-12-25). It ran ``signoff run`` on both configurations,
+at commit 6b42372 (2026-12-25). It ran ``signoff run`` on both configurations,
 and both gave SIGNOFF PASS.
 
 Block diagram

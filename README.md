@@ -18,7 +18,7 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit b55c787), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `wake` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 6b42372), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `wake` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The project adds rows of its own for the review findings. All are met at every c
 
 Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 1726 s of wall time on 8 cores, and both configurations gave SIGNOFF PASS.
+The CI run took 1801 s of wall time on 8 cores, and both configurations gave SIGNOFF PASS.
 
 ## Set-up and use
 
