@@ -11,6 +11,7 @@ module seq_reset_tb;
   logic en;
   logic rdy;
   logic test;
+  logic [1:0] hyst;
   logic sd;
   logic [4:0] code_pin;
   bit clock_on = 0;
@@ -19,7 +20,7 @@ module seq_reset_tb;
   wire so;
 
   midlos_seq dut (
-      .clk(clk), .en(en), .rdy(rdy), .test(test), .code_pin(code_pin), .sd(sd),
+      .clk(clk), .en(en), .rdy(rdy), .test(test), .hyst(hyst), .code_pin(code_pin), .sd(sd),
       .code(code), .so(so)
   );
 
@@ -78,8 +79,42 @@ module seq_reset_tb;
     end
   endtask
 
+  // Run in normal mode with random decisions, checking every edge
+  // The code must be code_pin or its deassert code, and must take the deassert code at least once.
+  task automatic run_normal(input string phase, input logic [4:0] lowered_code, input int count);
+    int lowered = 0;
+    repeat (count) begin
+      @(posedge clk);
+      sd <= #8 1'($urandom(seed) % 2);
+      #9 check_known(phase);
+      if (code === lowered_code) lowered++;
+      else if (code !== code_pin) begin
+        failures++;
+        $display("FAIL %0s: code %b with code_pin %b", phase, code, code_pin);
+      end
+    end
+    if (lowered == 0) begin
+      failures++;
+      $display("FAIL %0s: never took the deassert code", phase);
+    end
+  endtask
+
+  task automatic wait_lowered(input logic [4:0] lowered_code);
+    int cycles = 0;
+    while (code !== lowered_code && cycles < 20) begin
+      @(posedge clk);
+      sd <= #8 1'($urandom(seed) % 2);
+      #9 check_known("waiting for the deassert code");
+      cycles++;
+    end
+    if (code !== lowered_code) begin
+      failures++;
+      $display("FAIL no deassert code in %0d cycles", cycles);
+    end
+  endtask
+
   initial begin
-    $display("en low with rdy, sd and clk unknown");
+    $display("en low with rdy, sd, hyst and clk unknown");
     #1 en = 1'b0;
     test = 1'b1;
     code_pin = 5'b10101;
@@ -95,6 +130,7 @@ module seq_reset_tb;
 
     $display("test low passes code_pin");
     test = 1'b0;
+    hyst = 2'b11;
     cycles_in_reset("test low", 4);
     rdy = 1'b1;
     sd = 1'b0;
@@ -115,6 +151,23 @@ module seq_reset_tb;
     #5 en = 1'b0;
     #1 check_reset("en fell");
     cycles_in_reset("en low again", 4);
+
+    $display("normal mode with hyst 11 and random decisions");
+    test = 1'b0;
+    en = 1'b1;
+    run_normal("normal mode", 5'd15, 40);
+
+    $display("rdy falls with the deassert code selected");
+    wait_lowered(5'd15);
+    #5 rdy = 1'b0;
+    #1 check_reset("rdy fell with sd high");
+    cycles_in_reset("rdy low with hysteresis", 4);
+    rdy = 1'b1;
+
+    $display("test rises with the deassert code selected");
+    wait_lowered(5'd15);
+    #5 test = 1'b1;
+    #1 check_reset("test rose with sd high");
 
     $display("reset_samples = %0d", samples);
     $display("failures = %0d", failures);

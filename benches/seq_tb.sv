@@ -9,12 +9,15 @@ module seq_tb;
   localparam int SWEEP = 32 * RUN;
   localparam real MARGIN_MV = 0.4;
   localparam real STEP_BELOW_MV = 0.5;
+  localparam real BAND_MARGIN_MV = 1.0;
+  localparam real SETTLED_NS = 40.0;
 
   // Stimulus
   logic clk = 1'b0;
   logic en = 1'b0;
   logic nocal = 1'b0;
   logic test = 1'b0;
+  logic [1:0] hyst = 2'b00;
   logic [4:0] code_pin = 5'd0;
   real vin = 0.65;
   real refh = 0.764;
@@ -38,7 +41,7 @@ module seq_tb;
   );
 
   midlos_seq dut (
-      .clk(clk), .en(en), .rdy(rdy), .test(test), .code_pin(code_pin), .sd(sd),
+      .clk(clk), .en(en), .rdy(rdy), .test(test), .hyst(hyst), .code_pin(code_pin), .sd(sd),
       .code(code), .so(so)
   );
 
@@ -275,6 +278,151 @@ module seq_tb;
     for (int k = 0; k < 32; k++) target[k] = ones;
   endtask
 
+  // Hysteresis cases
+  // The model's noise is set to zero for them, because the 2 mV band leaves only 1 mV on
+  // either side of the input.
+  int hysteresis_checks = 0;
+  bit watching = 0;
+  realtime pins_moved = 0;
+  realtime code_moved = 0;
+  real saved_noise_mv;
+
+  function automatic int deassert_code(input logic [1:0] setting, input int assert_code);
+    int lowered;
+    case (setting)
+      2'b01: lowered = assert_code - 1;
+      2'b10: lowered = assert_code - 2;
+      2'b11: begin
+        lowered = $rtoi(0.708 * assert_code + 0.5);
+        if (lowered > assert_code - 1) lowered = assert_code - 1;
+      end
+      default: lowered = assert_code;
+    endcase
+    return lowered < 0 ? 0 : lowered;
+  endfunction
+
+  function automatic real threshold(input int k);
+    return tap(k) + offset(1'b0);
+  endfunction
+
+  // Fail a code that moved on its own less than SETTLED_NS before a strobe
+  always @(code) code_moved = $realtime;
+
+  always @(posedge clk)
+    if (watching && code_moved > pins_moved && $realtime - code_moved < SETTLED_NS)
+      fail($sformatf("code moved to %0d only %.1f ns before a strobe", code, $realtime - code_moved));
+
+  task automatic quiet_model(input bit quiet);
+    if (quiet) begin
+      saved_noise_mv = model.noise_mv;
+      model.noise_mv = 0.0;
+      pins_moved = $realtime;
+    end else model.noise_mv = saved_noise_mv;
+    watching = quiet;
+  endtask
+
+  task automatic set_pins(input logic [1:0] setting, input int assert_code, input logic test_level);
+    hyst = setting;
+    code_pin = 5'(assert_code);
+    test = test_level;
+    pins_moved = $realtime;
+  endtask
+
+  // Hold one input for three decisions, checking sd and the code after each
+  task automatic hold_input(input string what, input real at_v, input logic want_sd, input int want_code);
+    @(negedge clk);
+    vin = at_v;
+    repeat (3) begin
+      @(negedge clk);
+      hysteresis_checks++;
+      if (sd !== want_sd || code !== 5'(want_code))
+        fail($sformatf("%0s: sd %b at code %0d, expected sd %b at code %0d", what, sd, code, want_sd, want_code));
+    end
+  endtask
+
+  // Run the staircase around one assert code
+  task automatic hysteresis_case(input logic [1:0] setting, input int assert_code);
+    int low;
+    real band;
+    low = deassert_code(setting, assert_code);
+    band = (threshold(low) + threshold(assert_code)) / 2.0;
+    case_name = $sformatf("hyst %b at code %0d", setting, assert_code);
+    $display("%0s, deassert code %0d", case_name, low);
+    @(negedge clk);
+    vin = threshold(low) - 2 * BAND_MARGIN_MV * 1e-3;
+    set_pins(setting, assert_code, 1'b0);
+    hold_input("below both", vin, 1'b0, assert_code);
+    hold_input("above the assert tap", threshold(assert_code) + BAND_MARGIN_MV * 1e-3, 1'b1, low);
+    if (low < assert_code) hold_input("inside the band from above", band, 1'b1, low);
+    hold_input("below the deassert tap", threshold(low) - BAND_MARGIN_MV * 1e-3, 1'b0, assert_code);
+    if (low < assert_code) hold_input("inside the band from below", band, 1'b0, assert_code);
+    hold_input("above the assert tap again", threshold(assert_code) + BAND_MARGIN_MV * 1e-3, 1'b1, low);
+  endtask
+
+  // Compare the deassert code of every setting and code with sd held high
+  task automatic deassert_table();
+    case_name = "deassert table";
+    @(negedge clk);
+    set_pins(2'b00, 31, 1'b0);
+    hold_input("arming", 0.65, 1'b0, 31);
+    hold_input("above every tap", 1.0, 1'b1, 31);
+    for (int setting = 1; setting < 4; setting++)
+      for (int k = 0; k < 32; k++) begin
+        set_pins(2'(setting), k, 1'b0);
+        #1;
+        hysteresis_checks++;
+        if (code !== 5'(deassert_code(2'(setting), k)))
+          fail($sformatf("hyst %b code_pin %0d gives code %0d, expected %0d", 2'(setting), k, code,
+                         deassert_code(2'(setting), k)));
+      end
+    @(negedge clk);
+    vin = 0.65;
+  endtask
+
+  // Leave test mode with sd high and the input inside the band
+  // Test mode starts at code 0, so sd is high when test falls, and the first decisions in
+  // normal mode must be taken at the assert code 31 and read low.
+  task automatic leave_test_inside_band();
+    int cycles;
+    case_name = "test ends with sd high inside the band";
+    @(negedge clk);
+    vin = (threshold(22) + threshold(31)) / 2.0;
+    set_pins(2'b11, 31, 1'b0);
+    hold_input("before test mode", vin, 1'b0, 31);
+    set_pins(2'b11, 31, 1'b1);
+    cycles = 0;
+    while (sd !== 1'b1 && cycles < 8) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (sd !== 1'b1) fail($sformatf("sd still low after %0d cycles of test mode at code 0", cycles));
+    set_pins(2'b11, 31, 1'b0);
+    hold_input("first normal decisions", vin, 1'b0, 31);
+    hold_input("above the assert tap", threshold(31) + BAND_MARGIN_MV * 1e-3, 1'b1, 22);
+    hold_input("inside the band from above", (threshold(22) + threshold(31)) / 2.0, 1'b1, 22);
+    hold_input("below the deassert tap", threshold(22) - BAND_MARGIN_MV * 1e-3, 1'b0, 31);
+  endtask
+
+  // Leave test mode with sd high above the assert tap
+  // sd has not risen in normal mode, so the code stays at the assert code until it falls.
+  task automatic leave_test_above();
+    int cycles;
+    case_name = "test ends with sd high above the assert tap";
+    @(negedge clk);
+    vin = threshold(31) + BAND_MARGIN_MV * 1e-3;
+    set_pins(2'b11, 31, 1'b1);
+    cycles = 0;
+    while (sd !== 1'b1 && cycles < 8) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (sd !== 1'b1) fail($sformatf("sd still low after %0d cycles of test mode at code 0", cycles));
+    set_pins(2'b11, 31, 1'b0);
+    hold_input("first normal decisions", vin, 1'b1, 31);
+    hold_input("below the assert tap", (threshold(22) + threshold(31)) / 2.0, 1'b0, 31);
+    hold_input("above the assert tap", threshold(31) + BAND_MARGIN_MV * 1e-3, 1'b1, 22);
+  endtask
+
   initial begin
     // Wake the model
     #10 en = 1'b1;
@@ -334,12 +482,31 @@ module seq_tb;
     target[3] = 50;
     scripted_case("first crossing of two", {1'b1, 5'd2}, 8.0);
 
+    // Hysteresis at every setting, saturating at codes 0 and 1
+    quiet_model(1);
+    for (int setting = 0; setting < 4; setting++) hysteresis_case(2'(setting), 15);
+    hysteresis_case(2'b11, 31);
+    for (int setting = 1; setting < 4; setting++) begin
+      hysteresis_case(2'(setting), 0);
+      hysteresis_case(2'(setting), 1);
+    end
+    deassert_table();
+    leave_test_inside_band();
+    leave_test_above();
+    quiet_model(0);
+
+    // Test mode with hysteresis set gives the same 50% code
+    hyst = 2'b11;
+    model_case("code 20, hyst 11", below(20), 1'b0, 0);
+    hyst = 2'b00;
+
     // Summary
     case_name = "summary";
     if (intermediate == 0) fail("no code of the model cases counted between 0 and 64");
     $display("intermediate_counts = %0d", intermediate);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
+    $display("hysteresis_checks = %0d", hysteresis_checks);
     $finish;
   end
 

@@ -17,8 +17,8 @@ WORK = ROOT / "build/seq"
 OUTPUT = WORK / "midlos_seq.spice"
 TYPICAL_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
-PORTS = ["vddd", "vss", "clk", "en", "rdy", "test", "code_pin0", "code_pin1", "code_pin2",
-         "code_pin3", "code_pin4", "sd", "code0", "code1", "code2", "code3", "code4", "so"]
+PORTS = ["vddd", "vss", "clk", "en", "rdy", "test", "hyst0", "hyst1", "code_pin0", "code_pin1",
+         "code_pin2", "code_pin3", "code_pin4", "sd", "code0", "code1", "code2", "code3", "code4", "so"]
 CONSTANTS = {"0": "vss", "1": "vddd"}
 CHECK_STOP_NS = 1000
 CHECK_CODES = (0b10101, 0b01010)
@@ -176,10 +176,12 @@ vclk clk 0 pulse(0 {{vdd}} 10n 0.5n 0.5n {period / 2 - 0.5}n {period}n)
 ven en 0 {{vdd}}
 vrdy rdy 0 {{vdd}}
 vtest test 0 0
+vhyst0 hyst0 0 0
+vhyst1 hyst1 0 0
 vsd sd 0 pulse(0 {{vdd}} 18n 0.5n 0.5n {period - 0.5}n {2 * period}n)
 {pin_lines}
 
-xseq vddd 0 clk en rdy test code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so midlos_seq
+xseq vddd 0 clk en rdy test hyst0 hyst1 code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so midlos_seq
 cload0 code0 0 5f
 cload1 code1 0 5f
 cload2 code2 0 5f

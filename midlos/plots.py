@@ -15,7 +15,7 @@ from .gmid import load  # noqa: E402
 from .spice import SpiceError, parse_values  # noqa: E402
 from .stats import sample_sigma, sigma_upper_bound  # noqa: E402
 from .wake import NAMES  # noqa: E402
-from .waveform import read_wrdata  # noqa: E402
+from .waveform import crossings, read_wrdata  # noqa: E402
 
 SIZE = (6, 3.5)
 DPI = 100
@@ -23,6 +23,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 30
 OVERDRIVES_MV = (1, 2, 5, 10, 20, 50)
 DELAY_FIGURES = ("supply", "sd_before", "t_rise_ns", "t_fall_ns", "t_ns")
+RAMP_NAMES = ["clk", "vin", "sd"]
+RAMP_READ_NS = 20.0
+REFL_V = 0.700
+TAP_STEP_V = 0.002
 
 
 class PlotError(ValueError):
@@ -142,6 +146,70 @@ def plot_delay(sweep, table, path, corners=CORNERS, overdrives=OVERDRIVES_MV):
     return rows
 
 
+def ramp_decisions(path, start_ns, read_ns=RAMP_READ_NS):
+    """Input at each rising clock edge from start_ns, and sd read read_ns after it."""
+    waves = read_wrdata(path, RAMP_NAMES)
+    time = waves["time"]
+    half = waves["clk"].max() / 2
+    if half <= 0:
+        raise PlotError(f"{path}: the clock never rises")
+    edges = crossings(time, waves["clk"], half, "rise")
+    edges = edges[(edges >= start_ns * 1e-9) & (edges + read_ns * 1e-9 <= time[-1])]
+    if edges.size < 4:
+        raise PlotError(f"{path}: {edges.size} strobes from {start_ns:g} ns, too few for a ramp")
+    inputs = np.interp(edges, time, waves["vin"])
+    highs = np.interp(edges + read_ns * 1e-9, time, waves["sd"]) > half
+    return inputs, highs
+
+
+def one_change(inputs, highs, first, direction):
+    """Inputs of the last decision before sd leaves its first level and of the first after it."""
+    if highs[0] != first or highs[-1] == first:
+        raise PlotError(f"sd does not go from {int(first)} to {int(not first)} on the way {direction}")
+    changes = np.nonzero(highs[1:] != highs[:-1])[0]
+    if changes.size != 1:
+        raise PlotError(f"sd changes {changes.size} times on the way {direction}")
+    index = changes[0]
+    return float(inputs[index]), float(inputs[index + 1])
+
+
+def hysteresis_thresholds(inputs, highs):
+    """Brackets of the rising and falling threshold of a ramp up to its top and back down."""
+    turn = int(np.argmax(inputs))
+    if turn == 0 or turn == inputs.size - 1:
+        raise PlotError("the input does not rise and fall again")
+    if np.any(np.diff(inputs[:turn + 1]) <= 0) or np.any(np.diff(inputs[turn:]) >= 0):
+        raise PlotError("the input is not a ramp up and then down")
+    rise = one_change(inputs[:turn + 1], highs[:turn + 1], False, "up")
+    fall = one_change(inputs[turn:], highs[turn:], True, "down")
+    return {"rise": rise, "fall": fall, "turn": turn}
+
+
+def plot_hysteresis(wave, path, start_ns, assert_code, deassert_code):
+    inputs, highs = ramp_decisions(wave, start_ns)
+    found = hysteresis_thresholds(inputs, highs)
+    turn = found["turn"]
+    figure, side = plt.subplots(figsize=SIZE)
+    side.plot(inputs[:turn + 1] * 1e3, highs[:turn + 1] + 0.02, marker="^", linestyle="none",
+              color="tab:red", label="up")
+    side.plot(inputs[turn:] * 1e3, highs[turn:] - 0.02, marker="v", linestyle="none",
+              color="tab:blue", label="down")
+    for code, name in ((assert_code, "assert"), (deassert_code, "deassert")):
+        tap = (REFL_V + code * TAP_STEP_V) * 1e3
+        side.axvline(tap, color="gray", linestyle="--", linewidth=0.9)
+        side.text(tap, 0.5, f" tap {code} ({name})", rotation=90, va="center", fontsize=8)
+    side.set_yticks([0, 1], ["low", "high"])
+    side.set_ylim(-0.3, 1.3)
+    side.set_xlabel("vin (mV)")
+    side.set_ylabel("sd")
+    side.grid(True, alpha=0.3)
+    side.legend(loc="center right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return found, inputs.size
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots of midlos")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -157,6 +225,12 @@ def main(argv=None):
     delay.add_argument("sweep", help="output folder of the sweep")
     delay.add_argument("table", help="CSV record to write")
     delay.add_argument("output")
+    hysteresis = commands.add_parser("hysteresis", help="sd against vin on a ramp up and down")
+    hysteresis.add_argument("wave", help="waveform file of the ramp bench, hyst_ramp.txt")
+    hysteresis.add_argument("output")
+    hysteresis.add_argument("--start-ns", type=float, required=True, help="first strobe of the ramp")
+    hysteresis.add_argument("--assert-code", type=int, required=True)
+    hysteresis.add_argument("--deassert-code", type=int, required=True)
     options = parser.parse_args(argv)
     try:
         if options.plot == "gmid":
@@ -167,6 +241,14 @@ def main(argv=None):
             for corner, values in plot_offset(options.run, options.output).items():
                 print(f"offset {corner}: {len(values)} samples, "
                       f"sigma {sample_sigma(values):.3f} mV")
+        elif options.plot == "hysteresis":
+            found, count = plot_hysteresis(options.wave, options.output, options.start_ns,
+                                           options.assert_code, options.deassert_code)
+            print(f"{count} decisions, turning at decision {found['turn'] + 1}")
+            for edge in ("rise", "fall"):
+                before, after = found[edge]
+                print(f"sd_{edge}_v = {(before + after) / 2:.5f} "
+                      f"(between {before:.5f} V and {after:.5f} V)")
         else:
             for row in plot_delay(options.sweep, options.table, options.output):
                 print(f"delay {row['corner']} at {row['overdrive_mv']} mV: rise "

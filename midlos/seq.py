@@ -15,7 +15,8 @@ BENCHES = {
     "seq_tb": {
         "sources": [ROOT / "benches/seq_tb.sv", SEQUENCER, MODEL],
         "plusargs": [f"+midlos_model={MODEL_PARAMETERS}"],
-        "figures": {"failures": "FAIL ", "checks": None, "intermediate_counts": None},
+        "figures": {"failures": "FAIL ", "checks": None, "intermediate_counts": None,
+                    "hysteresis_checks": None},
     },
     "seq_reset_tb": {
         "sources": [ROOT / "benches/seq_reset_tb.sv", SEQUENCER],
@@ -110,6 +111,7 @@ def main():
         return 1
     print(f"failures = {bench['failures'] + reset['failures']}")
     print(f"checks = {bench['checks']}")
+    print(f"hysteresis_checks = {bench['hysteresis_checks']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     return 0
 

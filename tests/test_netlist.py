@@ -28,8 +28,8 @@ def test_subcircuit_known_answer():
     print("five cells on vddd and vss")
     text, transistors, instances = write_subcircuit(module(), cells())
     lines = text.splitlines()
-    assert lines[0] == (".subckt midlos_seq vddd vss clk en rdy test code_pin0 code_pin1 code_pin2 "
-                        "code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so")
+    assert lines[0] == (".subckt midlos_seq vddd vss clk en rdy test hyst0 hyst1 code_pin0 code_pin1 "
+                        "code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so")
     assert "x05 n_pass_state code_pin0 test vddd vss sg13g2_nand2_1" in lines
     assert "x06 code0 n_pass_state vddd vss sg13g2_inv_1" in lines
     assert "xsample__DFF_NN0 n21 sd vddd vss sg13g2_inv_1" in lines
@@ -67,5 +67,13 @@ def test_wrong_ports_fail():
     print("a module without so")
     broken = copy.deepcopy(module())
     del broken["ports"]["so"]
+    with pytest.raises(NetlistError, match="ports"):
+        write_subcircuit(broken, cells())
+
+
+def test_missing_hysteresis_pins_fail():
+    print("a module without hyst")
+    broken = copy.deepcopy(module())
+    del broken["ports"]["hyst"]
     with pytest.raises(NetlistError, match="ports"):
         write_subcircuit(broken, cells())

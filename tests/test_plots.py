@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from midlos.plots import (PlotError, main, plot_delay, plot_gmid, plot_offset, plot_wake,
-                          read_delay_sweep, read_offsets)
+from midlos.plots import (PlotError, hysteresis_thresholds, main, plot_delay, plot_gmid,
+                          plot_hysteresis, plot_offset, plot_wake, ramp_decisions, read_delay_sweep,
+                          read_offsets)
 from midlos.stats import sample_sigma
 from midlos.waveform import WaveformError
 
@@ -13,6 +14,7 @@ CASES = Path(__file__).parent / "cases"
 RUN = CASES / "plots" / "run"
 SWEEP = CASES / "plots" / "sweep"
 SWEPT = {"corners": ("tt", "ff_hot"), "overdrives": (1, 10)}
+RAMP = CASES / "plots" / "hyst_ramp.txt"
 
 
 def test_gmid_plot_is_written(tmp_path):
@@ -100,3 +102,69 @@ def test_garbled_delay_run_fails(tmp_path):
     log.write_text(log.read_text().replace("t_ns = 1.6", "t_ns = 1.6.0"))
     with pytest.raises(PlotError, match="no value printed for t_ns"):
         read_delay_sweep(tmp_path / "sweep", **SWEPT)
+
+
+def rewrite_sd(source, target, start_ns, stop_ns, level):
+    """Copy a ramp waveform with sd forced to level from start_ns to stop_ns."""
+    lines = []
+    for line in source.read_text().splitlines():
+        fields = line.split()
+        if start_ns <= float(fields[0]) * 1e9 < stop_ns:
+            fields[5] = f"{level:.6e}"
+        lines.append(" ".join(fields))
+    target.write_text("\n".join(lines) + "\n")
+
+
+def test_hysteresis_ramp_known_answer(tmp_path):
+    print("ramp rising through 0.7302 V and falling through 0.7262 V")
+    inputs, highs = ramp_decisions(RAMP, 0)
+    assert inputs.size == 21
+    assert inputs[0] == pytest.approx(0.725, abs=1e-5)
+    found = hysteresis_thresholds(inputs, highs)
+    assert found["turn"] == 10
+    assert found["rise"] == pytest.approx((0.730, 0.731), abs=1e-5)
+    assert found["fall"] == pytest.approx((0.727, 0.726), abs=1e-5)
+    assert main(["hysteresis", str(RAMP), str(tmp_path / "hysteresis.png"), "--start-ns", "0",
+                 "--assert-code", "15", "--deassert-code", "13"]) == 0
+    assert (tmp_path / "hysteresis.png").stat().st_size > 1000
+
+
+def test_hysteresis_ramp_from_a_later_strobe():
+    print("the first three strobes left out")
+    inputs, _ = ramp_decisions(RAMP, 150)
+    assert inputs.size == 18
+    assert inputs[0] == pytest.approx(0.728, abs=1e-5)
+
+
+def test_hysteresis_ramp_without_a_rise_fails(tmp_path):
+    print("sd held low all the way up")
+    flat = tmp_path / "flat.txt"
+    rewrite_sd(RAMP, flat, 0, 1100, 0.0)
+    with pytest.raises(PlotError, match="way up"):
+        plot_hysteresis(flat, tmp_path / "hysteresis.png", 0, 15, 13)
+
+
+def test_hysteresis_ramp_with_a_chatter_fails(tmp_path):
+    print("sd low again for one decision after the rise")
+    chatter = tmp_path / "chatter.txt"
+    rewrite_sd(RAMP, chatter, 363, 410, 0.0)
+    with pytest.raises(PlotError, match="changes 3 times on the way up"):
+        hysteresis_thresholds(*ramp_decisions(chatter, 0))
+
+
+def test_missing_hysteresis_ramp_fails(tmp_path):
+    print("ramp waveform missing")
+    with pytest.raises(WaveformError, match="missing"):
+        ramp_decisions(tmp_path / "hyst_ramp.txt", 0)
+    assert main(["hysteresis", str(tmp_path / "hyst_ramp.txt"), str(tmp_path / "hysteresis.png"),
+                 "--start-ns", "0", "--assert-code", "15", "--deassert-code", "13"]) == 1
+
+
+def test_garbled_hysteresis_ramp_fails(tmp_path):
+    print("ramp waveform with a garbled number")
+    garbled = tmp_path / "garbled.txt"
+    lines = RAMP.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        ramp_decisions(garbled, 0)

@@ -22,7 +22,8 @@ def reset_log():
 
 def test_bench_log_known_answer():
     print("figures of the sequencer bench")
-    assert read_bench(bench_log(), BENCH_FIGURES) == {"failures": 0, "checks": 104, "intermediate_counts": 101}
+    assert read_bench(bench_log(), BENCH_FIGURES) == {"failures": 0, "checks": 106, "intermediate_counts": 104,
+                                                      "hysteresis_checks": 300}
 
 
 def test_reset_log_known_answer():
@@ -48,7 +49,7 @@ def test_unknown_outputs_counted_with_their_lines():
 
 def test_missing_figure_fails():
     print("no checks line")
-    text = bench_log().replace("checks = 104\n", "")
+    text = bench_log().replace("\nchecks = 106\n", "\n")
     with pytest.raises(BenchError, match="no checks line"):
         read_bench(text, BENCH_FIGURES)
 
@@ -56,7 +57,7 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails():
     print("checks that are not a whole number")
     for value in ("1O4", "104.5", "-1", ""):
-        text = bench_log().replace("checks = 104", f"checks = {value}")
+        text = bench_log().replace("\nchecks = 106", f"\nchecks = {value}")
         with pytest.raises(BenchError):
             read_counts(text, ["checks"])
 
