@@ -5,13 +5,14 @@
 * buffer enable
 XMENP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMEBP enbuf enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMEBN enbuf enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEBP enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size, drives only gates and the pulse timer
+XMEBN enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * set the loop current
 XM1 gaten gaten vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID about 17 at 0.65 uA, tt
 XM2 gatep gaten source vss sg13_lv_nmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u ; K = 4
-XR1 source vss vss rppd w=0.5u l=214u ; 110 kOhm sets 0.65 uA
+XR1 source rfoot vss rppd w=0.5u l=214u ; 110 kOhm sets 0.65 uA
+XMR1S rfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opens the loop in power-down, where XMCP holds gatep at vdd and XM2 would leak 30 nA through XR1
 XM3 gaten gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 12 at tt, 0.5 V headroom at ss_cold
 XM4 gatep gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -21,7 +22,8 @@ XM5 ibias gatep vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u
 * detect ready
 XM6 detect gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 detect gaten detsource vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 = 4^0.8 trips at 80% of the loop current
-XR2 detsource vss vss rppd w=0.5u l=214u
+XR2 detsource dfoot vss rppd w=0.5u l=214u
+XMR2S dfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMR1S, so the trip ratio holds
 
 * hold detect low while the loop is stopped
 * A long PMOS (0.45 to 0.71 uA over the corners) against four copies of XM1 marks the loop as
@@ -45,14 +47,15 @@ XMSN1 start enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XMSN2 start detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 gatep start vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long to limit the kick to a few uA
 
-* clamp the gates in power-down
+* clamp the gates and vcml in power-down
 XMCP gatep en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCN gaten enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCO ibias enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCD detect enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCV vcml enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties the 2 pF in about 10 ns, where the divider took microseconds and the latch leaked with it
 
 * divide vdd for vcml, 13 of 18 units
-XMDS divtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDS divtop enb vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long, leaks 3 nA at ff_hot, 0.8 kOhm against the 480 kOhm divider
 XRD1 divtop div1 vss rppd w=0.5u l=51.6u
 XRD2 div1 div2 vss rppd w=0.5u l=51.6u
 XRD3 div2 div3 vss rppd w=0.5u l=51.6u
@@ -84,31 +87,32 @@ XMPN2 pulse delayed vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 * sharpen the pulse edges
 XMPBP prechargeb pulse vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPBN prechargeb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPDP precharge prechargeb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDN precharge prechargeb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDP precharge prechargeb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size, drives XMTN alone
+XMPDN precharge prechargeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* precharge from a 10 kOhm copy of the divider
-XMFP fasttop prechargeb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
-XRF1 fasttop fast1 vss rppd w=2u l=4.02u
-XRF2 fast1 fast2 vss rppd w=2u l=4.02u
-XRF3 fast2 fast3 vss rppd w=2u l=4.02u
-XRF4 fast3 fast4 vss rppd w=2u l=4.02u
-XRF5 fast4 fastmid vss rppd w=2u l=4.02u
-XRF6 fastmid fast6 vss rppd w=2u l=4.02u
-XRF7 fast6 fast7 vss rppd w=2u l=4.02u
-XRF8 fast7 fast8 vss rppd w=2u l=4.02u
-XRF9 fast8 fast9 vss rppd w=2u l=4.02u
-XRF10 fast9 fast10 vss rppd w=2u l=4.02u
-XRF11 fast10 fast11 vss rppd w=2u l=4.02u
-XRF12 fast11 fast12 vss rppd w=2u l=4.02u
-XRF13 fast12 fast13 vss rppd w=2u l=4.02u
-XRF14 fast13 fast14 vss rppd w=2u l=4.02u
-XRF15 fast14 fast15 vss rppd w=2u l=4.02u
-XRF16 fast15 fast16 vss rppd w=2u l=4.02u
-XRF17 fast16 fast17 vss rppd w=2u l=4.02u
-XRF18 fast17 fastbottom vss rppd w=2u l=4.02u
-XMFN fastbottom precharge vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMFD fastbottom enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the divider at ground in power-down
+* precharge from a 20 kOhm copy of the divider
+* The bottom is tied to vss, so the copy rests at ground outside the pulse. The top switch is
+* long, because it holds off vdd in power-down, and its resistance shifts the copy's ratio by
+* 0.5%, a few mV of vcml that the divider corrects after the pulse.
+XMFP fasttop prechargeb vdd vdd sg13_lv_pmos w=36u l=0.26u ng=6 as=7.74p ad=7.74p ps=44.58u pd=44.58u ; 107 Ohm at tt, leaks 24 nA at ff_hot
+XRF1 fasttop fast1 vss rppd w=1u l=4.02u
+XRF2 fast1 fast2 vss rppd w=1u l=4.02u
+XRF3 fast2 fast3 vss rppd w=1u l=4.02u
+XRF4 fast3 fast4 vss rppd w=1u l=4.02u
+XRF5 fast4 fastmid vss rppd w=1u l=4.02u
+XRF6 fastmid fast6 vss rppd w=1u l=4.02u
+XRF7 fast6 fast7 vss rppd w=1u l=4.02u
+XRF8 fast7 fast8 vss rppd w=1u l=4.02u
+XRF9 fast8 fast9 vss rppd w=1u l=4.02u
+XRF10 fast9 fast10 vss rppd w=1u l=4.02u
+XRF11 fast10 fast11 vss rppd w=1u l=4.02u
+XRF12 fast11 fast12 vss rppd w=1u l=4.02u
+XRF13 fast12 fast13 vss rppd w=1u l=4.02u
+XRF14 fast13 fast14 vss rppd w=1u l=4.02u
+XRF15 fast14 fast15 vss rppd w=1u l=4.02u
+XRF16 fast15 fast16 vss rppd w=1u l=4.02u
+XRF17 fast16 fast17 vss rppd w=1u l=4.02u
+XRF18 fast17 vss vss rppd w=1u l=4.02u
 
 * connect the precharge tap
 * The tap is switched, not the divider ends, because the divider's own switches dump

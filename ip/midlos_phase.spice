@@ -22,11 +22,13 @@ XML4 phi_l lnot vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XML5 phi_lb phi_l vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XML6 phi_lb phi_l vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* delay the clock by about 1 ns
-XMD1 early1 ck vdd vdd sg13_lv_pmos w=0.3u l=1.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the delay, one rise and one fall per edge
+* delay the clock by about 1 ns at the rising edge and 2 ns at the falling edge
+* The falling edge takes the longer devices, so the plates stay held while the latch reset
+* kickback, which follows the last decision, settles out of them.
+XMD1 early1 ck vdd vdd sg13_lv_pmos w=0.3u l=2.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the delay, one rise and one fall per edge
 XMD2 early1 ck vss vss sg13_lv_nmos w=0.15u l=1.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD3 early2 early1 vdd vdd sg13_lv_pmos w=0.3u l=1.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4 early2 early1 vss vss sg13_lv_nmos w=0.15u l=1.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD4 early2 early1 vss vss sg13_lv_nmos w=0.15u l=2.7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD5 d1b early2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMD6 d1b early2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD7 d1 d1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -59,14 +61,19 @@ XMA3 amp d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMA4 amp c2seen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * store phases, held off until phi_a has opened
+* en low forces store high, so phi_c2 closes and phi_a opens after it in power-down. Both
+* preamplifier gates then follow the tap line to vss, and the stack middles are driven.
+* phi_a may overlap phi_c2 for about a nanosecond as power-down begins.
 XMS1 c1nor aseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS2 plate d1b c1nor vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS3 plate d1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS4 plate aseen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS5 c2nor aseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMS6 store d2b c2nor vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMS7 store d2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS8 store aseen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS9 store en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS7 store d2b sfoot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS8 store aseen sfoot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS10 sfoot en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice XMS7, shared by both pull-downs
 
 * delay the store phase by about 3 ns
 XMP1 pulse1 store vdd vdd sg13_lv_pmos w=0.3u l=2.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two long stages cost less charge than four short ones

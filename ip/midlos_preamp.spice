@@ -12,6 +12,11 @@ XMCP tap phi_c2b gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 XMRN tap vdd gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; always on, same size as the positive side
 XMRP tap vss gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Couple vin to the negative input as the input switch couples it to the positive one
+* A vin step late in the store then reaches both gates alike and is not stored.
+XMAND vin vss gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off copy of XMAN, drawn beside XMRN as XMAN is beside XMCN
+XMAPD vin vdd gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off copy of XMAP
+
 * Mirror the bias 1:4
 XMD ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 0.58 uA/um, gm/ID 18 at tt, and L 2 um keeps the power-down leakage at ff_hot low
 XMT1 tail ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u

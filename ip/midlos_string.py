@@ -55,11 +55,37 @@ for k in range(32):
 names = ["s"] + ["a", "b", "c", "d"]
 count = 32
 for level in range(5):
+    bit = level
+    gates = [f"codet{bit}", f"codeb{bit}", f"codeb{bit}", f"codet{bit}"]
     p("")
     if level == 0:
         p("* Only the PMOS halves conduct near 0.70 V at ss_cold, so they set the tap time")
-        p("* constant and the NMOS halves stay at 1 um.")
-    p(f"* select on code{level}")
+        p("* constant and the NMOS halves stay at 1 um. Their wells sit on refh, so their back")
+        p("* bias stays under 64 mV and does not grow with vdd.")
+    if level == 4:
+        p("* open the last level in power-down")
+        p("* The tap line is then pulled to vss, and both preamplifier gates with it, which stops")
+        p("* the leakage of the input pair and its tail mirror.")
+        p(mos("XMGP1", "gate_pe", gates[1], "vdd", "vdd", "pmos", 0.6, 0.13))
+        p(mos("XMGP2", "gate_pe", "en", "vdd", "vdd", "pmos", 0.6, 0.13))
+        p(mos("XMGP3", "gate_pe", gates[1], "nand_e", "vss", "nmos", 0.6, 0.13))
+        p(mos("XMGP4", "nand_e", "en", "vss", "vss", "nmos", 0.6, 0.13))
+        p(mos("XMGP5", "gate_po", gates[0], "vdd", "vdd", "pmos", 0.6, 0.13))
+        p(mos("XMGP6", "gate_po", "en", "vdd", "vdd", "pmos", 0.6, 0.13))
+        p(mos("XMGP7", "gate_po", gates[0], "nand_o", "vss", "nmos", 0.6, 0.13))
+        p(mos("XMGP8", "nand_o", "en", "vss", "vss", "nmos", 0.6, 0.13))
+        p(mos("XMGN1", "nor_e", gates[0], "vdd", "vdd", "pmos", 1.2, 0.13))
+        p(mos("XMGN2", "gate_ne", "enb", "nor_e", "vdd", "pmos", 1.2, 0.13))
+        p(mos("XMGN3", "gate_ne", gates[0], "vss", "vss", "nmos", 0.3, 0.13))
+        p(mos("XMGN4", "gate_ne", "enb", "vss", "vss", "nmos", 0.3, 0.13))
+        p(mos("XMGN5", "nor_o", gates[1], "vdd", "vdd", "pmos", 1.2, 0.13))
+        p(mos("XMGN6", "gate_no", "enb", "nor_o", "vdd", "pmos", 1.2, 0.13))
+        p(mos("XMGN7", "gate_no", gates[1], "vss", "vss", "nmos", 0.3, 0.13))
+        p(mos("XMGN8", "gate_no", "enb", "vss", "vss", "nmos", 0.3, 0.13))
+        p(mos("XMTD", "tap", "enb", "vss", "vss", "nmos", 0.3, 0.13,
+              note="small, so that its leakage adds under 20 uV to the tap at ff_hot"))
+        gates = ["gate_pe", "gate_ne", "gate_po", "gate_no"]
+    p(f"* select on code{bit}")
     source = names[level]
     dest = names[level + 1] if level < 4 else None
     for i in range(count // 2):
@@ -68,10 +94,10 @@ for level in range(5):
         out_node = "tap" if dest is None else f"{dest}{i}"
         tag = f"{level + 1}_{i}"
         pw = PW1 if level == 0 else PW
-        p(mos(f"XMPE{tag}", out_node, f"codet{level}", even, "vdd", "pmos", pw, 0.13, PNG))
-        p(mos(f"XMNE{tag}", out_node, f"codeb{level}", even, "vss", "nmos", NW, 0.13))
-        p(mos(f"XMPO{tag}", out_node, f"codeb{level}", odd, "vdd", "pmos", pw, 0.13, PNG))
-        p(mos(f"XMNO{tag}", out_node, f"codet{level}", odd, "vss", "nmos", NW, 0.13))
+        p(mos(f"XMPE{tag}", out_node, gates[0], even, "refh", "pmos", pw, 0.13, PNG))
+        p(mos(f"XMNE{tag}", out_node, gates[1], even, "vss", "nmos", NW, 0.13))
+        p(mos(f"XMPO{tag}", out_node, gates[2], odd, "refh", "pmos", pw, 0.13, PNG))
+        p(mos(f"XMNO{tag}", out_node, gates[3], odd, "vss", "nmos", NW, 0.13))
     count //= 2
 p("")
 p("* filter the tap line")

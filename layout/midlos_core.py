@@ -207,8 +207,11 @@ class Core:
             raise RuntimeError(f"{cell.name}: {len(strips)} strips and {len(fingers)} fingers")
         return cell, strips, fingers
 
-    def mos(self, kind, x, y, w, l, ng, d, g, s, rail, channel, gate_channel, flip=False):
-        """One kit MOS with its source and drain strips dropped south and its gate north."""
+    def mos(self, kind, x, y, w, l, ng, d, g, s, rail, channel, gate_channel, flip=False, joined=False):
+        """One kit MOS with its source and drain strips dropped south and its gate north.
+
+        A joined device leaves its last strip for the row to join to the next device.
+        """
         cell, strips, fingers = self.mos_cell(kind, w, l, ng)
         width = strips[-1] + 0.15
         if flip:
@@ -234,7 +237,7 @@ class Core:
         self.box(METAL1, gate_x - 0.18, top + 0.2, gate_x + 0.18, top + 0.46)
 
         # Tie a dummy's gate and strips to the rail
-        if g == rail:
+        if g == rail and d == rail and s == rail:
             self.box(METAL1, x + strips[0] - 0.08, top + 0.2, gate_x + 0.18, top + 0.46)
             self.box(METAL1, x + strips[0] - 0.08, top - 0.1, x + strips[0] + 0.08, top + 0.46)
         else:
@@ -242,9 +245,13 @@ class Core:
             self.drop(gate_channel, g, gate_x, top + 0.33)
 
         # Take each strip to the rail or down to its track
+        self.strip_nets = []
         for index, strip in enumerate(strips):
             net = s if index % 2 == 0 else d
             strip_x = x + strip
+            self.strip_nets.append((strip_x, net))
+            if joined and index == len(strips) - 1:
+                continue
             if net == rail:
                 self.box(METAL1, strip_x - 0.08, y - 0.6, strip_x + 0.08, y + 0.1)
             else:
@@ -256,11 +263,24 @@ class Core:
         widths = [self.mos_cell(kind, w, l, ng)[1][-1] + 0.15 for _, w, l, ng, *_ in devices]
         return sum(widths) + GAP * (len(widths) - 1)
 
-    def row(self, kind, x, y, devices, rail, channel, gate_channel, flip_from=None):
-        """Devices left to right, bottoms aligned at y; those from flip_from on are mirrored."""
+    def row(self, kind, x, y, devices, rail, channel, gate_channel, flip_from=None, joined=()):
+        """Devices left to right, bottoms aligned at y; those from flip_from on are mirrored.
+
+        A device named in joined meets the next device's first strip on Metal1 with its last.
+        """
+        bridge = None
         for index, (name, w, l, ng, d, g, s) in enumerate(devices):
             flip = flip_from is not None and index >= flip_from
-            x = self.mos(kind, x, y, w, l, ng, d, g, s, rail, channel, gate_channel, flip) + GAP
+            x = self.mos(kind, x, y, w, l, ng, d, g, s, rail, channel, gate_channel, flip,
+                         joined=name in joined) + GAP
+            if bridge:
+                (left_x, left_net), (right_x, right_net) = bridge, self.strip_nets[0]
+                if left_net != right_net:
+                    raise RuntimeError(f"{name} joins {right_net} to {left_net}")
+                self.box(METAL1, left_x - 0.08, y, right_x + 0.08, y + 0.29)
+            bridge = self.strip_nets[-1] if name in joined else None
+        if bridge:
+            raise RuntimeError("the last device of a row has no neighbour to join")
         return x - GAP
 
     def tie_rail(self, kind, x0, x1, y):
@@ -290,7 +310,9 @@ def main():
         core.cap_drops(x, cap_y, top_net, bottom_net)
 
     # Preamplifier mirror and input pair
-    bottom = core.channel("agate", bottom, ["gate_p", "ibias", "gate_n"])
+    # A supply track keeps gate_p off the last plate track (ln) of the capacitor channel, because
+    # the plate's reset step at every store start coupled into gate_p and depended on the last input.
+    bottom = core.channel("agate", bottom, ["vss", "gate_p", "ibias", "gate_n", "vss.2"])
     row_y = bottom - 5.8
     # Give amp_p and amp_n the same neighbours, because the latch kicks both plates alike at the
     # strobe and any difference in their load turns the kick into offset that the store never sees.
@@ -314,8 +336,9 @@ def main():
     # Place the switches at the left and centre the latch on its spines.
     # The right half of the latch mirrors the left with p and n swapped.
     switches_n = [
-        ("MAN", 1, 0.13, 1, "vin", "phi_a", "gate_p"),
+        ("MAN", 1, 0.13, 1, "gate_p", "phi_a", "vin"),
         ("MCN", 1, 0.13, 1, "tap", "phi_c2", "gate_p"),
+        ("MAND", 1, 0.13, 1, "gate_n", "vss", "vin"),
         ("MRN", 1, 0.13, 1, "tap", "vdd", "gate_n"),
         ("MEN", 2, 0.13, 1, "amp_p", "phi_e", "amp_n"),
         ("MPN", 0.5, 0.13, 1, "lp", "phi_c1", "vcml"),
@@ -347,8 +370,9 @@ def main():
         ("M13", 1, 0.13, 1, "outp", "buf_p", "vss"),
     ]
     switches_p = [
-        ("MAP", 2, 0.13, 1, "vin", "phi_ab", "gate_p"),
+        ("MAP", 2, 0.13, 1, "gate_p", "phi_ab", "vin"),
         ("MCP", 2, 0.13, 1, "tap", "phi_c2b", "gate_p"),
+        ("MAPD", 2, 0.13, 1, "gate_n", "vdd", "vin"),
         ("MRP", 2, 0.13, 1, "tap", "vss", "gate_n"),
         ("MEP", 4, 0.13, 1, "amp_p", "phi_eb", "amp_n"),
         ("MPP", 1, 0.13, 1, "lp", "phi_c1b", "vcml"),
@@ -379,11 +403,13 @@ def main():
                                             "phi_l", "node_p", "buf_p", "vdd", "", "lp", "", "vss.2", "", "ln", "",
                                             "vdd.2"])
     row_y = bottom - 3.8
-    sd_bottom = core.channel("nsd", row_y - 1.5, ["outn", "buf_n", "mid_n", "node_n", "ltail", "node_p", "mid_p",
-                                                  "buf_p", "outp", "vss", "vin", "gate_p", "amp_p", "lp", "",
-                                                  "vcml", "", "ln", "amp_n", "gate_n", "tap", "vdd"])
+    # Supply tracks keep vin off gate_p in both switch channels, because a step of vin late in the
+    # store coupled through the neighbouring tracks into the stored offset.
+    sd_bottom = core.channel("nsd", row_y - 1.5, ["vin", "vss.2", "outn", "buf_n", "mid_n", "node_n", "ltail", "node_p", "mid_p",
+                                                  "buf_p", "outp", "vss", "gate_p", "amp_p", "lp",
+                                                  "", "vcml", "", "ln", "amp_n", "gate_n", "vdd.2", "tap", "vdd"])
     # MNN and MNP are mirrored, so each plate strip lies between the other plate and vcml
-    core.row("nmos", left, row_y, switches_n, "vss", "nsd", "ngate", flip_from=5)
+    core.row("nmos", left, row_y, switches_n, "vss", "nsd", "ngate", flip_from=6, joined=("MAN", "MAND"))
     latch_x = snap(axis - core.row_width("nmos", latch_n) / 2)
     right_n = core.row("nmos", latch_x, row_y, latch_n, "vss", "nsd", "ngate", flip_from=12)
     rails.append(("ptap", left, right_n, row_y - 0.6))
@@ -393,10 +419,10 @@ def main():
     bottom = core.channel("pgate", bottom, ["phi_ab", "phi_c2b", "phi_eb", "phi_c1b", "vss", "buf_n", "node_n",
                                             "phi_l", "node_p", "buf_p", "vdd"])
     row_y = bottom - 4.8
-    sd_bottom = core.channel("psd", row_y - 1.5, ["outn", "buf_n", "mid_n", "node_n", "node_p", "mid_p", "buf_p",
-                                                  "outp", "vss", "vin", "gate_p", "amp_p", "lp", "", "vcml", "",
-                                                  "ln", "amp_n", "gate_n", "tap", "vdd"])
-    core.row("pmos", left, row_y, switches_p, "vdd", "psd", "pgate", flip_from=5)
+    sd_bottom = core.channel("psd", row_y - 1.5, ["vin", "vss.2", "outn", "buf_n", "mid_n", "node_n", "node_p", "mid_p", "buf_p",
+                                                  "outp", "vss", "gate_p", "amp_p", "lp", "", "vcml",
+                                                  "", "ln", "amp_n", "gate_n", "vdd.2", "tap", "vdd"])
+    core.row("pmos", left, row_y, switches_p, "vdd", "psd", "pgate", flip_from=6, joined=("MAP", "MAPD"))
     latch_x = snap(axis - core.row_width("pmos", latch_p) / 2)
     right_p = core.row("pmos", latch_x, row_y, latch_p, "vdd", "psd", "pgate", flip_from=6)
     rails.append(("ntap", left, right_p, row_y - 0.6))
@@ -412,9 +438,11 @@ def main():
         strap_x = vss_x if kind == "ptap" else vdd_x
         core.box(METAL1, min(x0, strap_x - 0.3), y - 0.6, max(x1, strap_x + 0.3), y)
         core.via1(strap_x, y - 0.3)
-    core.box(METAL2, vss_x - 0.3, core.psd["vss"] - 0.3, vss_x + 0.3, core.capch["vss"] + 0.3)
-    core.box(METAL2, vdd_x - 0.3, core.psd["vdd"] - 0.3, vdd_x + 0.3, core.capch["vdd"] + 0.3)
-    for channel in ("capch", "asd", "ngate", "nsd", "pgate", "psd"):
+    vss_low = min(y for net, y in core.psd.items() if net.startswith("vss"))
+    vdd_low = min(y for net, y in core.psd.items() if net.startswith("vdd"))
+    core.box(METAL2, vss_x - 0.3, vss_low - 0.3, vss_x + 0.3, core.capch["vss"] + 0.3)
+    core.box(METAL2, vdd_x - 0.3, vdd_low - 0.3, vdd_x + 0.3, core.capch["vdd"] + 0.3)
+    for channel in ("capch", "agate", "asd", "ngate", "nsd", "pgate", "psd"):
         for net, x in (("vss", vss_x), ("vss.2", vss_x), ("vdd", vdd_x), ("vdd.2", vdd_x)):
             if net in getattr(core, channel):
                 core.via2(x, getattr(core, channel)[net])
@@ -440,13 +468,13 @@ def main():
     core.box(METAL1, res_x + 4.5, res_y - 0.43, res_x + 6.5, res_y - 0.13)
 
     # Spines of the preamplifier at the left, each group mirrored about its middle
-    preamp = ["vin", "tap", "gate_p", "amp_p", "lp", "", "vcml", "", "ln", "amp_n", "gate_n", "ibias"]
+    preamp = ["vin", "", "tap", "gate_p", "amp_p", "lp", "", "vcml", "", "ln", "amp_n", "gate_n", "ibias"]
     for index, net in enumerate(preamp):
         if not net:
             continue
         channels = [name for name in ("capch", "agate", "asd", "ngate", "nsd", "pgate", "psd")
                     if net in getattr(core, name)]
-        core.spine(1.0 + SPINE_PITCH * index, net, channels)
+        core.spine(SPINE_PITCH * index, net, channels)
 
     # Spines of the latch on its axis
     latch = ["outn", "buf_n", "mid_n", "node_n", "phi_l", "node_p", "mid_p", "buf_p", "outp"]
