@@ -13,12 +13,15 @@ from pathlib import Path
 
 from . import spice
 from .offset import Core, Session
-from .search import SearchError, bisect_threshold, worst
+from .search import SearchError, bisect_threshold, bisect_thresholds, worst
 from .wake import NAMES as WAKE_NAMES, last_enable, wake_time
 from .waveform import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model/midlos_model.sv", ROOT / "model/threshold_tb.sv"]
+STAIRCASE_SOURCES = [ROOT / "model/midlos_model.sv", ROOT / "model/midlos.sv",
+                     ROOT / "rtl/midlos_seq.sv", ROOT / "model/staircase_tb.sv"]
+SHIPPED = ROOT / "model/parameters"
 BENCHES = ROOT / "benches"
 SLICER = ROOT / "ip/midlos_slicer.spice"
 
@@ -30,7 +33,8 @@ PERIOD_NS = 50.0
 READ_NS = 20.0
 CORES = 4
 
-SCALARS = ("offset_mv", "raw_offset_mv", "delay_ns", "wake_ns", "rdy_ns", "noise_mv")
+SCALARS = ("offset_mv", "offset_sigma_mv", "raw_offset_mv", "raw_offset_sigma_mv", "history_share",
+           "delay_ns", "wake_ns", "rdy_ns", "noise_mv")
 TAP_ERRORS = tuple(f"tap_error_mv_{code}" for code in range(TAPS))
 PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -40,11 +44,31 @@ WINDOW_MV = 5.0
 WIDEN_MV = (20.0,)
 RESOLUTION_MV = 0.05
 
-# Each counted decision at the transistors follows one decision at this input
-PRECONDITION_V = 0.65
+# Each counted decision at the transistors follows one decision at one of these inputs
+PRECONDITIONS = {"low": 0.65, "high": 1.0}
 FIRST_STROBE_NS = 360.0
-MAX_DECISIONS = 24
-STEP_NS = 0.5
+# Two searches of at most 14 decisions each: the window, its widening and ten halvings
+MAX_DECISIONS = 28
+STEP_NS = 0.2
+
+# A committed parameter may differ from the fresh one by at most its tolerance
+TOLERANCES = {
+    # a quarter of the 0.2 mV allowed between model and transistor crossings
+    "tap_error_mv": 0.05,
+    # two halvings of the offset search (0.04 mV each)
+    "offset_mv": 0.1,
+    # a quarter of the 2 mV code step, which is all that the raw offset screen resolves
+    "raw_offset_mv": 0.5,
+    # 0.05 mV over the 350 mV between the two preconditions
+    "history_share": 1.5e-4,
+    # a tenth of the 2.5 ns delay at tt
+    "delay_ns": 0.25,
+    # a tenth of a clock period, well inside the strobe that the wake-up lands on
+    "wake_ns": 5.0,
+    "rdy_ns": 5.0,
+}
+# The sigmas come from the offset row and the noise is off in this bench, so neither is compared
+NOT_MADE = ("offset_sigma_mv", "raw_offset_sigma_mv", "noise_mv")
 
 SLICER_INCLUDE = ".include ../ip/midlos_slicer.spice"
 STRING_ERROR = re.compile(r"^code(\d+) error_mv = (\S+)\s*$", re.M)
@@ -61,7 +85,7 @@ def ideal_tap(code):
 
 # Parameter file
 
-def write_parameters(path, parameters):
+def write_parameters(path, parameters, comment=None):
     """Write one 'name = value' line a parameter, in the order the model lists them."""
     names = list(SCALARS) + list(TAP_ERRORS)
     missing = [name for name in names if name not in parameters]
@@ -70,7 +94,7 @@ def write_parameters(path, parameters):
     unknown = sorted(set(parameters) - set(names) - {"seed"})
     if unknown:
         raise ModelError("unknown parameters " + ", ".join(unknown))
-    lines = []
+    lines = [f"# {comment}"] if comment else []
     for name in names:
         value = float(parameters[name])
         if not math.isfinite(value):
@@ -89,7 +113,7 @@ def read_parameters(path):
     known = set(SCALARS) | set(TAP_ERRORS) | {"seed"}
     parameters = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = PARAMETER_LINE.match(line)
         if not match:
@@ -165,12 +189,16 @@ class ModelBench:
         except FileNotFoundError as error:
             raise ModelError(f"{command[0]} is not on PATH") from error
 
-    def count_ones(self, parameter_file, vin, code, decisions, skip):
-        """Run the model and return how many of its decisions read high."""
+    def count_ones(self, parameter_file, vin, code, decisions, skip, precondition=None):
+        """Run the model and return how many of its decisions read high.
+
+        The skipped strobes decide at the precondition input, if one is given.
+        """
         self.runs += 1
+        extra = [] if precondition is None else [f"+precondition={precondition:.9f}"]
         done = self._call(["vvp", "-n", str(self.image), f"+midlos_model={parameter_file}",
                            f"+vin={vin:.9f}", f"+code={code}", f"+skip={skip}",
-                           f"+decisions={decisions}"])
+                           f"+decisions={decisions}"] + extra)
         output = done.stdout + done.stderr
         if done.returncode != 0 or "FATAL" in output:
             fatal = [line for line in output.splitlines() if "FATAL" in line or "midlos_model" in line]
@@ -178,7 +206,7 @@ class ModelBench:
                              + ("; ".join(fatal) if fatal else output[-500:]))
         return read_model_output(done.stdout, decisions)
 
-    def crossing(self, parameter_file, code, log=None):
+    def crossing(self, parameter_file, code, precondition=None, log=None):
         """Input at which the noise-free model turns high, in mV from the ideal tap."""
         parameters = read_parameters(parameter_file)
         if parameters["noise_mv"] != 0:
@@ -187,10 +215,86 @@ class ModelBench:
 
         def decide(input_mv):
             vin = ideal_tap(code) + input_mv * 1e-3
-            return self.count_ones(parameter_file, vin, code, 1, skip) == 1
+            return self.count_ones(parameter_file, vin, code, 1, skip, precondition) == 1
 
         return bisect_threshold(decide, -MODEL_WINDOW_MV, MODEL_WINDOW_MV, MODEL_RESOLUTION_MV,
                                 widen=WIDEN_MV, log=log)
+
+
+# Hysteresis staircase on the macro model
+
+def read_staircase(text):
+    """Return (steps, right) that the staircase bench printed, checked against its step lines."""
+    if "$finish called" not in text:
+        raise ModelError("the staircase bench did not reach $finish")
+    counts = {}
+    for name in ("staircase_steps", "staircase_right"):
+        found = re.findall(rf"^{name} = (.*)$", text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"the staircase bench printed {len(found)} {name} lines")
+        if not re.fullmatch(r"\d+", found[0].strip()):
+            raise ModelError(f"garbled line {name} = {found[0]!r}")
+        counts[name] = int(found[0])
+    steps, right = counts["staircase_steps"], counts["staircase_right"]
+    lines = [line for line in text.splitlines() if line.startswith("step ")]
+    wrong = sum(1 for line in lines if line.endswith(", WRONG"))
+    if steps < 1 or steps != len(lines):
+        raise ModelError(f"staircase_steps = {steps}, but the bench printed {len(lines)} steps")
+    if right != steps - wrong:
+        raise ModelError(f"staircase_right = {right}, but {wrong} of {steps} steps read wrong")
+    return steps, right
+
+
+def run_staircase(parameter_file, folder):
+    """Run the hysteresis staircase on the macro model; return (steps, right)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "staircase.vvp"
+    missing = [str(path) for path in STAIRCASE_SOURCES if not path.is_file()]
+    if missing:
+        raise ModelError("missing source " + ", ".join(missing))
+    built = ModelBench._call(["iverilog", "-g2012", "-o", str(image)]
+                             + [str(path) for path in STAIRCASE_SOURCES])
+    if built.returncode != 0:
+        raise ModelError("iverilog failed on the staircase:\n" + built.stdout + built.stderr)
+    done = ModelBench._call(["vvp", "-n", str(image), f"+midlos_model={parameter_file}"])
+    text = done.stdout + done.stderr
+    (folder / "staircase.log").write_text(text)
+    if done.returncode != 0 or "FATAL" in text:
+        raise ModelError(f"vvp stopped the staircase (exit {done.returncode}): {text[-500:]}")
+    return read_staircase(text)
+
+
+# Committed parameter files
+
+def shipped_file(corner):
+    return SHIPPED / f"{corner}.txt"
+
+
+def tolerance(name):
+    """Tolerance of one compared parameter, or None for one that this bench does not make."""
+    if name in NOT_MADE or name == "seed":
+        return None
+    if name in TOLERANCES:
+        return TOLERANCES[name]
+    if name in TAP_ERRORS:
+        return TOLERANCES["tap_error_mv"]
+    raise ModelError(f"no tolerance for parameter {name}")
+
+
+def stale_parameters(committed, fresh):
+    """Return (name, committed, fresh, tolerance) of every parameter outside its tolerance."""
+    stale = []
+    for name in SCALARS + TAP_ERRORS:
+        limit = tolerance(name)
+        if limit is None:
+            continue
+        for values, which in ((committed, "committed"), (fresh, "fresh")):
+            if name not in values:
+                raise ModelError(f"the {which} parameters lack {name}")
+        if abs(committed[name] - fresh[name]) > limit:
+            stale.append((name, committed[name], fresh[name], limit))
+    return stale
 
 
 # Decks from the project's benches
@@ -243,9 +347,14 @@ def bench_deck(name, header, netlist, slicer=True, edits=()):
 
 
 def run_deck(deck, folder):
-    """Run one batch deck in its folder and keep its output there."""
+    """Run one batch deck in its folder and keep its output there.
+
+    The deck runs with no time-out of its own, because the wake run with the sequencer's
+    transistors passes 600 s on a loaded machine; the sign-off tool's time-out of the
+    bench still applies.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    output = spice.run(deck, folder)
+    output = spice.run(deck, folder, timeout=None)
     (folder / "run.log").write_text(output)
     return output
 
@@ -292,16 +401,16 @@ def offset(header, netlist, vdd, folder, log):
 
 
 def raw_offset(header, netlist, vdd, folder, log):
-    """Offset of the preamplifier with nocal high, in mV."""
+    """Offset of the core with nocal high, in mV, found as the residual offset is."""
     folder.mkdir(parents=True, exist_ok=True)
     core = Core(header, netlist, vdd, folder)
     try:
         core.set(nocal=True)
-        raw, gain = core.raw_offset()
+        raw_mv, tap_mv = core.crossing(log=log)
     finally:
         core.close()
-    log(f"raw offset {raw:+.4f} mV at a preamplifier gain of {gain:.2f}")
-    return {"raw_offset_mv": raw}
+    log(f"raw offset {raw_mv:+.4f} mV against a tap {tap_mv:+.4f} mV from 732 mV")
+    return {"raw_offset_mv": raw_mv}
 
 
 def delay(header, netlist, vdd, folder, log):
@@ -317,13 +426,15 @@ def delay(header, netlist, vdd, folder, log):
     return {"delay_ns": max(values["t_rise_ns"], values["t_fall_ns"])}
 
 
-# Keep the reference run and the first enable phase of benches/wake.sp (rdy 0.3 ns ahead
-# of a strobe, which waits an extra cycle) and drop its re-wake.
+# Keep the reference run and the first enable phase (rdy 0.3 ns ahead of a strobe, which
+# waits an extra cycle) of benches/wake_below.sp, with the input 2 mV above the tap.
+# That deck drives the code directly, which cuts the run to a quarter of benches/wake.sp
+# with the sequencer's transistors; in normal mode the sequencer only passes the static code.
 WAKE_EDITS = (
+    ("vin vin_src 0 0.728", "vin vin_src 0 0.732"),
     ("foreach offset -0.3n 0.5n 2n 5n", "foreach offset -0.3n"),
 )
-WAKE_CUT = "* Wake again after 200 ns of power-down"
-WAKE_RUNS = ("wake_above_ref", "wake_above_1")
+WAKE_RUNS = ("wake_below_ref", "wake_below_1")
 
 
 def ready_time(waves):
@@ -338,12 +449,7 @@ def ready_time(waves):
 
 def wake(header, netlist, vdd, folder, log):
     """Enable to the first correct decision and enable to rdy, in ns."""
-    deck = bench_deck("wake", header, netlist, edits=WAKE_EDITS)
-    head, cut, tail = deck.partition(WAKE_CUT)
-    if not cut or ".endc" not in tail:
-        raise ModelError(f"benches/wake.sp no longer holds {WAKE_CUT!r} ahead of .endc")
-    deck = head + tail[tail.index(".endc"):]
-    run_deck(deck, folder)
+    run_deck(bench_deck("wake_below", header, netlist, edits=WAKE_EDITS), folder)
 
     wakes, readies = {}, {}
     for run in WAKE_RUNS:
@@ -395,19 +501,17 @@ rnocal nocal_src nocal 100
 {code_sources(code)}
 
 * Input through the TIA's 5 kOhm
-vin vin_src 0 {PRECONDITION_V}
+vin vin_src 0 {PRECONDITIONS["low"]}
 rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
-
-* Seed the store NOR stacks, as in the whole-circuit bench
-.nodeset v(xslicer.xphase.c1nor)={{vdd}} v(xslicer.xphase.c2nor)={{vdd}}
 
 * Output load, a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-.options reltol=1e-4
+* Solve with KLU, as Sparse 1.3 turned the operating point at ss_cold with en low to NaN
+.options reltol=1e-4 klu
 .control
 option num_threads=1
 save v(sd)
@@ -439,8 +543,8 @@ class LoggedSession(Session):
 class Slicer:
     """One continuous transient of the whole slicer, stopped after every strobe.
 
-    Each counted decision follows a decision at PRECONDITION_V, so every one
-    starts from sd low and the same input history.
+    Each counted decision follows a decision at one of the PRECONDITIONS, so
+    that it starts from a known sd and a known last input.
     """
 
     def __init__(self, header, netlist, vdd, code, folder):
@@ -457,7 +561,7 @@ class Slicer:
     def advance(self, until_ns):
         """Run to a time and return sd there."""
         start = "resume" if self.started else \
-            f"tran {STEP_NS}n {FIRST_STROBE_NS + 2 * PERIOD_NS * MAX_DECISIONS}n"
+            f"tran {spice.step_ns(STEP_NS)}n {FIRST_STROBE_NS + 2 * PERIOD_NS * MAX_DECISIONS}n"
         self.started = True
         text = self.session.run(
             "delete all",
@@ -479,19 +583,26 @@ class Slicer:
             return False
         raise SearchError(f"sd undecided at {sd:.3f} V {when}")
 
-    def decide(self, input_mv):
-        """One counted decision; True when the slicer reads vin above its tap."""
+    def decide(self, precondition, input_mv):
+        """Decide at a precondition, then once counted; True when the second reads vin above the tap."""
         if self.decisions == MAX_DECISIONS:
             raise SearchError(f"no crossing at code {self.code} after {MAX_DECISIONS} decisions")
         self.decisions += 1
+        level = PRECONDITIONS[precondition]
         vin = ideal_tap(self.code) + input_mv * 1e-3
         strobe = self.strobe_ns
+
+        # decide once at the precondition
+        self.session.run(f"alter vin dc = {level}")
         before = self.advance(strobe - PERIOD_NS + READ_NS)
-        if self.level(before, f"after the decision at {PRECONDITION_V} V"):
-            raise SearchError(f"sd reads high at {PRECONDITION_V} V at code {self.code}")
+        expected = level > ideal_tap(self.code)
+        if self.level(before, f"after the decision at {level} V") != expected:
+            raise SearchError(f"sd reads {'low' if expected else 'high'} after a decision at "
+                              f"{level} V at code {self.code}")
+
+        # step the input 20 ns after that strobe and read the next decision
         self.session.run(f"alter vin dc = {vin:.7f}")
         after = self.advance(strobe + READ_NS)
-        self.session.run(f"alter vin dc = {PRECONDITION_V}")
         self.strobe_ns += 2 * PERIOD_NS
         return self.level(after, f"{READ_NS} ns after the strobe at {strobe} ns")
 
@@ -500,15 +611,20 @@ class Slicer:
 
 
 def transistor_crossing(header, netlist, vdd, code, folder, log):
-    """Input at which the whole slicer turns high, in mV from the ideal tap."""
+    """Inputs at which the whole slicer turns high after each precondition, in mV from the ideal tap.
+
+    The two searches take turns in one transient.
+    """
     slicer = Slicer(header, netlist, vdd, code, folder)
     try:
-        found = bisect_threshold(slicer.decide, -WINDOW_MV, WINDOW_MV, RESOLUTION_MV,
-                                 widen=WIDEN_MV, log=log)
+        found = bisect_thresholds(slicer.decide, list(PRECONDITIONS), -WINDOW_MV, WINDOW_MV,
+                                  RESOLUTION_MV, widen=WIDEN_MV, log=log)
     finally:
         slicer.close()
-    log(f"transistor crossing {found:+.4f} mV from the ideal tap after {slicer.decisions} decisions")
-    return {f"transistor_crossing_mv_{code}": found}
+    for key, value in found.items():
+        log(f"transistor crossing {value:+.4f} mV from the ideal tap after {PRECONDITIONS[key]} V")
+    log(f"{slicer.decisions} decisions in one transient")
+    return {f"transistor_crossing_mv_{code}_{key}": value for key, value in found.items()}
 
 
 # Bench
@@ -520,11 +636,30 @@ def worst_difference(model, transistor):
     return worst({code: abs(model[code] - transistor[code]) for code in model})
 
 
+def history_share(transistor):
+    """Share of the last input that the store keeps, from {(code, precondition): crossing in mV}.
+
+    Each code gives the shift of its crossing over the step between the two
+    preconditions, and the share is their mean.
+    """
+    span_mv = (PRECONDITIONS["high"] - PRECONDITIONS["low"]) * 1e3
+    codes = sorted({code for code, _ in transistor})
+    if not codes:
+        raise ModelError("no transistor crossings to fit the history share from")
+    shares = []
+    for code in codes:
+        missing = [key for key in PRECONDITIONS if (code, key) not in transistor]
+        if missing:
+            raise ModelError(f"no crossing at code {code} after the {', '.join(missing)} precondition")
+        shares.append((transistor[code, "high"] - transistor[code, "low"]) / span_mv)
+    return sum(shares) / len(shares)
+
+
 def model_parameters(results):
-    """The parameter set of the model from the runs' results, with the noise off."""
-    parameters = {name: results[name] for name in SCALARS if name != "noise_mv"}
-    parameters["noise_mv"] = 0.0
-    parameters["seed"] = 1
+    """The parameter set of a nominal instance from the runs' results, with the noise off."""
+    parameters = {name: results[name] for name in ("offset_mv", "raw_offset_mv", "history_share",
+                                                   "delay_ns", "wake_ns", "rdy_ns")}
+    parameters.update(offset_sigma_mv=0.0, raw_offset_sigma_mv=0.0, noise_mv=0.0, seed=1)
     for code, error in enumerate(results["tap_errors"]):
         parameters[f"tap_error_mv_{code}"] = error
     return parameters
@@ -562,19 +697,21 @@ def main():
         netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as error:
         print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
     begun = time.monotonic()
     lock = threading.Lock()
     print(f"model against transistors at {corner}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
           flush=True)
 
     try:
-        # check the corner is nominal
+        # check the corner is nominal and its parameter file is committed
         sections = check_header(header)
         print(f"header sections {', '.join(sections)}, no mismatch", flush=True)
+        committed = read_parameters(shipped_file(corner))
+        print(f"committed parameters {shipped_file(corner).relative_to(ROOT)}", flush=True)
 
         # run the parameters and the transistor crossings side by side, longest first
         jobs = [(f"crossing_{code}",
@@ -589,32 +726,55 @@ def main():
             ("string", lambda log: tap_errors(header, netlist, folder / "string", log)),
         ]
         results = run_all(jobs, lock)
+        transistor = {(code, key): results[f"transistor_crossing_mv_{code}_{key}"]
+                      for code in CODES for key in PRECONDITIONS}
+        results["history_share"] = history_share(transistor)
 
         # write the parameters and find the model's crossings
         parameter_file = folder / "model_parameters.txt"
-        write_parameters(parameter_file, model_parameters(results))
+        fresh = model_parameters(results)
+        write_parameters(parameter_file, fresh, comment=f"Nominal instance at {corner} from the model "
+                         "bench, offsets at their means with the sigmas and noise off")
         print(f"parameters written to {parameter_file}", flush=True)
         bench = ModelBench(folder / "icarus")
         model = {}
         for code in CODES:
-            model[code] = bench.crossing(parameter_file, code)
-            print(f"model crossing {model[code]:+.4f} mV from the ideal tap at code {code}, "
-                  f"{bench.runs} runs of vvp so far", flush=True)
-        transistor = {code: results[f"transistor_crossing_mv_{code}"] for code in CODES}
-        worst_code, error_mv = worst_difference(model, transistor)
+            for key, level in PRECONDITIONS.items():
+                model[code, key] = bench.crossing(parameter_file, code, precondition=level)
+                print(f"model crossing {model[code, key]:+.4f} mV from the ideal tap at code {code} "
+                      f"after {level} V, {bench.runs} runs of vvp so far", flush=True)
+        (worst_code, worst_key), error_mv = worst_difference(model, transistor)
+
+        # run the hysteresis staircase on the macro model
+        steps, right = run_staircase(parameter_file, folder / "staircase")
+        print(f"staircase: {right} of {steps} verdicts right, log in {folder / 'staircase'}",
+              flush=True)
+
+        # compare the committed parameters with the fresh ones
+        stale = stale_parameters(committed, fresh)
+        for name, old, new, limit in stale:
+            print(f"stale: {name} committed {old:.6f}, fresh {new:.6f}, tolerance {limit:g}")
     except (spice.SpiceError, SearchError, ModelError, WaveformError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"crossings in mV from the ideal tap; worst at code {worst_code}")
+    print(f"crossings in mV from the ideal tap; worst at code {worst_code} after "
+          f"{PRECONDITIONS[worst_key]} V")
     for name in ("offset_mv", "raw_offset_mv", "delay_ns", "wake_ns", "rdy_ns", "tap_error_max_mv"):
         print(f"{name} = {results[name]:.4f}")
+    print(f"history_share = {results['history_share']:.6f}")
     for code in CODES:
-        print(f"model_crossing_mv_{code} = {model[code]:.4f}")
-        print(f"transistor_crossing_mv_{code} = {transistor[code]:.4f}")
+        for key in PRECONDITIONS:
+            print(f"model_crossing_mv_{code}_{key} = {model[code, key]:.4f}")
+            print(f"transistor_crossing_mv_{code}_{key} = {transistor[code, key]:.4f}")
+        print(f"history_mv_{code} = {transistor[code, 'high'] - transistor[code, 'low']:.4f}")
     print(f"crossing_err_mv = {error_mv:.4f}")
+    print(f"staircase_steps = {steps}")
+    print(f"staircase_right = {right}")
+    print(f"stale_parameters = {len(stale)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"step_ns = {spice.step_ns(STEP_NS):g}")
     print(f"wall_s = {time.monotonic() - begun:.1f}")
     return 0
 

@@ -2,9 +2,10 @@
 
 Run by the sign-off tool as a command bench, once for each corner and
 mismatch sample, from the project's root. It prints vos_mv, the input
-crossing minus the tap voltage of the same run. With --nocal it plants a
-known imbalance in the preamplifier instead and prints stored_share, the
-part of it that the store still cancels with nocal high.
+crossing minus the tap voltage of the same run, and raw_vos_mv, the same
+crossing with nocal high found coarsely. With --nocal it plants a known
+imbalance in the preamplifier instead and prints stored_share, the part of
+it that the store still cancels with nocal high.
 """
 
 import argparse
@@ -22,9 +23,14 @@ TAP_V = 0.732
 WINDOW_MV = 10.0
 WIDEN_MV = (40.0,)
 RESOLUTION_MV = 0.05
+# The raw crossing only has to resolve a 2 mV code step. Its window is three sigma at the
+# 10 mV limit of the raw offset, widened once for a sample beyond it.
+RAW_WINDOW_MV = 30.0
+RAW_WIDEN_MV = (60.0,)
+RAW_RESOLUTION_MV = 0.5
 PERIOD_NS = 50.0
 DECIDE_NS = 20.0
-STEP_NS = 0.5
+STEP_NS = 0.2
 IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
 PREAMP_NETS = "amp_p", "amp_n"
@@ -177,7 +183,7 @@ class Core:
         at = self.stop - 0.1
         text = self.simulate(
             f"alter vin dc = {vin:.7f}",
-            f"tran {STEP_NS}n {self.stop}n",
+            f"tran {spice.step_ns(STEP_NS)}n {self.stop}n",
             f"meas tran outp_v find v(outp) at={at}n",
             f"meas tran outn_v find v(outn) at={at}n",
             f"meas tran tap_v find v(tap) at={PERIOD_NS}n",
@@ -191,11 +197,12 @@ class Core:
         self.taps.append(values["tap_v"])
         return high > low
 
-    def crossing(self, log=print):
+    def crossing(self, log=print, window_mv=WINDOW_MV, widen_mv=WIDEN_MV,
+                 resolution_mv=RESOLUTION_MV):
         """Input crossing relative to the mean tap of the search, in mV."""
         self.taps = []
-        found = bisect_threshold(self.decide, -WINDOW_MV, WINDOW_MV, RESOLUTION_MV,
-                                 widen=WIDEN_MV, log=log)
+        found = bisect_threshold(self.decide, -window_mv, window_mv, resolution_mv,
+                                 widen=widen_mv, log=log)
         tap_mv = (sum(self.taps) / len(self.taps) - TAP_V) * 1e3
         return found - tap_mv, tap_mv
 
@@ -204,7 +211,7 @@ class Core:
         at = PERIOD_NS - 0.2
         text = self.simulate(
             f"alter vin dc = {TAP_V + vin_mv * 1e-3:.7f}",
-            f"tran {STEP_NS}n {PERIOD_NS}n",
+            f"tran {spice.step_ns(STEP_NS)}n {PERIOD_NS}n",
             f"meas tran plus_v find v({self.outputs[0]}) at={at}n",
             f"meas tran minus_v find v({self.outputs[1]}) at={at}n",
             "print plus_v minus_v",
@@ -225,11 +232,18 @@ class Core:
 
 
 def residual(core):
-    """Print the residual offset of one mismatch sample."""
+    """Print the residual and raw offsets of one mismatch sample."""
     vos_mv, tap_mv = core.crossing()
     print(f"tap_mv = {TAP_V * 1e3 + tap_mv:.4f}")
     print(f"steps = {len(core.taps)}")
-    return {"vos_mv": vos_mv}
+
+    # find the crossing again with nocal high, coarsely
+    print("nocal high", flush=True)
+    core.set(nocal=True)
+    raw_mv, _ = core.crossing(window_mv=RAW_WINDOW_MV, widen_mv=RAW_WIDEN_MV,
+                              resolution_mv=RAW_RESOLUTION_MV)
+    print(f"raw_steps = {len(core.taps)}")
+    return {"vos_mv": vos_mv, "raw_vos_mv": raw_mv}
 
 
 def nocal_check(core):
@@ -283,6 +297,7 @@ def main(argv=None):
             core.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+    print(f"step_ns = {spice.step_ns(STEP_NS):g}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

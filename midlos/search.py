@@ -18,6 +18,35 @@ def bisect_threshold(decide, low, high, resolution, widen=(), log=None):
     tried, in order, when it does not. A comparator that reads high at the
     low end and low at the high end raises InvertedSense.
     """
+    found = bisect_thresholds(lambda _, value: decide(value), [None], low, high, resolution,
+                              widen=widen, log=log)
+    return found[None]
+
+
+def bisect_thresholds(decide, keys, low, high, resolution, widen=(), log=None):
+    """Run one bisection for each key, taking turns, and return {key: threshold}.
+
+    decide(key, value) runs one decision of that key's search. The searches
+    share the window, resolution and widening of bisect_threshold and take
+    one decision each in turn, so that they can share one transient.
+    """
+    searches = {key: _bisection(low, high, resolution, widen) for key in keys}
+    asked = {key: next(search) for key, search in searches.items()}
+    found = {}
+    while asked:
+        for key in list(asked):
+            reads_high = decide(key, asked[key])
+            _report(log, key, asked[key], reads_high)
+            try:
+                asked[key] = searches[key].send(reads_high)
+            except StopIteration as stop:
+                found[key] = stop.value
+                del asked[key]
+    return found
+
+
+def _bisection(low, high, resolution, widen):
+    """Yield the inputs to decide, receive each reading, and return the threshold."""
     if not high > low:
         raise SearchError(f"empty window {low!r} to {high!r}")
     if not resolution > 0:
@@ -25,9 +54,8 @@ def bisect_threshold(decide, low, high, resolution, widen=(), log=None):
     centre = (low + high) / 2
     spans = [(low, high)] + [(centre - half, centre + half) for half in widen]
     for low, high in spans:
-        at_low, at_high = decide(low), decide(high)
-        _report(log, low, at_low)
-        _report(log, high, at_high)
+        at_low = yield low
+        at_high = yield high
         if at_low and not at_high:
             raise InvertedSense(
                 f"reads high at {low:g} and low at {high:g}: the input sense is inverted")
@@ -39,18 +67,17 @@ def bisect_threshold(decide, low, high, resolution, widen=(), log=None):
 
     while high - low > resolution:
         middle = (low + high) / 2
-        reads_high = decide(middle)
-        _report(log, middle, reads_high)
-        if reads_high:
+        if (yield middle):
             high = middle
         else:
             low = middle
     return (low + high) / 2
 
 
-def _report(log, value, reads_high):
+def _report(log, key, value, reads_high):
     if log:
-        log(f"  input {value:.6f} reads {'high' if reads_high else 'low'}")
+        label = "" if key is None else f"{key}: "
+        log(f"  {label}input {value:.6f} reads {'high' if reads_high else 'low'}")
 
 
 def worst(figures, higher_is_worse=True):

@@ -34,6 +34,15 @@ def sigma_upper_bound(sigma, count, confidence=0.95):
     return sigma * math.sqrt((count - 1) / stats.chi2.ppf(1 - confidence, count - 1))
 
 
+def sigma_interval(sigma, count, confidence=0.95):
+    """Two-sided confidence interval (low, high) of the true sigma from a sample sigma."""
+    if count < 2:
+        raise ValueError("a sigma needs two samples or more")
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt((count - 1) / stats.chi2.ppf(1 - tail, count - 1)),
+            sigma * math.sqrt((count - 1) / stats.chi2.ppf(tail, count - 1)))
+
+
 def sigma_rows(path, row="offset_sigma"):
     """Read (corner, sigma, count) of a sigma row from a sign-off values.csv."""
     path = Path(path)
@@ -64,6 +73,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="95% upper confidence bounds of sigma rows")
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--row", default="offset_sigma")
+    parser.add_argument("--interval", action="store_true",
+                        help="print the two-sided 95%% confidence interval as well")
     options = parser.parse_args(argv)
     try:
         rows = sigma_rows(options.values, options.row)
@@ -74,6 +85,9 @@ def main(argv=None):
         bound = sigma_upper_bound(sigma, count)
         print(f"{options.row} {corner}: sigma {sigma:.3f} over {count} samples, "
               f"95% upper bound {bound:.3f}")
+        if options.interval:
+            low, high = sigma_interval(sigma, count)
+            print(f"{options.row} {corner}: 95% confidence interval {low:.3f} to {high:.3f}")
     return 0
 
 

@@ -4,6 +4,8 @@
 module threshold_tb;
 
   real vin;
+  real level;
+  real precondition;
   real refh = 0.764;
   real refl = 0.700;
   logic clk = 1'b0;
@@ -27,8 +29,9 @@ module threshold_tb;
   end
 
   initial begin
-    // Read the input, code and decision count
-    if (!$value$plusargs("vin=%f", vin)) $fatal(1, "threshold_tb: give +vin=VOLTS");
+    // Read the input, its precondition, code and decision count
+    if (!$value$plusargs("vin=%f", level)) $fatal(1, "threshold_tb: give +vin=VOLTS");
+    if (!$value$plusargs("precondition=%f", precondition)) precondition = level;
     if (!$value$plusargs("code=%d", code_value) || code_value < 0 || code_value > 31)
       $fatal(1, "threshold_tb: give +code=0..31");
     if (!$value$plusargs("skip=%d", skip) || skip < 0)
@@ -37,9 +40,12 @@ module threshold_tb;
       $fatal(1, "threshold_tb: give +decisions=COUNT");
     code = code_value[4:0];
 
-    // Enable, then pass the wake-up strobes
+    // Enable, then pass the wake-up strobes at the precondition
+    // The input steps 20 ns after the last of them, as in the transistor bench.
+    vin = precondition;
     #20 en = 1'b1;
     repeat (skip) @(posedge clk);
+    #20 vin = level;
 
     // Count the ones, reading sd 20 ns after each strobe
     repeat (decisions) begin

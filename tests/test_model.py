@@ -1,15 +1,18 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 from scipy import stats
 
-from midlos.model import (ModelBench, ModelError, bench_deck, check_header, read_model_output,
-                          read_parameters, read_tap_errors, ready_time, skip_strobes,
+from midlos.model import (ModelBench, ModelError, bench_deck, check_header, history_share,
+                          read_model_output, read_parameters, read_staircase, read_tap_errors,
+                          ready_time, run_staircase, skip_strobes, stale_parameters,
                           worst_difference, write_parameters)
 from midlos.model_records import (fit_sigma, find_parameter_file, read_noise, threshold_table,
                                   worst_error)
 from midlos.spice import parse_values
+from midlos.stats import sample_sigma
 from midlos.wake import NAMES
 from midlos.waveform import read_wrdata
 
@@ -18,7 +21,8 @@ KNOWN = CASES / "model_parameters.txt"
 
 
 def parameters(offset_mv=1.2):
-    values = {"offset_mv": offset_mv, "raw_offset_mv": -3.0, "delay_ns": 2.5, "wake_ns": 120.0,
+    values = {"offset_mv": offset_mv, "offset_sigma_mv": 0.9, "raw_offset_mv": -3.0,
+              "raw_offset_sigma_mv": 4.0, "history_share": -0.0015, "delay_ns": 2.5, "wake_ns": 120.0,
               "rdy_ns": 20.0, "noise_mv": 0.0}
     for code in range(32):
         values[f"tap_error_mv_{code}"] = 0.01 * code - 0.2
@@ -34,11 +38,14 @@ def bench(tmp_path_factory):
 # Parameter file
 
 def test_parameters_round_trip(tmp_path):
-    print("write a parameter set and read it back")
+    print("write a parameter set with a comment line and read it back")
     path = tmp_path / "parameters.txt"
     written = dict(parameters(), seed=7)
-    write_parameters(path, written)
-    assert "offset_mv = 1.200000" in path.read_text().splitlines()
+    write_parameters(path, written, comment="Generated for a test")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# Generated for a test"
+    assert "offset_mv = 1.200000" in lines
+    assert "history_share = -0.001500" in lines
     read = read_parameters(path)
     assert read == pytest.approx(written, abs=1e-6)
 
@@ -46,7 +53,9 @@ def test_parameters_round_trip(tmp_path):
 def test_known_parameter_file():
     print("read the known parameter file")
     read = read_parameters(KNOWN)
+    assert KNOWN.read_text().startswith("# ")
     assert read["offset_mv"] == 1.2
+    assert read["history_share"] == 0.0
     assert read["raw_offset_mv"] == -3.0
     assert read["tap_error_mv_15"] == 0.35
     assert read["tap_error_mv_0"] == -0.2
@@ -184,12 +193,13 @@ def test_header_with_mismatch_fails(tmp_path):
 
 
 def test_wake_deck_keeps_the_worst_phase():
-    print("cut the wake bench down to its reference run and worst phase")
-    deck = bench_deck("wake", "/h.spice", "/n.spice",
-                      edits=(("foreach offset -0.3n 0.5n 2n 5n", "foreach offset -0.3n"),))
+    print("cut the wake deck down to its reference run and worst phase, 2 mV above the tap")
+    from midlos.model import WAKE_EDITS
+    deck = bench_deck("wake_below", "/h.spice", "/n.spice", edits=WAKE_EDITS)
     assert ".include /h.spice\n.include /n.spice\n" in deck
     assert ".subckt midlos_slicer" in deck and "../ip/" not in deck
     assert "foreach offset -0.3n\n" in deck
+    assert "vin vin_src 0 0.732\n" in deck and "0.728" not in deck
     with pytest.raises(ModelError, match="exactly once"):
         bench_deck("wake", "/h.spice", "/n.spice", edits=(("foreach offset 1n", "x"),))
 
@@ -212,6 +222,17 @@ def test_model_counts_noisy_decisions(bench, tmp_path):
     assert above > 990
 
 
+def test_model_crossing_after_each_precondition(bench, tmp_path):
+    print("crossing at code 15 with a history share of -0.0016 after 0.65 V and after 1.0 V")
+    path = tmp_path / "history.txt"
+    write_parameters(path, dict(read_parameters(KNOWN), history_share=-0.0016))
+    tap_mv = 730.0 + 0.35
+    for level in (0.65, 1.0):
+        expected = 1.55 - 0.0016 * (level * 1e3 - tap_mv)
+        assert bench.crossing(path, 15, precondition=level) == pytest.approx(expected, abs=0.002)
+    assert bench.crossing(path, 15) == pytest.approx(1.55, abs=0.002)
+
+
 @pytest.mark.parametrize("case, message", [
     ("model_parameters_garbled.txt", "garbled line"),
     ("model_parameters_no_tap.txt", "lacks parameters"),
@@ -220,6 +241,139 @@ def test_vvp_fails_on_bad_file(bench, case, message):
     print(f"run the model on {case}")
     with pytest.raises(ModelError, match=message):
         bench.count_ones(CASES / case, 0.731, 15, 1, 4)
+
+
+# Offset spread
+
+SPREAD = CASES / "model_spread.txt"
+SPREAD_LINE = re.compile(r"^instance (\d+) offset_mv = (\S+) raw_offset_mv = (\S+)$", re.M)
+
+
+@pytest.fixture(scope="module")
+def spread_image(tmp_path_factory):
+    print("compile 200 model instances")
+    image = tmp_path_factory.mktemp("spread") / "spread.vvp"
+    sources = [Path(__file__).parents[1] / "model/midlos_model.sv", CASES / "model_spread_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+                   check=True)
+    return image
+
+
+def run_spread(image, *plusargs):
+    done = subprocess.run(["vvp", "-n", str(image), f"+midlos_model={SPREAD}", *plusargs],
+                          capture_output=True, text=True, check=True)
+    rows = SPREAD_LINE.findall(done.stdout)
+    assert sorted(int(index) for index, _, _ in rows) == list(range(200))
+    return done.stdout, [float(row[1]) for row in rows], [float(row[2]) for row in rows]
+
+
+def test_offsets_spread_over_200_instances(spread_image):
+    print("draw 200 instances: sigma within 15% and mean within three standard errors")
+    text, residual, raw = run_spread(spread_image)
+    parameters = read_parameters(SPREAD)
+    for values, mean, sigma in ((residual, parameters["offset_mv"], parameters["offset_sigma_mv"]),
+                                (raw, parameters["raw_offset_mv"], parameters["raw_offset_sigma_mv"])):
+        drawn_mean = sum(values) / len(values)
+        drawn_sigma = sample_sigma(values)
+        print(f"  mean {drawn_mean:+.4f} against {mean:+.4f}, "
+              f"sigma {drawn_sigma:.4f} against {sigma:.4f}")
+        assert abs(drawn_sigma / sigma - 1) <= 0.15
+        assert abs(drawn_mean - mean) <= 3 * sigma / len(values) ** 0.5
+    assert len(set(residual)) == 200 and len(set(raw)) == 200
+
+
+def test_offsets_repeat_and_follow_the_seed(spread_image):
+    print("rerun the 200 instances, then draw them again with +midlos_seed=3")
+    text, residual, raw = run_spread(spread_image)
+    assert run_spread(spread_image)[0] == text
+    _, other, _ = run_spread(spread_image, "+midlos_seed=3")
+    assert sum(1 for first, second in zip(residual, other) if first == second) == 0
+    same = re.search(r"same_seed offset_mv = (\S+) (\S+) raw_offset_mv = (\S+) (\S+)", text)
+    assert same and same.group(1) == same.group(2) and same.group(3) == same.group(4)
+
+
+# History share
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_history_share_known_answer(reverse):
+    print("share from +0.137 mV after 0.65 V and -0.41 mV after 1.0 V, and 0.2 mV more at code 31")
+    crossings = {(15, "low"): 0.137, (15, "high"): -0.41, (31, "low"): 0.3, (31, "high"): -0.247}
+    if reverse:
+        crossings = dict(reversed(list(crossings.items())))
+    assert history_share(crossings) == pytest.approx(-0.547 / 350, rel=1e-6)
+
+
+def test_history_share_needs_both_preconditions():
+    print("fit a share with one crossing missing")
+    with pytest.raises(ModelError, match="high"):
+        history_share({(15, "low"): 0.137, (31, "low"): 0.3, (31, "high"): -0.247})
+    with pytest.raises(ModelError, match="no transistor crossings"):
+        history_share({})
+
+
+# Committed parameters
+
+def test_stale_parameters_known_answer():
+    print("compare committed and fresh parameters with one tap, the delay and the sigmas off")
+    fresh = parameters()
+    committed = dict(fresh, tap_error_mv_7=fresh["tap_error_mv_7"] + 0.06,
+                     tap_error_mv_8=fresh["tap_error_mv_8"] - 0.04, delay_ns=2.2,
+                     offset_sigma_mv=3.0, raw_offset_sigma_mv=9.0, noise_mv=0.3, seed=4)
+    stale = stale_parameters(committed, fresh)
+    assert [row[0] for row in stale] == ["delay_ns", "tap_error_mv_7"]
+    assert stale[0][1:] == pytest.approx((2.2, 2.5, 0.25))
+    assert stale_parameters(fresh, committed) == [(name, new, old, limit)
+                                                  for name, old, new, limit in stale]
+    assert stale_parameters(fresh, dict(fresh)) == []
+
+
+def test_stale_parameters_missing_fails():
+    print("compare with a parameter missing on either side")
+    fresh = parameters()
+    committed = dict(fresh)
+    del committed["history_share"]
+    with pytest.raises(ModelError, match="committed parameters lack history_share"):
+        stale_parameters(committed, fresh)
+    with pytest.raises(ModelError, match="fresh parameters lack history_share"):
+        stale_parameters(fresh, committed)
+
+
+# Hysteresis staircase
+
+STAIRCASE = """step 1, code 15, tap + 2 mV: vin 0.7320 V at code 15, hyst 10, test 0, sd 1, expected 1
+step 2, code 15, tap - 2 mV: vin 0.7280 V at code 15, hyst 10, test 0, sd 0, expected 1, WRONG
+step 3, code 15, tap - 6 mV: vin 0.7240 V at code 15, hyst 10, test 0, sd 0, expected 0
+staircase_steps = 3
+staircase_right = 2
+staircase_tb.sv:103: $finish called at 1130000 (1ps)
+"""
+
+
+def test_staircase_output_known_answer():
+    print("read a staircase of three steps with one wrong")
+    assert read_staircase(STAIRCASE) == (3, 2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("staircase_right = 2", "staircase_right = 3", "1 of 3 steps read wrong"),
+    ("staircase_steps = 3", "staircase_steps = 4", "printed 3 steps"),
+    ("staircase_right = 2\n", "", "0 staircase_right lines"),
+    ("staircase_right = 2", "staircase_right = two", "garbled"),
+    ("$finish called", "stopped", "did not reach"),
+])
+def test_bad_staircase_output_fails(old, new, message):
+    print(f"read staircase output that fails with {message!r}")
+    with pytest.raises(ModelError, match=message):
+        read_staircase(STAIRCASE.replace(old, new))
+
+
+def test_staircase_on_the_macro_model(tmp_path):
+    print("run the staircase on the macro model, then with a 3 mV residual offset")
+    assert run_staircase(KNOWN, tmp_path / "known") == (13, 13)
+    shifted = tmp_path / "shifted.txt"
+    write_parameters(shifted, dict(read_parameters(KNOWN), offset_mv=3.0))
+    steps, right = run_staircase(shifted, tmp_path / "shifted")
+    assert steps == 13 and right < 13
 
 
 # Records

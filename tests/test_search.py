@@ -1,6 +1,6 @@
 import pytest
 
-from midlos.search import InvertedSense, SearchError, bisect_threshold, worst
+from midlos.search import InvertedSense, SearchError, bisect_threshold, bisect_thresholds, worst
 
 
 def comparator(threshold, inverted=False):
@@ -44,6 +44,27 @@ def test_threshold_outside_every_window_fails():
 def test_bad_window_fails():
     with pytest.raises(SearchError):
         bisect_threshold(comparator(0.0), 1.0, -1.0, 0.05)
+
+
+def test_two_searches_take_turns():
+    thresholds = {"low": -0.41, "high": 0.137}
+    calls = []
+
+    def decide(key, value):
+        calls.append(key)
+        return value > thresholds[key]
+    found = bisect_thresholds(decide, ["low", "high"], -5.0, 5.0, 0.05)
+    assert abs(found["low"] + 0.41) <= 0.05
+    assert abs(found["high"] - 0.137) <= 0.05
+    assert calls[:4] == ["low", "high", "low", "high"]
+    assert calls.count("low") == calls.count("high")
+
+
+def test_one_search_of_two_fails_both():
+    def decide(key, value):
+        return value > (3.0 if key == "inside" else 80.0)
+    with pytest.raises(SearchError, match="whole window"):
+        bisect_thresholds(decide, ["inside", "outside"], -15.0, 15.0, 0.05, widen=(45.0,))
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])

@@ -1,6 +1,7 @@
 import pytest
 
-from midlos.stats import main, sample_sigma, sigma_rows, sigma_spread, sigma_upper_bound
+from midlos.stats import (main, sample_sigma, sigma_interval, sigma_rows, sigma_spread,
+                          sigma_upper_bound)
 
 
 def test_sample_sigma_known_answer():
@@ -11,6 +12,25 @@ def test_thirty_samples_spread_and_bound():
     assert sigma_spread(30) == pytest.approx(1.211, abs=0.002)
     assert sigma_upper_bound(1.0, 30) == pytest.approx(1.281, abs=0.002)
     assert sigma_upper_bound(2.0, 30) == pytest.approx(2 * 1.281, abs=0.004)
+
+
+def test_two_hundred_samples_interval():
+    print("95% interval of a sigma of 2 mV over 200 samples")
+    low, high = sigma_interval(2.0, 200)
+    assert low == pytest.approx(2 * 0.9107, abs=0.002)
+    assert high == pytest.approx(2 * 1.1089, abs=0.002)
+    assert sigma_interval(1.0, 30)[1] > sigma_upper_bound(1.0, 30)
+    with pytest.raises(ValueError):
+        sigma_interval(1.0, 1)
+
+
+def test_interval_printed(tmp_path, capsys):
+    values = write_values(tmp_path / "values.csv", [
+        'raw_offset_sigma,"tt, sigma of 200 samples",4.0,mV,extracted'])
+    assert main([str(values), "--row", "raw_offset_sigma", "--interval"]) == 0
+    printed = capsys.readouterr().out
+    assert "raw_offset_sigma tt: sigma 4.000 over 200 samples" in printed
+    assert "raw_offset_sigma tt: 95% confidence interval 3.643 to 4.436" in printed
 
 
 def test_too_few_samples_fail():
