@@ -6,7 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: test pytest signoff whole tables plots latch-mismatch crossings gds layout-rules layout-png \
-  datasheet-tables delay-sweep model-records seq-netlist seq-netlist-check
+  datasheet-tables delay-sweep hysteresis-ramp model-records model-parameters offset-200 seq-netlist seq-netlist-check \
+  step-record clock-record
 
 # Run the unit tests, then every sign-off configuration
 test: pytest gds layout-rules signoff
@@ -14,13 +15,26 @@ test: pytest gds layout-rules signoff
 pytest: $(VENV)/ready
 	python3 -m pytest -q tests
 
+# The drawn blocks' configurations run beside the models configuration, each with its
+# output in build/signoff/NAME.log, which is printed once it ends.
+SIDE_CONFIGS := $(filter-out signoff/midlos.toml,$(CONFIGS))
+
 signoff: $(VENV)/ready gds seq-netlist
-	signoff run signoff/midlos.toml
-	python3 -m midlos.stats build/signoff/midlos/spec/values.csv
-	@for config in $(filter-out signoff/midlos.toml,$(CONFIGS)); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (beside the models run, log in build/signoff/$$name.log)"; \
+	  signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run signoff/midlos.toml; status=$$?; \
+	if [ $$status -eq 0 ]; then python3 -m midlos.stats build/signoff/midlos/spec/values.csv || status=$$?; fi; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid; side=$$?; \
+	  echo "signoff run signoff/$$name.toml"; cat build/signoff/$$name.log; \
+	  [ $$side -eq 0 ] || status=$$side; \
+	done; \
+	exit $$status
 
 # Draw the core's layout
 gds: $(VENV)/ready
@@ -72,6 +86,25 @@ delay-sweep: $(VENV)/ready gds
 	  --at overdrive=1m,2m,5m,10m,20m,50m -j 2 --out $(DELAY_SWEEP)
 	python3 -m midlos.plots delay $(DELAY_SWEEP) build/records/delay_overdrive.csv doc/delay_overdrive.png
 
+# Ramp the input up and down across code 15 with hyst 10 at tt and draw sd against it, outside CI
+HYST_RAMP ?= build/hyst_ramp
+hysteresis-ramp: $(VENV)/ready gds seq-netlist
+	signoff sim plots/midlos_plots.toml hyst_ramp --corner tt --samples 0 --out $(HYST_RAMP)
+	python3 -m midlos.plots hysteresis $(HYST_RAMP)/spec/hyst_ramp/tt/hyst_ramp.txt doc/hysteresis.png \
+	  --start-ns 360 --assert-code 15 --deassert-code 13
+
+# Run each timing bench at its step and at half of it, and the whole bench with a 40/60 and
+# 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI.
+# STEP_BASE names a sign-off run whose figures stand for the runs at the step.
+STEP_BASE ?=
+RECORD_WORKERS ?= 2
+step-record: $(VENV)/ready gds seq-netlist
+	python3 -m midlos.records step --out build/records/step --workers $(RECORD_WORKERS) \
+	  $(if $(STEP_BASE),--base $(STEP_BASE))
+
+clock-record: $(VENV)/ready gds seq-netlist
+	python3 -m midlos.records clock --out build/records/clock --workers $(RECORD_WORKERS)
+
 # Latch-alone mismatch through the storage capacitors, kept outside CI
 latch-mismatch:
 	mkdir -p build/latch_mismatch
@@ -85,6 +118,18 @@ NOISE_VALUES ?= build/signoff/midlos/spec/values.csv
 model-records: $(VENV)/ready
 	python3 -m midlos.model_records --run $(MODEL_RUN) --values $(NOISE_VALUES) \
 	  --out build/records --doc doc
+
+# Write the model's parameter file of each corner under model/parameters from the sign-off run RUN
+# The parameters come from its model bench at each corner, the two sigmas from its offset rows.
+model-parameters: $(VENV)/ready
+	python3 -m midlos.model_parameters --run $(RUN) --out model/parameters
+
+# Run the offset bench with 200 samples at tt on the extracted core, outside CI
+OFFSET_200 ?= build/offset_200
+offset-200: $(VENV)/ready gds
+	signoff sim signoff/midlos.toml offset --corner tt --samples 200 -j $$(nproc) --out $(OFFSET_200)
+	python3 -m midlos.stats $(OFFSET_200)/spec/values.csv --interval
+	python3 -m midlos.stats $(OFFSET_200)/spec/values.csv --row raw_offset_sigma --interval
 
 # Write the synthesised sequencer as a standard-cell subcircuit, build/seq/midlos_seq.spice
 seq-netlist: $(VENV)/ready

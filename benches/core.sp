@@ -3,6 +3,10 @@ midlos core alone, 8 decisions at a 0.73 V tap with 2 mV overdrive
 .include ../ip/midlos_bias.spice
 .include ../ip/midlos_out.spice
 
+* Maximum time step, which the step record halves
+.param tmax = 0.1n
+.csparam tmax = {tmax}
+
 * Supply
 vdd vdd 0 {vdd}
 
@@ -34,11 +38,6 @@ rin vin_src vin 5k
 xphase vdd 0 clk en nocal phi_l phi_lb phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1b phi_e phi_eb midlos_phase
 xbias vdd 0 en ibias vcml rdy midlos_bias
 
-* Seed the operating point with the phase generator's store NOR stacks high
-* With en low at ss_cold both devices of each stack are off, and the operating point
-* failed from the all-zero guess.
-.nodeset v(xphase.c1nor)={vdd} v(xphase.c2nor)={vdd}
-
 * Core under test, drawn and extracted
 xcore vdd 0 vin tap ibias vcml phi_l phi_a phi_ab phi_c2 phi_c2b phi_c1 phi_c1b phi_e phi_eb outp outn midlos_core
 
@@ -66,7 +65,7 @@ cw_rdy rdy 0 4f
 .control
 option num_threads=1
 save v(outp) v(outn) v(vdd) v(tap)
-tran 0.1n 1170n
+tran $&tmax 1170n 0 $&tmax
 
 * Read both outputs 5 ns after each counted strobe
 meas tran supply find v(vdd) at=100n

@@ -1,6 +1,10 @@
 midlos strobe to output delay, 10 mV overdrive
 .include ../ip/midlos_slicer.spice
 
+* Maximum time step, which the step record halves
+.param tmax = 0.05n
+.csparam tmax = {tmax}
+
 * Supply and references
 vdd vdd 0 {vdd}
 vrefh refh_src 0 0.764
@@ -38,11 +42,6 @@ rin vin_src vin 5k
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
-* Seed the operating point with the store NOR stacks high
-* With en low at ss_cold both devices of each stack are off, and the Newton step from the
-* all-zero guess turns to NaN, which gmin and source stepping then inherit.
-.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
-
 * Output load, a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
@@ -50,7 +49,7 @@ cload sd 0 20f
 .control
 option num_threads=1
 save v(sd) v(clk) v(vdd)
-tran 0.1n 480n
+tran $&tmax 480n 0 $&tmax
 
 * Time clock to sd at mid-rail on the strobes at 410 ns and 460 ns
 meas tran supply find v(vdd) at=100n

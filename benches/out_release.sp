@@ -1,6 +1,10 @@
 * midlos output release
 .option method=gear reltol=1e-4
 
+* Maximum time step, which the step record halves
+.param tmax = 10p
+.csparam tmax = {tmax}
+
 * supplies and control pins
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -34,7 +38,7 @@ cload sd vss 20f
 .control
 option num_threads=1
 save v(vdd) v(sd) v(phi_l) v(xdut.latch) v(xdut.release) v(xdut.clear)
-tran 10p 250n
+tran $&tmax 250n 0 $&tmax
 let half = v(vdd)[0] / 2
 
 * sd may be high only after the 1 decision at 160 ns

@@ -1,5 +1,9 @@
 midlos phase generator timing with the core's switch loads
 
+* Maximum time step, which the step record halves
+.param tmax = 5p
+.csparam tmax = {tmax}
+
 * Supply
 vdd vdd 0 {vdd}
 
@@ -120,7 +124,7 @@ set plate_p = "$&plate_p"
 
 * Run three clock cycles
 save v(phi_l) v(phi_a) v(phi_ab) v(phi_c2) v(phi_c2b) v(phi_c1) v(phi_c1b) v(phi_e)
-tran 5p 110n
+tran $&tmax 110n 0 $&tmax
 
 * Measure the store edge at 60 ns: phi_a opens before phi_c2 closes
 meas tran a_open_n when v(phi_a)=$edge_n fall=1 td=55n

@@ -1,6 +1,10 @@
 midlos re-wake below the tap after 200 ns of power-down
 .include ../ip/midlos_slicer.spice
 
+* Maximum time step, which the step record halves
+.param tmax = 0.1n
+.csparam tmax = {tmax}
+
 * Drive the supply and references
 vdd vdd 0 {vdd}
 vrefh refh_src 0 0.764
@@ -37,9 +41,9 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Seed the phase generator's store NOR stacks, held only by off devices with en low
-.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
-
+* Solve with KLU
+* At ss_cold with en low, Sparse 1.3 turned the operating point to NaN at refh.
+.options klu
 .control
 option num_threads=1
 
@@ -47,7 +51,7 @@ option num_threads=1
 * The run is trapezoidal with a 0.1 ns step limit, because at a 0.5 ns step the rdy edge
 * can ring and set a ready flip-flop with no clock edge.
 save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.1n 580n 0 0.1n
+tran $&tmax 580n 0 $&tmax
 wrdata wake_below_rewake.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 .endc
 .end

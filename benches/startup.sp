@@ -5,6 +5,15 @@ midlos bias start-up on supply ramps with enable high
 .param tip_at = 1n
 .option method=gear reltol=1e-4
 
+* Maximum time step, which the step record halves
+* The 10 us ramp runs at ramp_tmax, and the source vstep holds the step at tmax from
+* 50 ns before the clock starts, because ngspice puts a time point on each of its corners.
+.param tmax = 0.2n
+.csparam tmax = {tmax}
+.param ramp_tmax = 2n
+.csparam ramp_tmax = {ramp_tmax}
+.param hold_step = {tmax}
+
 * Supply ramp, enable and code pins follow it
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_src 0 pwl(0 0 {ramp} {vdd})
@@ -27,6 +36,8 @@ rrefl refl_src refl 50
 * Clock from clock_at
 vclk clk_src 0 pulse(0 {vdd} {clock_at} 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
+vstep step_src 0 pulse(0 1 {max(clock_at - 50n, 0)} {hold_step} {hold_step} 0 {2 * hold_step})
+rstep step_src 0 1meg
 
 * Input far below the tap, so any time sd spends high is a release fault
 vin vin_src 0 0.65
@@ -56,7 +67,7 @@ save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslice
 save @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
 
 * Run the 10 ns ramp with the clock running
-tran 0.5n 800n
+tran $&tmax 800n 0 $&tmax
 let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_fast find tail at=790n
 meas tran rdy_fast when v(rdy)=0.5 rise=1
@@ -90,7 +101,7 @@ alterparam tip_at = 1u
 reset
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.ready1) v(xslicer.xout.release) v(xslicer.xout.latch)
 save @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
-tran 2n 11.8u
+tran $&tmax 11.8u 0 $&ramp_tmax
 let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_slow find tail at=11.79u
 meas tran rdy_slow when v(rdy)=0.5 rise=1

@@ -6,6 +6,10 @@ midlos bias restart after a supply dip with enable high
 .param stop = 0
 .option method=gear reltol=1e-4
 
+* Maximum time step, which the step record halves
+.param tmax = 0.2n
+.csparam tmax = {tmax}
+
 * Supply ramp, then a dip to 0.4 V with 10 ns edges; enable and code pins follow it
 vdd vdd 0 pwl(0 0 10n {vdd} {dip_at} {vdd} {dip_at + 10n} 0.4 {dip_at + dip_length} 0.4 {dip_at + dip_length + 10n} {vdd})
 ven en_src 0 pwl(0 0 10n {vdd} {dip_at} {vdd} {dip_at + 10n} 0.4 {dip_at + dip_length} 0.4 {dip_at + dip_length + 10n} {vdd})
@@ -63,7 +67,7 @@ option num_threads=1
 
 * Run the dip with the flip-flops and the SR latch tipped
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.release) @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
-tran 0.5n 3.2u
+tran $&tmax 3.2u 0 $&tmax
 let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_before find tail at=690n
 meas tran tail_dip find tail at=1.6u
@@ -94,7 +98,7 @@ alterparam tip = 0
 alterparam stop = 1
 reset
 save v(vdd) v(sd) v(rdy) v(xslicer.xout.release) @n.xslicer.xbias.xm5.nsg13_lv_pmos[ids]
-tran 0.5n 3.2u
+tran $&tmax 3.2u 0 $&tmax
 let tail = 4 * abs(@n.xslicer.xbias.xm5.nsg13_lv_pmos[ids])
 meas tran tail_stopped find tail at=3.19u
 meas tran vdd_final find v(vdd) at=3.19u

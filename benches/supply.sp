@@ -1,6 +1,10 @@
 midlos supply current at 20 MHz
 .include ../ip/midlos_slicer.spice
 
+* Maximum time step, which the step record halves
+.param tmax = 0.2n
+.csparam tmax = {tmax}
+
 * Supply and references
 vdd vdd 0 {vdd}
 vrefh refh_src 0 0.764
@@ -36,13 +40,10 @@ vddload vdd_load 0 {vdd}
 xload load_q load_qn clk sd vdd_load vdd_load 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Seed the phase generator's store NOR stacks, held only by off devices with en low
-.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
-
 .control
 option num_threads=1
 save i(vdd) i(vrefh) i(vrefl) v(sd)
-tran 0.5n 920n
+tran $&tmax 920n 0 $&tmax
 
 * Average over the ten cycles from 410 ns
 meas tran supply_avg avg i(vdd) from=410n to=910n

@@ -1,8 +1,12 @@
-midlos wake-up at the worst enable phases and after a power-down
+midlos wake-up at the worst enable phases
 .include ../ip/midlos_slicer.spice
 .param en_at = 61n
 .param down_at = 2u
 .param up_at = 3u
+
+* Maximum time step, which the step record halves
+.param tmax = 0.1n
+.csparam tmax = {tmax}
 
 * Drive the supply and references
 vdd vdd 0 {vdd}
@@ -34,13 +38,18 @@ rcode3 code_src code_pin3 100
 vlow code4_src 0 0
 rcode4 code4_src code_pin4 100
 
+* Hold hyst low
+vhyst hyst_src 0 0
+rhyst0 hyst_src hyst0 100
+rhyst1 hyst_src hyst1 100
+
 * Hold the input 2 mV above the tap (0.730 V)
 vin vin_src 0 0.732
 rin vin_src vin 5k
 
 * Test sequencer on vddd, passing code_pin to the slicer
-xseq vddd 0 clk en rdy test code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd code0 code1 code2 code3 code4 so
-+ midlos_seq
+xseq vddd 0 clk en rdy test hyst0 hyst1 code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd
++ code0 code1 code2 code3 code4 so midlos_seq
 cso so 0 20f
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
@@ -48,9 +57,6 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 * Load sd with a kit flip-flop and 20 fF
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
-
-* Seed the phase generator's store NOR stacks, held only by off devices with en low
-.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
 
 * Solve with KLU
 * With the sequencer's standard cells in the matrix, Sparse 1.3 ran ten times slower.
@@ -65,7 +71,7 @@ option num_threads=1
 * ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
 * to finish and took longer.
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.1n 320n 0 0.1n
+tran $&tmax 320n 0 $&tmax
 wrdata wake_above_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1
@@ -87,19 +93,11 @@ foreach offset -0.3n 0.5n 2n 5n
   alterparam en_at = $en_next
   reset
   save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-  tran 0.1n 320n 0 0.1n
+  tran $&tmax 320n 0 $&tmax
   wrdata wake_above_{$run}.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
   let run = $run + 1
   set run = "$&run"
 end
 
-* Wake again after 200 ns of power-down, both enable edges 5 ns after a clock edge
-alterparam en_at = 15n
-alterparam down_at = 215n
-alterparam up_at = 415n
-reset
-save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.1n 580n 0 0.1n
-wrdata wake_above_rewake.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 .endc
 .end

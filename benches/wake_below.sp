@@ -2,6 +2,10 @@ midlos wake-up below the tap at the worst enable phases
 .include ../ip/midlos_slicer.spice
 .param en_at = 61n
 
+* Maximum time step, which the step record halves
+.param tmax = 0.1n
+.csparam tmax = {tmax}
+
 * Drive the supply and references
 vdd vdd 0 {vdd}
 vrefh refh_src 0 0.764
@@ -38,9 +42,9 @@ xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy mi
 xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
-* Seed the phase generator's store NOR stacks, held only by off devices with en low
-.nodeset v(xslicer.xphase.c1nor)={vdd} v(xslicer.xphase.c2nor)={vdd}
-
+* Solve with KLU
+* At ss_cold with en low, Sparse 1.3 turned the operating point to NaN at refh.
+.options klu
 .control
 option num_threads=1
 
@@ -49,7 +53,7 @@ option num_threads=1
 * ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
 * to finish and took longer.
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran 0.1n 320n 0 0.1n
+tran $&tmax 320n 0 $&tmax
 wrdata wake_below_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1
@@ -71,7 +75,7 @@ foreach offset -0.3n 0.5n 2n 5n
   alterparam en_at = $en_next
   reset
   save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-  tran 0.1n 320n 0 0.1n
+  tran $&tmax 320n 0 $&tmax
   wrdata wake_below_{$run}.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
   let run = $run + 1
   set run = "$&run"

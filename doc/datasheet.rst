@@ -91,6 +91,11 @@ Ports
      - in
      - CMOS, static
      - Skips the offset store so that the raw offset can be screened.
+   * - ``hyst[1:0]``
+     - in
+     - CMOS, static
+     - Hysteresis below the assert threshold while ``sd`` is high: 00 none,
+       01 2 mV, 10 4 mV, 11 3 dB.
    * - ``sd``
      - out
      - CMOS
@@ -106,7 +111,8 @@ Ports
      - Serial result of the test mode, low outside it.
 
 The analog top level ``midlos_slicer`` carries every port except ``vddd``,
-``test``, ``code_pin`` and ``so``, and it takes its code from the sequencer.
+``test``, ``hyst``, ``code_pin`` and ``so``, and it takes its code from the
+sequencer.
 
 Every bench drives ``vin`` through 5 kOhm, the references through 50 Ohm, and
 the clock and digital pins through 100 Ohm with 0.5 ns edges. ``sd`` is loaded
@@ -159,6 +165,104 @@ itself, no decision made before the release can reach the pin.
    * - Test
      - ``test`` high
      - Run by the test sequencer (see its section).
+
+Hysteresis
+----------
+
+The threshold can be given hysteresis with the static pins ``hyst[1:0]``.
+Once ``sd`` has risen at the selected code (the assert code), the sequencer
+gives the string a lower code (the deassert code) for as long as ``sd`` stays
+high, so ``sd`` falls only when ``vin`` drops below the lower tap. When ``sd``
+falls, the sequencer returns to the assert code. The analog blocks are the
+same with and without hysteresis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``hyst``
+     - Hysteresis
+     - Deassert code for assert code k
+   * - 00
+     - none
+     - k
+   * - 01
+     - 2 mV
+     - k - 1
+   * - 10
+     - 4 mV
+     - k - 2
+   * - 11
+     - 3 dB
+     - min(round(0.708 k), k - 1)
+
+The deassert code never goes below 0. The table below gives both thresholds
+in mV above ``refl`` from the ideal taps (2 mV a code) at the ends of the
+range and in its middle. At code 0 no setting has any hysteresis, and at code
+1 every setting deasserts at tap 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``hyst``
+     - Code 0
+     - Code 1
+     - Code 15
+     - Code 31
+   * - assert, every setting
+     - 0
+     - 2
+     - 30
+     - 62
+   * - deassert, 00
+     - 0
+     - 2
+     - 30
+     - 62
+   * - deassert, 01
+     - 0
+     - 0
+     - 28
+     - 60
+   * - deassert, 10
+     - 0
+     - 0
+     - 26
+     - 58
+   * - deassert, 11
+     - 0
+     - 0
+     - 22
+     - 44
+
+Because both thresholds are taps of the same string and the same comparator
+makes both decisions, the width of the hysteresis is the difference of two
+taps, within the tap error, at every corner and over mismatch. The
+comparator's offset moves both thresholds together.
+
+The code changes a few ns after the strobe at which ``sd`` rises or falls,
+and the tap line has until the next strobe to settle. At ss_cold the tap is
+within 0.013 mV of its settled value at the next strobe after the step from
+code 31 to 22 made 3 ns or 10 ns after a strobe, with an input gate's charge
+dumped on the tap in the same cycle (row hysteresis_settle, at most 0.1 mV).
+
+You should change ``hyst`` or ``code_pin`` only while ``sd`` is low or the
+macro is in power-down, because with ``sd`` high the new deassert code is
+applied at once. The hysteresis is off in test mode, so the frame on ``so``
+carries the 50% code of the assert thresholds whatever ``hyst`` is set to.
+``test`` high, ``en`` low or ``rdy`` low also clears the sequencer's
+hysteresis flag, and the deassert code is used again only after ``sd`` has
+been low at a rising clock edge in normal mode and then rises. A ``sd`` left
+high by test mode therefore falls at the first decision below the assert
+threshold.
+
+The figure below shows ``sd`` of the whole slicer at tt on a slow ramp of
+``vin`` from 0.722 V up to 0.734 V and back, 0.5 mV a decision, at code 15
+with ``hyst`` 10 (``make hysteresis-ramp``, outside CI). ``sd`` rose on the
+way up between 729.5 mV and 730.0 mV, and fell on the way down between
+726.0 mV and 725.5 mV, so the measured width is 4.0 mV to within the 0.5 mV
+step.
+
+.. image:: hysteresis.png
 
 Corners
 -------
@@ -655,21 +759,92 @@ system simulation and for records too long for transistors. ``vin``,
 these equations:
 
 - Tap k is refl + k (refh - refl)/32 plus the tap error of code k.
+- Each instance draws one residual offset from a normal distribution with
+  mean ``offset_mv`` and sigma ``offset_sigma_mv``, and one raw offset with
+  mean ``raw_offset_mv`` and sigma ``raw_offset_sigma_mv``. With ``nocal``
+  high the raw offset is used in place of the residual one.
+- The threshold is the tap plus the offset plus ``history_share`` times the
+  difference between the input at the previous decision and the tap, because
+  the store keeps a small part of the last cycle's input. The first decision
+  after enable has no such term.
 - At each rising ``clk`` edge with ``en`` high, the decision is 1 when
-  ``vin`` plus a Gaussian noise exceeds the tap plus the offset. With
-  ``nocal`` high the raw offset is used in place of the residual one.
+  ``vin`` plus a Gaussian noise of ``noise_mv`` rms exceeds the threshold.
 - ``sd`` takes the decision after the delay, but only once it reaches ``sd``
   no earlier than the wake-up time after ``en`` rose.
 - ``rdy`` rises the ready time after ``en``. ``en`` low clears ``sd`` and
   ``rdy`` at once and drops any update still on its way.
 
+The offsets are drawn once, when the parameters are read. The seed of an
+instance is its parameter ``SEED``, or a hash of its instance path when
+``SEED`` is 0 (the default), so every instance draws its own offsets and a
+rerun draws the same ones. The plusarg ``+midlos_seed=N`` gives every instance
+another draw, and the input noise of each instance follows the file's ``seed``
+mixed with the instance's own. Over 200 instances drawn from a file with a
+residual offset of 0.3 ± 1.1 mV and a raw offset of -2.0 ± 4.5 mV, the
+drawn sigmas lie within 15% and the drawn means within three standard errors
+of the file's values (test ``test_offsets_spread_over_200_instances``).
+
+Macro model
+~~~~~~~~~~~
+
+model/midlos.sv holds module ``midlos`` with the macro's ports (the supplies
+are left out). It contains the slicer's model and the test sequencer's RTL
+(rtl/midlos_seq.sv), which passes ``code_pin`` to the model's code, lowers it
+to the deassert code while ``hyst`` asks for it, and runs the test mode. The
+hysteresis is in the sequencer alone, as on silicon. This is the module that
+a customer simulates (see the README for an Icarus example).
+
+Parameter files
+~~~~~~~~~~~~~~~
+
 The model reads its parameters from a text file given as
 ``+midlos_model=FILE``, one ``name = value`` line each, and it stops with an
-error when the file is missing or garbled or lacks a parameter. Bench
-``model`` writes that file at every corner from simulations of the blocks
-(the string's 32 taps at DC, the core's residual offset with mismatch off and
-its raw offset with ``nocal`` high, the delay at 10 mV overdrive and the
-wake-up at the worst enable phase), each in its own ngspice run.
+error when the file is missing or garbled or lacks a parameter. Lines that
+begin with ``#`` are comments. model/parameters holds one file for each
+corner (tt.txt, ss_cold.txt and ff_hot.txt), written by
+``make model-parameters RUN=FOLDER`` from a sign-off run. All but the two
+sigmas come from that run's model bench at the corner, and the sigmas come
+from its rows ``offset_sigma`` and ``raw_offset_sigma`` (30 mismatch samples
+each). The first line of each file names the run.
+
+Bench ``model`` makes the parameters of its corner from simulations of the
+blocks, each in its own ngspice run: the string's 32 taps at DC, the core's
+residual offset and its offset with ``nocal`` high (both crossings with
+mismatch off), the delay at 10 mV overdrive and the wake-up at the worst
+enable phase. The history share is fitted from the transistor crossings
+described below. The bench writes these with both sigmas and the noise at 0,
+a nominal instance, and compares the committed file of its corner with them.
+Row ``model_stale_parameters`` counts the parameters outside their tolerance
+and must be 0, and a missing file or parameter fails the bench.
+
+.. list-table:: Tolerances of the committed parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Tolerance
+     - Reason
+   * - Tap errors
+     - 0.05 mV
+     - a quarter of the 0.2 mV allowed between the model and transistor
+       crossings
+   * - ``offset_mv``
+     - 0.1 mV
+     - two halvings of the offset search
+   * - ``raw_offset_mv``
+     - 0.5 mV
+     - a quarter of the 2 mV code step that the raw offset screen resolves
+   * - ``history_share``
+     - 0.00015
+     - 0.05 mV over the 350 mV between the two preconditions
+   * - ``delay_ns``
+     - 0.25 ns
+     - a tenth of the delay at tt
+   * - ``wake_ns``, ``rdy_ns``
+     - 5 ns
+     - a tenth of a clock period
+
+The sigmas and the noise are not compared, because the model bench does not
+make them.
 
 .. list-table:: Model parameters
    :header-rows: 1
@@ -679,21 +854,33 @@ wake-up at the worst enable phase), each in its own ngspice run.
      - ss_cold
      - ff_hot
    * - Residual offset ``offset_mv``, mismatch off
-     - -0.019 mV
-     - +0.057 mV
-     - +0.099 mV
+     - +0.018 mV
+     - +0.014 mV
+     - +0.137 mV
+   * - Residual offset sigma ``offset_sigma_mv``
+     - (row ``offset_sigma``)
+     -
+     -
    * - Raw offset ``raw_offset_mv``, mismatch off
-     - -0.002 mV
-     - -0.002 mV
-     - -0.003 mV
+     - +0.022 mV
+     - +0.021 mV
+     - +0.139 mV
+   * - Raw offset sigma ``raw_offset_sigma_mv``
+     - (row ``raw_offset_sigma``)
+     -
+     -
+   * - History share ``history_share``
+     - 0
+     - +0.00022
+     - 0
    * - Delay ``delay_ns``
-     - 1.55 ns
-     - 2.45 ns
+     - 1.56 ns
+     - 2.52 ns
      - 1.12 ns
    * - Wake-up ``wake_ns``
-     - 121.4 ns
+     - 121.5 ns
      - 124.7 ns
-     - 119.3 ns
+     - 119.4 ns
    * - Ready ``rdy_ns``
      - 19.7 ns
      - 22.1 ns
@@ -701,22 +888,28 @@ wake-up at the worst enable phase), each in its own ngspice run.
    * - Largest tap error
      - 0.327 mV
      - 0.351 mV
-     - 0.317 mV
+     - 0.319 mV
 
 The noise is off (``noise_mv = 0``) in these files, because ngspice's
 devices are silent in a transient and the model must match them. For records
 you set it from the noise row.
 
-The same bench then finds the model's threshold crossing at codes 0, 15 and
-31 in Icarus by bisection to 0.001 mV, and the crossing of the whole slicer on
-transistors at the same codes, by bisection to 0.05 mV in one continuous
-transient for each code (one ngspice process each, stopped after every
-decision to set the next input). Every counted transistor decision follows a
-decision at 0.65 V. Row ``model_crossing`` takes the worst difference of the
-three codes and must be 1 mV or less at tt, and the project's row
-``model_crossing_corners`` holds the same limit at every corner.
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Crossings against the ideal tap (mV)
+The same bench finds the crossing of the whole slicer on transistors at codes
+0, 15 and 31, by bisection to 0.05 mV, once after a decision at 0.65 V and
+once after a decision at 1.0 V. Both searches of a code take turns in one
+continuous transient (one ngspice process for each code, stopped after every
+decision to set the next input), so every counted decision follows its own
+precondition cycle. The model's crossings are found in Icarus by bisection to
+0.001 mV after the same preconditions. Row ``model_crossing`` takes the worst
+difference of the six and must be 1 mV or less at tt, and the project's row
+``model_crossing_corners`` holds 0.2 mV at every corner. A model with ideal
+taps and no offset would miss by 0.29 mV at tt, 0.33 mV at ss_cold and
+0.37 mV at ff_hot in the runs below.
+
+.. list-table:: Crossings against the ideal tap (mV), after a cycle at 0.65 V and after one at 1.0 V
    :header-rows: 1
 
    * - Code
@@ -727,49 +920,77 @@ three codes and must be 1 mV or less at tt, and the project's row
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - +0.178
-     - +0.332
-     - +0.240
-     - +0.449
-     - +0.317
-     - +0.410
+     - +0.216, +0.216
+     - +0.215, +0.215
+     - +0.185, +0.263
+     - +0.137, +0.215
+     - +0.354, +0.354
+     - +0.371, +0.371
    * - 15
-     - -0.077
-     - +0.137
-     - -0.019
-     - +0.254
-     - +0.059
-     - +0.137
+     - -0.040, -0.040
+     - -0.020, -0.020
+     - -0.080, -0.002
+     - -0.098, -0.020
+     - +0.087, +0.087
+     - +0.098, +0.098
    * - 31
-     - -0.346
-     - -0.098
-     - -0.293
-     - -0.019
-     - -0.218
-     - -0.098
+     - -0.309, -0.309
+     - -0.293, -0.293
+     - -0.361, -0.283
+     - -0.332, -0.254
+     - -0.182, -0.182
+     - -0.176, -0.176
    * - Worst difference
-     - 0.249
+     - 0.020
      -
-     - 0.274
+     - 0.049
      -
-     - 0.120
+     - 0.017
      -
 
-The transistors cross 0.08 to 0.27 mV above the model at every code and
-corner. The store
-keeps a small memory of the previous cycle's input, about 0.15 to 0.2% of its
-step, which the model leaves out. With a cycle at 1.0 V before each decision
-in place of 0.65 V, the transistor crossing at code 15 and tt moved from
-+0.137 mV to -0.41 mV (one-off runs of the bench's crossing deck at tt,
-outside CI).
+The store's memory of the last input is below the search's resolution at tt
+and ff_hot (the same crossing after both preconditions) and 0.078 mV at
+ss_cold, a history share of +0.00022. The model keeps the share, so that the
+bench fits it again at every run and the committed files follow any change.
 
-The model follows the circuit's faults through its parameters. With the
-planted fault string_bit_order (a reversed decode order in the string)
-applied to a copy of commit 9900adb, the model bench's string run read a tap
-error of -41.9 mV at code 28, against 0.327 mV without it, and the bench then
-stopped with an error, because its delay and wake runs at code 15 no longer
-saw their input on the expected side of the tap (``signoff sim
-signoff/midlos.toml model --corner tt``, outside CI).
+Hysteresis staircase
+~~~~~~~~~~~~~~~~~~~~
+
+The bench also runs the hysteresis staircase of the whole-circuit bench on
+the macro model with its corner's nominal parameters, one decision at each
+input, and row ``model_staircase`` needs all 13 verdicts right:
+
+.. list-table:: Staircase on the macro model
+   :header-rows: 1
+
+   * - Code, ``hyst``
+     - Inputs in turn
+     - Expected ``sd``
+   * - 15, ``10`` (deassert at 13)
+     - tap + 2 mV, tap - 2 mV, tap - 6 mV, tap - 2 mV, tap + 2 mV
+     - high, high, low, low, high
+   * - 31, ``11`` (deassert at 22)
+     - tap 31 + 2 mV, tap 22 + 2 mV, tap 22 - 2 mV, tap 31 - 2 mV,
+       tap 31 + 2 mV
+     - high, high, low, low, high
+   * - 31, ``11``, leaving test mode
+     - tap 31 - 11 mV in test mode, then twice after ``test`` falls
+     - high, low, low
+
+The model's ``sd`` and the sequencer's code together give every verdict, so
+a code lowered twice (hysteresis in both) fails the step at tap 22 - 2 mV.
+
+Raw offset
+~~~~~~~~~~
+
+Each sample of the offset bench also finds the crossing with ``nocal`` high,
+by bisection in a ±30 mV window (three sigma at the 10 mV limit, widened to
+±60 mV for a sample beyond it) to 0.5 mV, in the same ngspice process. Row
+``raw_offset_sigma`` takes its sigma over 30 samples at every corner and must
+be 10 mV or less, so that test mode resolves three sigma of raw offset inside
+the 62 mV code range. ``make offset-200`` runs the offset bench with 200
+samples at tt on the extracted core, outside CI, and prints both sigmas with
+their 95% confidence intervals.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~

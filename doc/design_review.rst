@@ -256,3 +256,132 @@ No limit was eased.
        codes 0, 10 and 31 count exactly 32 and exactly 33 ones.
      - Bench ``seq`` and the planted fault seq_count_limit (a count compared
        with 33), which the bench must catch.
+
+Findings on the drawn core
+--------------------------
+
+The landing with the drawn and extracted core, the model, the sequencer and
+its flow was read and run again with cases that its benches did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F13
+     - The model's threshold was the tap plus one fixed offset from a run with
+       mismatch off, so a customer's simulation never saw the residual offset
+       sigma of about 1 mV, nor the raw offset that ``nocal`` screens.
+     - serious
+     - Each model instance draws one residual offset and one raw offset from
+       the corner's mean and sigma, seeded from its instance path. Both sigmas
+       come from the offset bench, whose samples also find the ``nocal``
+       crossing.
+     - Row raw_offset_sigma at every corner, and the Icarus test of 200 drawn
+       instances (tests/test_model.py), which checks the sample sigma within
+       15% and the mean within three standard errors.
+   * - F14
+     - At code 15, tt, the transistors crossed 0.55 mV apart after a cycle at
+       0.65 V and after one at 1.0 V, and no bench saw it.
+     - serious
+     - HISTORY_FIX
+     - Row history_shift (bench ``history``) at every corner, and the model
+       bench, which alternates both preconditions in one transient at each
+       code and judges the worse (row model_crossing_corners, now 0.2 mV).
+   * - F15
+     - The threshold tree's PMOS wells sat on vdd, so their back bias grew with
+       vdd and tap settling read 0.0964 mV against 0.1 mV at the ss, 1.32 V,
+       -40 C crossing.
+     - minor
+     - The tree's PMOS wells sit on ``refh``, as the power-down switch's does.
+     - Bench ``tap_settle`` at ss_cold (row tap_settling) and its run at the
+       ss_high_cold crossing.
+   * - F16
+     - UNDRIVEN_CASE
+     - minor
+     - UNDRIVEN_FIX
+     - Every bench converges with no ``.nodeset``, and the noise run reports
+       no singular matrix.
+   * - F18
+     - Power-down read 0.884 uA against 1 uA at ff_hot while still falling,
+       and the sum of absolute pin currents counted the string's leakage
+       twice.
+     - serious
+     - POWERDOWN_FIX
+     - Row powerdown_settled (at most 0.5 uA at ff_hot), with the leakage by
+       block in the datasheet.
+   * - F19
+     - With 2 ns clock edges, bench ``whole`` read 0 of 12 at tt at a 0.5 ns
+       maximum step and 12 of 12 at 0.05 ns, and a re-wake at ss_cold stopped
+       at a 0.5 ns step, so a verdict depended on the step.
+     - serious
+     - Every transient bench sets its maximum step in ``.param tmax``: 0.2 ns
+       or finer wherever the 0.5 ns source edges run, 0.1 ns in the wake
+       benches, and finer steps where a bench times a fast internal edge
+       (delay 0.05 ns, phase 5 ps, output release 10 ps). The bisections of
+       the offset, history and model benches run at 0.2 ns.
+     - ``make step-record`` (each timing figure at its step and at half of
+       it) and ``make clock-record`` (40/60 and 60/40 duty, 2 ns edges), both
+       at tt, ss_cold and ff_hot, outside CI, with their results in the
+       datasheet.
+
+F17, on the core's layout (common centroid of the latch's PMOS pair and
+equal neighbours of the preamplifier outputs), is left for the drawing of the
+other blocks.
+
+Findings on the hysteresis and drawing plan
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - With ``hyst`` 11 and ``vin`` inside the band, a test sweep that ends
+       with ``sd`` high left the sequencer on the deassert code when ``test``
+       fell, so ``sd`` stayed high for good.
+     - serious
+     - The deassert code applies only while a flag is set. The flag is cleared
+       in reset and while ``test`` is high, and set at a rising clock edge that
+       sees ``sd`` low at the assert code, so it takes effect when ``sd`` next
+       rises.
+     - Bench ``seq`` (rows sequencer_bench_failures and
+       sequencer_hysteresis_checks), and the last three steps of the staircase
+       in bench ``whole`` (row hysteresis_function), which leave test mode
+       inside the band with ``sd`` high and expect low.
+   * - H2
+     - Hysteresis in both the sequencer and the slicer's model lowered the
+       code twice in a customer's simulation.
+     - serious
+     - The hysteresis lives in the sequencer alone, and the customer simulates
+       the macro model ``midlos`` (model/midlos.sv), which holds the
+       sequencer's RTL and the slicer's model.
+     - Row model_staircase, the staircase of bench ``whole`` run on the macro
+       model at each corner's parameters.
+   * - H3
+     - A second whole-slicer transient, doubled model crossings and analog
+       configurations run one after another would take CI past 30 minutes.
+     - serious
+     - The staircase shares the wake-up of bench ``whole``, only the re-wake
+       left bench ``wake`` (bench ``rewake_above``), both preconditions share
+       one transient in the model bench, and the core's configuration runs
+       beside the models configuration.
+     - The CI wall time and the longest benches, recorded in
+       doc/verification.rst.
+   * - H4
+     - A raw offset sigma from a target outside CI, and parameter files that go
+       stale when a block changes.
+     - serious
+     - Each offset sample finds its ``nocal`` crossing too, and the model bench
+       compares the committed parameter file of its corner with the
+       parameters it has just made.
+     - Rows raw_offset_sigma and model_stale_parameters at every corner.

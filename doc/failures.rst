@@ -269,3 +269,37 @@ Wake bench ten times slower with the sequencer
    the wake bench's runs drops an option set in ``.control`` and the second
    run fell back to Sparse 1.3. KLU is not used in the noise bench, where it
    breaks .noise.
+
+Hysteresis flag on the falling edge
+   The first hysteresis flag was set on the falling clock edge, where the
+   sequencer samples ``sd``. The routed sequencer then had -16.8 ns of setup
+   slack at the slow corner, because the flag had to reach the code outputs
+   within 10 ns of being launched. The flag is now set at the rising edge,
+   and only while ``sd`` is low, so it never moves the code by itself, and the
+   slow setup slack is 0.557 ns (``signoff sim signoff/midlos.toml flow``).
+
+Model offsets drawn from an unscrambled seed
+   The first model drew each instance's offsets straight from the seed of its
+   instance path. Over 200 instances the residual mean missed the file's mean
+   by 3.1 standard errors, because neighbouring seeds give correlated first
+   draws of ``$dist_normal``. The seed is now scrambled before the draw.
+
+Whole bench past the sign-off time-out
+   With the hysteresis staircase and a 0.1 ns step, bench ``whole`` took 32
+   minutes at tt on a loaded machine and passed the 30 minute time-out of a
+   bench. It now runs at 0.2 ns with a time-out of 60 minutes.
+
+Operating point at ss_cold with Sparse 1.3
+   Once the ``.nodeset`` lines were gone and the tree's wells moved to
+   ``refh``, the model bench's crossing and wake decks at ss_cold, which start
+   with ``en`` low and drive the code directly, stopped at the operating point
+   with NaN at ``refh`` under ngspice's default Sparse 1.3 solver. The same
+   deck converges under KLU, so these decks (and ``wake_below`` and
+   ``rewake``) now use ``.options klu``.
+
+Model bench past the ngspice time-out of its own runs
+   The model bench's wake run with the sequencer's transistors passed the
+   600 s time-out of its ngspice call on a loaded machine. The bench now runs
+   its decks with no time-out of its own, under the bench's time-out in
+   signoff, and its wake parameter comes from the deck without the sequencer,
+   a quarter of the run.

@@ -37,6 +37,21 @@ def model_header(process="tt", res="typ", cap="typ"):
     ])
 
 
+def step_ns(default):
+    """Maximum transient step in ns: SIGNOFF_TMAX where a run sets tmax (the step record), else default."""
+    text = os.environ.get("SIGNOFF_TMAX", "").strip()
+    if not text:
+        return default
+    match = re.fullmatch(r"(" + NUMBER + r")\s*([pn]?)s?", text)
+    if not match:
+        raise SpiceError(f"cannot read the step SIGNOFF_TMAX={text!r}")
+    value = float(match.group(1))
+    value = value * 1e-3 if match.group(2) == "p" else value if match.group(2) == "n" else value * 1e9
+    if not 0 < value <= 1:
+        raise SpiceError(f"step of {value} ns from SIGNOFF_TMAX={text!r} is outside 0 to 1 ns")
+    return value
+
+
 def write_spiceinit(folder):
     """Write a .spiceinit that loads the kit's compiled device models."""
     osdi = kit_root() / "libs.tech/ngspice/osdi"

@@ -13,9 +13,10 @@ NAMES = ["en", "clk", "sd", "rdy", "phi_l", "release"]
 
 PHASES = ["ref", "1", "2", "3", "4"]
 BENCHES = {
-    "wake": ("above", [f"wake_above_{phase}" for phase in PHASES] + ["wake_above_rewake"]),
+    "wake": ("above", [f"wake_above_{phase}" for phase in PHASES]),
     "wake_below": ("below", [f"wake_below_{phase}" for phase in PHASES]),
     "rewake": ("below", ["wake_below_rewake"]),
+    "rewake_above": ("above", ["wake_above_rewake"]),
 }
 
 

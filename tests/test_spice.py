@@ -44,3 +44,27 @@ def test_session_reads_each_step(tmp_path):
             session.run("tran 1n 10n", "meas tran late find v(out) at=20n")
     finally:
         session.close()
+
+
+def test_step_from_the_record(monkeypatch):
+    print("the step record's tmax in ns, ps and seconds")
+    from midlos.spice import step_ns
+    monkeypatch.delenv("SIGNOFF_TMAX", raising=False)
+    assert step_ns(0.2) == 0.2
+    monkeypatch.setenv("SIGNOFF_TMAX", "0.1n")
+    assert step_ns(0.2) == pytest.approx(0.1)
+    monkeypatch.setenv("SIGNOFF_TMAX", "50p")
+    assert step_ns(0.2) == pytest.approx(0.05)
+    monkeypatch.setenv("SIGNOFF_TMAX", "1e-10")
+    assert step_ns(0.2) == pytest.approx(0.1)
+
+
+def test_garbled_step_fails(monkeypatch):
+    print("a step that cannot be read, and one of 1 us")
+    from midlos.spice import SpiceError, step_ns
+    monkeypatch.setenv("SIGNOFF_TMAX", "fast")
+    with pytest.raises(SpiceError, match="cannot read"):
+        step_ns(0.2)
+    monkeypatch.setenv("SIGNOFF_TMAX", "1u")
+    with pytest.raises(SpiceError):
+        step_ns(0.2)

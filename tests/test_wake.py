@@ -88,7 +88,7 @@ def test_rewake_bench_figures(tmp_path):
 
 # Worst of unequal runs, in both orders
 
-@pytest.mark.parametrize("late_run", ["wake_above_ref", "wake_above_rewake"])
+@pytest.mark.parametrize("late_run", ["wake_above_ref", "wake_above_4"])
 def test_latest_wake_is_picked(tmp_path, late_run):
     print(f"latest wake in {late_run}")
     fill(tmp_path, "wake", "wake_above_rewake.txt")
@@ -110,18 +110,24 @@ def test_longest_false_high_is_picked(tmp_path, glitch_run):
     assert figures["sd_high_ns"] == pytest.approx(4, abs=0.01)
 
 
-@pytest.mark.parametrize("early_run", ["wake_above_1", "wake_above_rewake"])
+@pytest.mark.parametrize("early_run", ["wake_above_1", "wake_above_4"])
 def test_fewest_strobes_is_picked(tmp_path, early_run):
     print(f"early release in {early_run}")
     fill(tmp_path, "wake", "wake_above_1.txt")
-    shutil.copy(CASES / "wake_above_rewake.txt", tmp_path / "wake_above_rewake.txt")
-    if early_run.endswith("rewake"):
-        edit(CASES / "wake_above_rewake.txt", tmp_path / f"{early_run}.txt", RELEASE, 465e-9, 1, "1.2")
-    else:
-        edit(CASES / "wake_above_1.txt", tmp_path / f"{early_run}.txt", RELEASE, 165e-9, 1, "1.2")
+    edit(CASES / "wake_above_1.txt", tmp_path / f"{early_run}.txt", RELEASE, 165e-9, 1, "1.2")
     figures, runs = evaluate(tmp_path, "wake")
     assert figures["release_strobes"] == 1
     assert runs["release_strobes"] == early_run
+
+
+def test_rewake_above_bench_figures(tmp_path):
+    print("rewake_above bench from its one run, timed from the second enable")
+    fill(tmp_path, "rewake_above", "wake_above_rewake.txt")
+    figures, runs = evaluate(tmp_path, "rewake_above")
+    assert figures["t_ns"] == pytest.approx(96.5, abs=0.01)
+    assert figures["sd_early_ns"] == pytest.approx(1, abs=0.01)
+    assert figures["release_strobes"] == 2
+    assert runs["t_ns"] == "wake_above_rewake"
 
 
 # Missing and garbled input

@@ -1,0 +1,95 @@
+import pytest
+
+from midlos.records import (RecordError, compare_steps, read_figures, seconds_ns, tolerance,
+                            bench_step_ns)
+
+
+def write_log(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+# Known answers
+
+def test_step_units():
+    print("steps in ps and ns")
+    assert seconds_ns("0.1n") == pytest.approx(0.1)
+    assert seconds_ns("5p") == pytest.approx(0.005)
+    assert seconds_ns("10p") == pytest.approx(0.01)
+
+
+def test_tolerances():
+    print("time, crossing and count tolerances")
+    assert tolerance("t_ns", 1.5) == pytest.approx(0.03)
+    assert tolerance("phi_e_ns", 0.3) == pytest.approx(0.02)
+    assert tolerance("vos_mv", -0.3) == pytest.approx(0.05)
+    assert tolerance("correct", 12) == 0
+
+
+def test_changed_figures_are_counted():
+    print("a delay 0.1 ns longer at half the step, a count that differs")
+    base = {"t_ns": 1.50, "correct": 12.0, "vos_mv": 0.10}
+    half = {"t_ns": 1.60, "correct": 11.0, "vos_mv": 0.14}
+    rows, changed = compare_steps(base, half, ("t_ns", "correct", "vos_mv"))
+    assert changed == 2
+    assert [row[-1] for row in rows] == ["changed", "changed", "unchanged"]
+
+
+def test_unchanged_figures_pass():
+    print("a delay 20 ps shorter at half the step")
+    rows, changed = compare_steps({"t_ns": 1.55}, {"t_ns": 1.53}, ("t_ns",))
+    assert changed == 0
+    assert rows[0][3] == "-0.02"
+
+
+def test_figures_read_from_the_corner_folder(tmp_path):
+    print("figures of tt and of its half-step folder")
+    write_log(tmp_path, "delay", "tt", "t_ns = 1.5\nt_rise_ns = 1.4\n")
+    write_log(tmp_path, "delay", "ss_cold_tmax_0.05n", "t_ns = 2.5\n")
+    assert read_figures(tmp_path, "delay", "tt", ("t_ns", "t_rise_ns")) == {"t_ns": 1.5, "t_rise_ns": 1.4}
+    assert read_figures(tmp_path, "delay", "ss_cold", ("t_ns",)) == {"t_ns": 2.5}
+
+
+def test_deck_step_is_read():
+    print("the delay deck's step")
+    assert bench_step_ns("delay") > 0
+
+
+# Missing and garbled input
+
+def test_missing_run_fails(tmp_path):
+    print("no run at ff_hot")
+    write_log(tmp_path, "delay", "tt", "t_ns = 1.5\n")
+    with pytest.raises(RecordError, match="0 run logs"):
+        read_figures(tmp_path, "delay", "ff_hot", ("t_ns",))
+
+
+def test_two_runs_at_one_corner_fail(tmp_path):
+    print("two runs at tt")
+    write_log(tmp_path, "delay", "tt", "t_ns = 1.5\n")
+    write_log(tmp_path, "delay", "tt_tmax_0.05n", "t_ns = 1.5\n")
+    with pytest.raises(RecordError, match="2 run logs"):
+        read_figures(tmp_path, "delay", "tt", ("t_ns",))
+
+
+def test_missing_figure_fails(tmp_path):
+    print("a run that printed no t_fall_ns")
+    write_log(tmp_path, "delay", "tt", "t_ns = 1.5\nt_fall_ns = nan\n")
+    with pytest.raises(RecordError, match="t_fall_ns"):
+        read_figures(tmp_path, "delay", "tt", ("t_ns", "t_fall_ns"))
+
+
+def test_garbled_step_fails():
+    print("a step with no unit")
+    with pytest.raises(RecordError, match="cannot read"):
+        seconds_ns("0.1")
+
+
+def test_command_bench_at_the_wrong_step_fails(tmp_path):
+    print("an offset run that kept its own step")
+    from midlos.records import check_step
+    write_log(tmp_path, "offset", "tt_tmax_0.1n", "vos_mv = 0.1\nstep_ns = 0.2\n")
+    with pytest.raises(RecordError, match="0.2 ns step, 0.1 ns asked"):
+        check_step(tmp_path, "offset", "tt", 0.1)
+    check_step(tmp_path, "offset", "tt", 0.2)

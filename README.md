@@ -86,6 +86,10 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. Both co
 | `make crossings` | each block's shortest bench and the whole bench at the seven crossings of the ranges, outside CI |
 | `make model-records` | the model's threshold at all 32 codes and its probability of a one with seeded input noise, outside CI (`MODEL_RUN`, `NOISE_VALUES`) |
 | `make delay-sweep` | delay against overdrive at tt, ss_cold and ff_hot, outside CI |
+| `make model-parameters` | writes model/parameters/CORNER.txt for tt, ss_cold and ff_hot from a sign-off run (`RUN`, default build/signoff/midlos) |
+| `make offset-200` | the offset bench with 200 samples at tt on the extracted core, and both sigmas with their 95% confidence intervals, outside CI |
+| `make step-record`, `make clock-record` | each timing bench at its step and at half of it, and the whole bench with a 40/60 and a 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI (`STEP_BASE` names a sign-off run that stands for the runs at the step) |
+| `make hysteresis-ramp` | a slow ramp of `vin` up and down across code 15 with `hyst` 10 at tt, and doc/hysteresis.png, outside CI |
 | `make datasheet-tables`, `make plots` | the datasheet's rows table and curves from a sign-off run (`RUN`, `RUN_NAME`) |
 | `make tables`, `make latch-mismatch` | the gm/ID, switch and delay tables, and the latch-alone mismatch run |
 
@@ -104,11 +108,12 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. Both co
 | code_pin[4:0] | in | CMOS | threshold code in normal mode, code_pin[4] is the MSB |
 | test | in | CMOS, static | test mode: the sequencer steps the code and sends the 50% code on so |
 | nocal | in | CMOS, static | skips the offset store so that the raw offset can be screened |
+| hyst[1:0] | in | CMOS, static | hysteresis below the assert threshold while `sd` is high: 00 none, 01 2 mV, 10 4 mV, 11 3 dB |
 | sd | out | CMOS | signal-detect bit, high when vin is above the selected tap; low until released |
 | rdy | out | CMOS | bias ready flag |
 | so | out | CMOS | serial result of the test mode, low outside it |
 
-The analog top level `midlos_slicer` takes its code from the test sequencer `midlos_seq`, which passes `code_pin` through while `test` is low.
+The analog top level `midlos_slicer` takes its code from the test sequencer `midlos_seq`, which passes `code_pin` through while `test` is low and lowers it to the deassert code while `sd` is high when `hyst` is not 00.
 
 ## Operation
 
@@ -116,21 +121,42 @@ The clock is buffered once, gated by `en`, and split into five phases. At the ri
 
 With `nocal` high, `phi_e` stays closed from `phi_c2` rising until after `phi_c1` has opened, so the plates store zero and the raw offset reaches the latch.
 
+With `hyst` at 01, 10 or 11, the sequencer gives the string a lower code (code - 1, code - 2, or min(round(0.708 x code), code - 1) for 3 dB, never below 0) while `sd` is high, so `sd` falls only below the lower tap. A flag that is cleared in reset and while `test` is high, and armed at a rising edge that sees `sd` low in normal mode, keeps a `sd` left high by test mode from holding the lower code. The hysteresis is off while `test` is high, and its width is the difference of two taps of the same string.
+
 At enable the bias starts through its start-up path, `vcml` is precharged, and `rdy` rises when the tail current passes 80% of its settled value. `en` low or `rdy` low clears both ready flip-flops, and the SR latch stays cleared until the second flip-flop is set. `sd` is taken from the latch, so no decision made before the release reaches the pin.
+
+## Simulating the macro
+
+model/midlos.sv is the model of the macro for a customer's simulation. Module `midlos` has the macro's ports without the supplies, with `vin`, `refh` and `refl` as `real` and the rest as logic. It contains the slicer's real-number model `midlos_model` (model/midlos_model.sv) and the test sequencer `midlos_seq` (rtl/midlos_seq.sv), so the code, the hysteresis and the test mode behave as the sequencer's own RTL does.
+
+The model reads the parameters of one corner from the file given by `+midlos_model=FILE`. model/parameters holds one file for each corner (tt.txt, ss_cold.txt, ff_hot.txt).
+
+```systemverilog
+midlos lane (.vin(vin), .refh(refh), .refl(refl), .clk(clk), .en(en), .nocal(1'b0),
+             .test(1'b0), .hyst(2'b10), .code_pin(5'd15), .sd(sd), .rdy(rdy), .so(so));
+```
+
+```
+iverilog -g2012 -o tb.vvp model/midlos_model.sv model/midlos.sv rtl/midlos_seq.sv tb.sv
+vvp -n tb.vvp +midlos_model=model/parameters/tt.txt
+```
+
+Each instance draws its own residual offset, and the raw offset that applies while `nocal` is high, from the corner's mean and sigma. The draw is seeded from the instance's path, so two instances differ and a rerun repeats. Parameter `SEED` fixes the draw of one instance, and `+midlos_seed=N` draws another set for every instance. For a nominal instance, set both sigmas to 0 in a copy of the file.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | rtl/ | the test sequencer `midlos_seq` in synthesisable SystemVerilog |
-| model/ | the real-number SystemVerilog model `midlos_model` and its threshold testbench |
+| model/ | the real-number model of the slicer `midlos_model`, the macro model `midlos` that adds the sequencer, their Icarus testbenches, and the generated parameter file of each corner under model/parameters |
 | flow/ | the sequencer's settings for the kit's stock OpenROAD flow (config.mk, SDC, track and routing scripts, the timing script) |
 | ip/ | one block a file: `midlos_preamp`, `midlos_latch`, `midlos_core`, `midlos_string` (typed out by `midlos_string.py`), `midlos_phase`, `midlos_bias`, `midlos_out` and the top level `midlos_slicer` |
-| benches/ | plain ngspice decks, and the sequencer's Icarus testbenches (`seq_tb.sv`, `seq_reset_tb.sv`); `offset` and `nocal` are the Python command bench `midlos.offset`, and `model`, `seq` and `flow` are `midlos.model`, `midlos.seq` and `midlos.flow` |
-| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`), the model bench and its records (`model`, `model_records`), the sequencer's benches, flow and netlist (`seq`, `flow`, `netlist`), datasheet tables and plots (`datasheet`, `plots`) |
+| benches/ | plain ngspice decks, and the sequencer's Icarus testbenches (`seq_tb.sv`, `seq_reset_tb.sv`); `offset` and `nocal` are the Python command bench `midlos.offset`, and `history`, `model`, `seq` and `flow` are `midlos.history`, `midlos.model`, `midlos.seq` and `midlos.flow` |
+| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`), the model bench and its records (`model`, `model_records`), the sequencer's benches, flow and netlist (`seq`, `flow`, `netlist`), datasheet tables and plots (`datasheet`, `plots`), the threshold history bench (`history`), the model's parameter files (`model_parameters`), the step and clock records (`records`) and the time of each bench in a run (`bench_times`) |
 | midlos/tables/ | generated gm/ID, switch and delay tables |
 | layout/ | the gdstk script that draws `midlos_core` from the kit's PCells, and the picture script |
 | signoff/ | the sign-off configurations of the slicer and of the drawn core, the copied locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners, run by `make crossings` |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, design failures and plots |
+| plots/ | the configuration of benches that only draw datasheet plots, outside CI |
+| doc/ | datasheet, verification and CI time, design review table, design failures and plots |
