@@ -382,8 +382,22 @@ The rows measure the following.
        clock.
    * - ``supply_current``
      - Average current from vdd and ``refh`` at 20 MHz, enabled and deciding.
-   * - ``powerdown_current``
-     - Current of every pin with ``en`` low, entered from running.
+   * - ``powerdown_current``, ``powerdown_settled``
+     - Current that the sources deliver to the macro with ``en`` low, each
+       path counted once, averaged after the decay, entered from running
+       (see Power-down).
+   * - ``history_shift``
+     - Difference of the crossings after a cycle at 0.65 V and after one at
+       1.0 V, with ``vin`` moving 1.5 ns before the plates open, on the core
+       with its phase generator and bias, mismatch off.
+   * - ``hysteresis_function``, ``hysteresis_settle``
+     - The 13 steps of the hysteresis staircase in bench ``whole``, and the tap
+       error at the next strobe after the code falls from 31 to 22 (see
+       Hysteresis).
+   * - ``raw_offset_sigma``, ``model_staircase``, ``model_stale_parameters``
+     - Raw offset sigma with ``nocal`` high, the staircase on the macro model,
+       and the committed model parameters outside their tolerance (see
+       Real-number model).
    * - ``bias_startup``
      - Tail current after slow (10 us) and fast (10 ns) supply ramps with
        ``en`` high, lower of both.
@@ -456,6 +470,40 @@ below half its settled value for 5.6 ns (tt), 12.2 ns (ss_cold) and 0 ns
 (ff_hot) before the stopped-loop detector pulls it low. Row
 ``dip_rdy_stopped`` holds this time under 25 ns, half a clock period, because
 the release needs ``rdy`` high at two strobes.
+
+Power-down
+----------
+
+With ``en`` low the tail and ``vcml`` are off, the string's reference path
+and the tree's last level are open, the tap line and both preamplifier gates
+are pulled to vss, and the clock is gated at its first stage. Bench
+``powerdown`` holds the slicer's blocks, each on its own supply source, and
+enters power-down from running with the clock on and ``vin`` at 1.0 V. It
+averages what each source delivers over ten cycles from 1.5 us after ``en``
+falls, counting the path from ``refh`` to ``refl`` once, and compares the
+total with the ten cycles before, so that a decay still under way shows. The
+leakage by block at ff_hot (CI run):
+
+.. list-table:: Power-down leakage by block at ff_hot (nA)
+   :header-rows: 1
+
+   * - String
+     - Bias
+     - Phase generator
+     - Core
+     - Output latch
+     - ``refh``, ``refl``, ``vin``
+     - Total
+   * - 44.6
+     - 55.6
+     - 104.3
+     - 141.4
+     - 65.8
+     - 0.8, 5.1, 3.1
+     - 420.6
+
+The core's share was 392 nA before the tap line was pulled down, because the
+input pair conducted with ``gate_p`` at ``vin``.
 
 Offset
 ------
@@ -1169,19 +1217,27 @@ The core's extraction holds 490.7 fF of wiring capacitance and no wire
 resistance, so the extracted figures leave out the RC delay of the core's own
 routing.
 
-The tap settling row has its thinnest margin at the ss_high_cold crossing,
-0.0964 mV against 0.1 mV.
+With the tree's wells on ``refh``, and before the power-down pull-down of
+the tap line was added, tap settling read 0.0314 mV against 0.1 mV at the
+ss_high_cold crossing, where it read 0.0964 mV with the wells on vdd (``signoff sim crossings/midlos_crossings.toml tap_settle --corner
+ss_high_cold --samples 0``).
 
 The noise figure is an estimate from .noise of each phase, because ngspice
 has no periodic noise analysis, and it leaves out the low-frequency
 cancellation of the offset store.
 
-The model has no memory of the previous cycle's input, which moves the
-transistor crossing by up to about 0.3 mV (see Real-number model).
+The step record (``make step-record``) and the clock record
+(``make clock-record``) were not run for this release, so the macro is
+specified with the clock of the benches alone: 20 MHz, 50% duty and 0.5 ns
+edges. A figure at half of its bench's step exists for the delay at tt
+(1.550 ns at 0.1 ns and 1.513 ns at 0.05 ns, which set the delay bench's step
+to 0.05 ns), for one offset sample at tt (-1.8553, -1.8555 and -1.8554 mV at
+0.5, 0.25 and 0.1 ns, before the history repair) and for bench ``whole`` at
+tt (12 of 12 and 13 of 13 at 0.1 ns, before the power-down repairs).
 
 Only benches ``whole`` and ``wake`` hold the sequencer's transistor netlist.
 The other whole-slicer benches (``wake_below``, ``rewake``, ``delay``,
 ``supply``, ``powerdown``, ``startup`` and ``startup_dip``) drive the slicer's
-code directly, because the sequencer's 1942 transistors make a run about four
+code directly, because the sequencer's 2582 transistors make a run about four
 times longer and, with ``test`` low, the sequencer only passes ``code_pin``
 through. Its ``vddd`` current is not part of the supply or power-down rows.

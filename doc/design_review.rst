@@ -288,7 +288,15 @@ its flow was read and run again with cases that its benches did not hold.
      - At code 15, tt, the transistors crossed 0.55 mV apart after a cycle at
        0.65 V and after one at 1.0 V, and no bench saw it.
      - serious
-     - HISTORY_FIX
+     - The mechanism was the drawn core's wiring. ``vin`` ran beside
+       ``gate_p`` in both switch channels and coupled 6.86 fF into it, so a
+       ``vin`` step during the store kicked the preamplifier, whose output had
+       not settled when ``phi_c1`` opened. ``vin`` now runs as the outer strip
+       (1.41 fF), an off copy of each input switch couples ``vin`` to
+       ``gate_n`` alike, and ``phi_c1`` opens about 2.8 ns after ``phi_l``
+       falls instead of 1.3 ns, so the latch reset kickback settles first.
+       The history bench moves ``vin`` 1.5 ns before the plates open, the
+       worst time, and read 1.37 mV at tt on the old core.
      - Row history_shift (bench ``history``) at every corner, and the model
        bench, which alternates both preconditions in one transient at each
        code and judges the worse (row model_crossing_corners, now 0.2 mV).
@@ -301,9 +309,17 @@ its flow was read and run again with cases that its benches did not hold.
      - Bench ``tap_settle`` at ss_cold (row tap_settling) and its run at the
        ss_high_cold crossing.
    * - F16
-     - UNDRIVEN_CASE
+     - The fast precharge divider of the bias floated after its pulse
+       (singular matrix in the noise run), and the phase generator's
+       ``c1nor`` and ``c2nor`` floated in power-down, hidden by a
+       ``.nodeset`` in every bench.
      - minor
-     - UNDRIVEN_FIX
+     - ``en`` low forces the store phase high through its own pull-up and
+       a shared foot device, so both NOR stacks are driven in power-down. The
+       divider's bottom is driven, and its segments are 1 um by 4.02 um. No
+       bench holds a ``.nodeset`` for them. Decks that start with ``en`` low
+       and drive the code directly use KLU, because Sparse 1.3 gave NaN at
+       ``refh`` at ss_cold.
      - Every bench converges with no ``.nodeset``, and the noise run reports
        no singular matrix.
    * - F18
@@ -311,7 +327,13 @@ its flow was read and run again with cases that its benches did not hold.
        and the sum of absolute pin currents counted the string's leakage
        twice.
      - serious
-     - POWERDOWN_FIX
+     - The bench takes the current that each source delivers to the macro,
+       counted once, averaged late in 6 us of power-down entered from running.
+       The largest leaker was the tail mirror (377 nA), conducting because
+       ``gate_p`` sat at ``vin``. In power-down the tree's last level opens and
+       the tap line is pulled to vss, so both preamplifier gates follow it.
+       The core's share fell from 392 to 141 nA and the bias's from 186 to
+       56 nA at ff_hot, with the fast precharge divider reworked.
      - Row powerdown_settled (at most 0.5 uA at ff_hot), with the leakage by
        block in the datasheet.
    * - F19
