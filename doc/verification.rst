@@ -30,7 +30,77 @@ datasheet gives their results.
 Benches
 -------
 
-BENCH_TABLE
+The times below were measured on this release's netlists with
+``signoff sim`` of one bench at one corner, one thread each, while other
+runs shared the 8 cores (so they are upper bounds), or are estimates where no
+such run was made. The CPU time of the CI run at 6b42372 was not kept, so
+the bench times of that run are known only from its wall time: ``wake`` took
+about 19 minutes at each corner, ``whole`` about 5 and ``model`` about 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Step
+     - CPU time at one corner
+     - Run
+   * - ``whole`` (12 decisions and the 13-step staircase, with the
+       sequencer's 2582 transistors)
+     - all
+     - 0.2 ns
+     - 32 min at 0.1 ns (tt); about 20 min at 0.2 ns, estimated
+     - ``signoff sim signoff/midlos.toml whole --corner tt --out build/work_A/whole_tt``
+   * - ``wake`` (reference run and four enable phases, with the sequencer)
+     - all
+     - 0.1 ns
+     - about 17 min, estimated from 19 min with the re-wake
+     -
+   * - ``rewake_above``
+     - all
+     - 0.1 ns
+     - about 6 min, estimated
+     -
+   * - ``model``
+     - all
+     - 0.2 ns
+     - 30 min (ss_cold, 4 threads, 7.8 min wall)
+     - ``signoff sim signoff/midlos.toml model --corner ss_cold --out build/param_ss``
+   * - ``offset`` (residual and ``nocal`` crossings)
+     - 30 samples at each corner
+     - 0.2 ns
+     - 1 to 2 min a sample
+     - ``signoff sim signoff/midlos.toml offset --corner ss_cold --samples 2``
+   * - ``startup``
+     - all
+     - 0.2 ns, 2 ns on the slow ramp
+     - 7.4 min (ss_cold)
+     - ``signoff sim signoff/midlos.toml startup --corner ss_cold --out build/lead/startup_ss``
+   * - ``startup_dip``
+     - all
+     - 0.2 ns
+     - 17 min (ss_cold)
+     - ``signoff sim signoff/midlos.toml startup_dip --corner ss_cold --out build/lead/dip_ss``
+   * - ``supply``
+     - tt
+     - 0.2 ns
+     - 1.6 min
+     - ``signoff sim signoff/midlos.toml supply --corner tt --out build/lead/supply_tt``
+   * - ``delay``
+     - ss_cold
+     - 0.05 ns
+     - 2.3 min (tt)
+     - ``signoff sim signoff/midlos.toml delay --corner tt --at tmax=0.05n``
+   * - ``history``
+     - all
+     - 0.2 ns
+     - 3 min (tt, at 0.1 ns)
+     - ``signoff sim build/work_C/cfg_orig.toml history --corner tt``
+   * - ``flow``
+     - once
+     -
+     - 2.7 min
+     - ``signoff sim signoff/midlos.toml flow --out build/work_A/flow``
 
 CI time
 -------

@@ -66,6 +66,24 @@ Two planted circuit faults (a reversed decode order in the string, caught by tap
 
 The CI run took 1801 s of wall time on 8 cores, and both configurations gave SIGNOFF PASS.
 
+### This release
+
+This release adds the hysteresis option, the macro model, the threshold history, tree-well, undriven-node and power-down repairs, and a maximum step in every transient bench. The tables above still give the figures of the CI run at 6b42372. The figures below come from `signoff sim` runs of single benches on this release's netlists, each named in doc/verification.rst, while the clean-clone CI run of this release was still going.
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| hysteresis_function, 13-step staircase after the 12 decisions | at least 13 | 13 | tt (0.1 ns step), ss_cold | extracted core, sequencer netlist | `signoff sim` of `whole` |
+| hysteresis_settle, tap error at the next strobe after code 31 to 22 with a gate dump | at most 0.1 mV | 0.0126 mV | ss_cold | schematic | `signoff sim` of `hyst_settle` |
+| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.037, 0.024, 0.027 mV (1.37 mV at tt before) | tt, ss_cold, ff_hot | extracted core | `signoff sim` of `history` |
+| powerdown_settled, power-down current counted once, settled | at most 0.5 uA | 0.421 uA | ff_hot | extracted core | `signoff sim` of `powerdown` |
+| model_crossing_corners, worst of six crossings | at most 0.2 mV | 0.021, 0.088, 0.022 mV | tt, ss_cold, ff_hot | model against the whole slicer | `signoff sim` of `model` |
+| model_staircase, staircase on the macro model | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | model and sequencer RTL | `signoff sim` of `model` |
+| model_stale_parameters | at most 0 | 0 at every corner | tt, ss_cold, ff_hot | model bench | `signoff sim` of `model` |
+| sequencer_hysteresis_checks | at least 300 | 300 | once | logic | `signoff sim` of `seq` |
+| flow slacks with the hysteresis logic (setup, hold) | at least 0 ns | slow 0.557, 0.378 ns; fast 1.317, 0.126 ns; 0 route violations | slow, fast | routed sequencer | `signoff sim` of `flow` |
+
+Rows raw_offset_sigma and the three rewake_above rows have no figure outside the CI run.
+
 ## Set-up and use
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), which is empty now, and the verdict is then SIGNOFF OPEN.
@@ -74,7 +92,7 @@ On a fresh machine these two commands do all set-up (each makes the Python envir
 
 | Command | What it does |
 |---|---|
-| `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions |
+| `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions and the 13 steps of the hysteresis staircase |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`. Both commands also build the sequencer's transistor netlist (`make seq-netlist`, through the stock OpenROAD flow's synthesis under `FLOW_HOME`, default /opt/orfs/flow, and Yosys), and the tests need Icarus Verilog. Other targets:
