@@ -482,7 +482,7 @@ enters power-down from running with the clock on and ``vin`` at 1.0 V. It
 averages what each source delivers over ten cycles from 1.5 us after ``en``
 falls, counting the path from ``refh`` to ``refl`` once, and compares the
 total with the ten cycles before, so that a decay still under way shows. The
-leakage by block at ff_hot (CI run):
+leakage by block at ff_hot (``signoff sim signoff/midlos.toml powerdown --corner ff_hot --samples 0``, run folder pd_final_ff of this release):
 
 .. list-table:: Power-down leakage by block at ff_hot (nA)
    :header-rows: 1

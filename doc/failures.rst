@@ -303,3 +303,41 @@ Model bench past the ngspice time-out of its own runs
    its decks with no time-out of its own, under the bench's time-out in
    signoff, and its wake parameter comes from the deck without the sequencer,
    a quarter of the run.
+
+Threshold history from the input routing
+   In the drawn core, ``vin`` ran beside ``gate_p`` in both switch channels and
+   in the input switch's drops, 6.86 fF in all. A ``vin`` step late in the
+   store kicked ``gate_p``, and the preamplifier output had not settled when
+   the plates opened, so the crossing moved by 1.37 mV at tt between a cycle at
+   0.65 V and one at 1.0 V (bench ``history``). ``vin`` now has shielded first
+   tracks and the outer strip of the input switches, and off copies of the
+   input switch couple it to ``gate_n`` alike (0.22 fF left between the gates).
+
+Plate reset step on gate_p
+   The last track of the capacitor channel (``ln``) lay next to ``gate_p``
+   (1.85 fF) and carried the plate's reset step into it at every store. Supply
+   tracks now bound the gate channel on both sides.
+
+Latch reset kickback kept by the plates
+   The latch reset kicks the plates by about 2 mV according to the last
+   decision, and 1.3 ns of hold left 0.12 mV of it at the input. The falling
+   edge of the phase delay is 1.6 ns longer, so the plates are held 2.7 to
+   3.1 ns after ``phi_l`` falls.
+
+Precharge divider and store stacks undriven
+   The fast precharge divider floated after its pulse, and the phase
+   generator's store NOR stacks floated in power-down, which the benches hid
+   with a ``.nodeset``. The divider's bottom is tied to vss, and ``en`` low
+   forces the store state, which drives both stacks. Segments of 2 um by
+   8.04 um still gave a singular pivot inside the rppd model in the noise run,
+   so they are 1 um by 4.02 um. A third input on the amplify NOR was tried
+   first and made the phase bench's operating point fail at ss_cold.
+
+Power-down leakage of the input pair and tail mirror
+   In power-down ``gate_p`` followed ``vin`` at 1.0 V, so the pair conducted and
+   the tail mirror (L of 2 um) leaked 377 nA at ff_hot. The kit's NMOS leakage
+   at ff and 85 C rises with channel length up to about 0.5 um (13.1 nA per um
+   at L of 0.5 um against 1.9 nA at 0.13 um). The string now pulls the tap
+   line to vss in power-down with the store switches closed, which leaves
+   127 nA, and with the bias leaks cut the settled figure is 0.42 uA instead
+   of 0.81 uA.
