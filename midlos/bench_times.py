@@ -15,10 +15,16 @@ class TimesError(RuntimeError):
 
 
 def run_seconds(folder):
-    """Time from the command line's file, written as the run starts, to the last write of its log."""
-    command, log = folder / "run.log.cmd", folder / "run.log"
-    if not command.is_file() or not log.is_file():
-        raise TimesError(f"{folder} has no run.log.cmd and run.log")
+    """Time from the command line's file, written as the run starts, to the last write of its log.
+
+    A deck leaves run.log, and a command bench command.log.
+    """
+    for name in ("run.log", "command.log"):
+        command, log = folder / f"{name}.cmd", folder / name
+        if command.is_file() and log.is_file():
+            break
+    else:
+        raise TimesError(f"{folder} has no run.log or command.log with its .cmd file")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
         raise TimesError(f"{folder}: run.log is older than run.log.cmd")

@@ -43,7 +43,7 @@ def test_unfinished_run_fails(tmp_path):
     folder = tmp_path / "spec" / "whole" / "tt"
     folder.mkdir(parents=True)
     (folder / "run.log.cmd").write_text("x\n")
-    with pytest.raises(TimesError, match="no run.log.cmd and run.log"):
+    with pytest.raises(TimesError, match="no run.log or command.log"):
         bench_times(tmp_path)
 
 
