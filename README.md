@@ -82,7 +82,19 @@ This release adds the hysteresis option, the macro model, the threshold history,
 | sequencer_hysteresis_checks | at least 300 | 300 | once | logic | `signoff sim` of `seq` |
 | flow slacks with the hysteresis logic (setup, hold) | at least 0 ns | slow 0.557, 0.378 ns; fast 1.317, 0.126 ns; 0 route violations | slow, fast | routed sequencer | `signoff sim` of `flow` |
 
-Rows raw_offset_sigma and the three rewake_above rows have no figure outside the CI run.
+The clean-clone CI run of this release (started 22:05 UTC at commit d080546) had finished these benches when this was written, and its run logs give:
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| offset_sigma, 30 samples | at most 2.5 mV | 0.839, 0.772, 0.967 mV (0.964, 0.891, 1.081 before) | tt, ss_cold, ff_hot | extracted core | CI, bench `offset`, sample logs |
+| raw_offset_sigma, 30 samples | at most 10 mV | 2.248, 2.149, 2.311 mV | tt, ss_cold, ff_hot | extracted core | CI, bench `offset`, sample logs |
+| main_function, hysteresis_function | 12, 13 | 12 and 13 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
+| delay | at most 8 ns | 2.537 ns | ss_cold | extracted core | CI, bench `delay` |
+| supply_current | at most 90 uA | 51.65 uA | tt | extracted core | CI, bench `supply` |
+| noise | at most 0.5 mV rms | 0.2644 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
+| tap_error, tap_settling, hysteresis_settle | 0.5, 0.1, 0.1 mV | 0.351, 0.0321, 0.0126 mV | ss_cold | schematic | CI |
+
+The three rewake_above rows have no figure yet.
 
 ## Set-up and use
 
