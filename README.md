@@ -93,6 +93,12 @@ The clean-clone CI run of this release (started 22:05 UTC at commit d080546) had
 | supply_current | at most 90 uA | 51.65 uA | tt | extracted core | CI, bench `supply` |
 | noise | at most 0.5 mV rms | 0.2644 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
 | tap_error, tap_settling, hysteresis_settle | 0.5, 0.1, 0.1 mV | 0.351, 0.0321, 0.0126 mV | ss_cold | schematic | CI |
+| powerdown_current, powerdown_settled | at most 1 uA, 0.5 uA | 0.4206 uA (settled to 0.04%) | ff_hot | extracted core | CI, bench `powerdown` |
+| model_crossing_corners, model_staircase, model_stale_parameters | 0.2 mV, 13, 0 | 0.021, 0.088, 0.022 mV; 13; 0 | tt, ss_cold, ff_hot | model against the whole slicer | CI, bench `model` |
+| bias_startup | at least 10 uA | 13.08 uA | ss_cold | extracted core | CI, bench `startup` |
+| sequencer rows, flow rows | as above | 0 failures, 106 checks, 300 hysteresis checks, 0 unknowns; slack 0.557, 0.378, 1.317, 0.126 ns, 0 violations | once | logic, routed sequencer | CI, benches `seq` and `flow` |
+
+The drawn core's configuration gave SIGNOFF PASS in the same CI run (DRC, LVS, core bench, layout fault).
 
 The three rewake_above rows have no figure yet.
 
