@@ -105,4 +105,9 @@ about 19 minutes at each corner, ``whole`` about 5 and ``model`` about 7.
 CI time
 -------
 
-CI_TIME
+The clean-clone CI run of this release (``.ci/run`` at commit d080546, started
+at 22:05 UTC) had run for more than 65 minutes on 8 cores and had not ended
+when this was written, against an aim of 30 minutes. From its run folders
+(``python3 -m midlos.bench_times build/signoff/midlos``), bench ``whole`` took
+about 36 minutes at each corner, and the offset row 50 to 76 minutes of runs
+at each corner over its 30 samples. The time stays listed in signoff/pending.
