@@ -96,11 +96,13 @@ The clean-clone CI run of this release (started 22:05 UTC at commit d080546) had
 | powerdown_current, powerdown_settled | at most 1 uA, 0.5 uA | 0.4206 uA (settled to 0.04%) | ff_hot | extracted core | CI, bench `powerdown` |
 | model_crossing_corners, model_staircase, model_stale_parameters | 0.2 mV, 13, 0 | 0.021, 0.088, 0.022 mV; 13; 0 | tt, ss_cold, ff_hot | model against the whole slicer | CI, bench `model` |
 | bias_startup | at least 10 uA | 13.08 uA | ss_cold | extracted core | CI, bench `startup` |
+| rewake_above_wake, rewake_above_false_high, rewake_above_release_strobes | 250 ns, 0 ns, 2 | 97.8 ns (ss_cold), 0 ns, 2 | every corner | extracted core, sequencer netlist | CI, bench `rewake_above` |
+| history_shift | at most 0.2 mV | 0.0367, 0.0235 mV | tt, ss_cold | extracted core | CI, bench `history` |
 | sequencer rows, flow rows | as above | 0 failures, 106 checks, 300 hysteresis checks, 0 unknowns; slack 0.557, 0.378, 1.317, 0.126 ns, 0 violations | once | logic, routed sequencer | CI, benches `seq` and `flow` |
 
 The drawn core's configuration gave SIGNOFF PASS in the same CI run (DRC, LVS, core bench, layout fault).
 
-The three rewake_above rows have no figure yet.
+
 
 ## Set-up and use
 
