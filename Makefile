@@ -95,7 +95,8 @@ hysteresis-ramp: $(VENV)/ready gds seq-netlist
 
 # Run each timing bench at its step and at half of it, and the whole bench with a 40/60 and
 # 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI.
-# STEP_BASE names a sign-off run whose figures stand for the runs at the step.
+# STEP_BASE names a sign-off run whose figures stand for the runs at the step and with the
+# benches' own clock.
 STEP_BASE ?=
 RECORD_WORKERS ?= 2
 step-record: $(VENV)/ready gds seq-netlist
@@ -103,7 +104,8 @@ step-record: $(VENV)/ready gds seq-netlist
 	  $(if $(STEP_BASE),--base $(STEP_BASE))
 
 clock-record: $(VENV)/ready gds seq-netlist
-	python3 -m midlos.records clock --out build/records/clock --workers $(RECORD_WORKERS)
+	python3 -m midlos.records clock --out build/records/clock --workers $(RECORD_WORKERS) \
+	  $(if $(STEP_BASE),--base $(STEP_BASE))
 
 # Latch-alone mismatch through the storage capacitors, kept outside CI
 latch-mismatch:
@@ -126,8 +128,9 @@ model-parameters: $(VENV)/ready
 
 # Run the offset bench with 200 samples at tt on the extracted core, outside CI
 OFFSET_200 ?= build/offset_200
+OFFSET_JOBS ?= $(shell nproc)
 offset-200: $(VENV)/ready gds
-	signoff sim signoff/midlos.toml offset --corner tt --samples 200 -j $$(nproc) --out $(OFFSET_200)
+	signoff sim signoff/midlos.toml offset --corner tt --samples 200 -j $(OFFSET_JOBS) --out $(OFFSET_200)
 	python3 -m midlos.stats $(OFFSET_200)/spec/values.csv --interval
 	python3 -m midlos.stats $(OFFSET_200)/spec/values.csv --row raw_offset_sigma --interval
 

@@ -1,12 +1,18 @@
 midlos wake-up at the worst enable phases
 .include ../ip/midlos_slicer.spice
-.param en_at = 61n
+.param en_at = 21n
 .param down_at = 2u
 .param up_at = 3u
 
 * Maximum time step, which the step record halves
-.param tmax = 0.1n
+.param tmax = 0.2n
 .csparam tmax = {tmax}
+
+* Stop each run 210 ns after enable
+* That is two decisions after a wake-up of 100 ns, so that sd is seen to stay high.
+.param window = 210n
+.csparam window = {window}
+.csparam en_first = {en_at}
 
 * Drive the supply and references
 vdd vdd 0 {vdd}
@@ -67,11 +73,12 @@ cload sd 0 20f
 option num_threads=1
 
 * Run a first phase for the rdy delay and the next strobe
-* Every run is trapezoidal with a 0.1 ns step limit. At a 0.5 ns step the rdy edge can
+* Every run is trapezoidal with the step limit of whole. At a 0.5 ns step the rdy edge can
 * ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
 * to finish and took longer.
+let stop_at = en_first + window
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-tran $&tmax 320n 0 $&tmax
+tran $&tmax $&stop_at 0 $&tmax
 wrdata wake_above_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1
@@ -85,15 +92,18 @@ set shift = "$&shift"
 * Move enable so that rdy lands 0.3 ns before a strobe, then 0.5, 2 and 5 ns after one
 * A rdy that just misses a strobe waits a whole extra cycle, so the longest wake-up
 * lies among these phases.
+* Keep the first enable time in a variable, because reset evaluates en_first again.
+set en_base = "$&en_first"
 set run = 1
 foreach offset -0.3n 0.5n 2n 5n
-  let en_next = 61n + $shift + $offset
+  let en_next = $en_base + $shift + $offset
   set en_next = "$&en_next"
   echo run $run, rdy $offset from a strobe, enable at $en_next
   alterparam en_at = $en_next
   reset
+  let stop_at = $en_next + window
   save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
-  tran $&tmax 320n 0 $&tmax
+  tran $&tmax $&stop_at 0 $&tmax
   wrdata wake_above_{$run}.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
   let run = $run + 1
   set run = "$&run"

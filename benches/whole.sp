@@ -22,26 +22,26 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} 10n {clock_edge} {clock_edge} {clock_duty * 50n - clock_edge} 50n)
 rclk clk_src clk 100
 
-* Enable after 20 ns, nocal low, test high from 2170 ns to 2220 ns
+* Enable after 20 ns, nocal low, test high from 1970 ns to 2020 ns
 ven en_src 0 pwl(0 0 20n 0 20.5n {vdd})
 ren en_src en 100
 vnocal nocal_src 0 0
 rnocal nocal_src nocal 100
-vtest test_src 0 pwl(0 0 2170n 0 2170.5n {vdd} 2220n {vdd} 2220.5n 0)
+vtest test_src 0 pwl(0 0 1970n 0 1970.5n {vdd} 2020n {vdd} 2020.5n 0)
 rtest test_src test 100
 
-* No hysteresis, then 4 mV (10) from 1620 ns and 3 dB (11) from 1920 ns, each set while sd is low
-vhyst0 hyst0_src 0 pwl(0 0 1920n 0 1920.5n {vdd})
+* No hysteresis, then 4 mV (10) from 1420 ns and 3 dB (11) from 1720 ns, each set while sd is low
+vhyst0 hyst0_src 0 pwl(0 0 1720n 0 1720.5n {vdd})
 rhyst0 hyst0_src hyst0 100
-vhyst1 hyst1_src 0 pwl(0 0 1620n 0 1620.5n {vdd})
+vhyst1 hyst1_src 0 pwl(0 0 1420n 0 1420.5n {vdd})
 rhyst1 hyst1_src hyst1 100
 
-* Code 0 at code_pin, then 15 from 765 ns, 31 from 1165 ns, 15 from 1620 ns and 31 from 1920 ns
-vcode0 code0_src 0 pwl(0 0 765n 0 765.5n {vdd})
-vcode1 code1_src 0 pwl(0 0 765n 0 765.5n {vdd})
-vcode2 code2_src 0 pwl(0 0 765n 0 765.5n {vdd})
-vcode3 code3_src 0 pwl(0 0 765n 0 765.5n {vdd})
-vcode4 code4_src 0 pwl(0 0 1165n 0 1165.5n {vdd} 1620n {vdd} 1620.5n 0 1920n 0 1920.5n {vdd})
+* Code 0 at code_pin, then 15 from 565 ns, 31 from 965 ns, 15 from 1420 ns and 31 from 1720 ns
+vcode0 code0_src 0 pwl(0 0 565n 0 565.5n {vdd})
+vcode1 code1_src 0 pwl(0 0 565n 0 565.5n {vdd})
+vcode2 code2_src 0 pwl(0 0 565n 0 565.5n {vdd})
+vcode3 code3_src 0 pwl(0 0 565n 0 565.5n {vdd})
+vcode4 code4_src 0 pwl(0 0 965n 0 965.5n {vdd} 1420n {vdd} 1420.5n 0 1720n 0 1720.5n {vdd})
 rcode0 code0_src code_pin0 100
 rcode1 code1_src code_pin1 100
 rcode2 code2_src code_pin2 100
@@ -50,20 +50,20 @@ rcode4 code4_src code_pin4 100
 
 * Input through the TIA's 5 kOhm
 * Each counted level (tap -/+ 2 mV) follows a cycle at 1.0 V or 0.65 V.
-* The hysteresis staircase follows from 1615.5 ns, one decision a level, at code 15 with 10
+* The hysteresis staircase follows from 1415.5 ns, one decision a level, at code 15 with 10
 * (taps 15 and 13) and then at code 31 with 11 (taps 31 and 22). Its last level (0.752 V) lies
 * inside the 3 dB band while test is high for one decision at code 0.
-vin vin_src 0 pwl(0n 0.7 365n 0.7 365.5n 1 415n 1 415.5n 0.698 465n 0.698 465.5n 0.65 515n 0.65
-+ 515.5n 0.702 565n 0.702 565.5n 1 615n 1 615.5n 0.698 665n 0.698 665.5n 0.65 715n 0.65
-+ 715.5n 0.702 765n 0.702 765.5n 1 815n 1 815.5n 0.728 865n 0.728 865.5n 0.65 915n 0.65
-+ 915.5n 0.732 965n 0.732 965.5n 1 1015n 1 1015.5n 0.728 1065n 0.728 1065.5n 0.65 1115n 0.65
-+ 1115.5n 0.732 1165n 0.732 1165.5n 1 1215n 1 1215.5n 0.76 1265n 0.76 1265.5n 0.65 1315n 0.65
-+ 1315.5n 0.764 1365n 0.764 1365.5n 1 1415n 1 1415.5n 0.76 1465n 0.76 1465.5n 0.65 1515n 0.65
-+ 1515.5n 0.764 1565n 0.764 1565.5n 0.65 1615n 0.65
-+ 1615.5n 0.732 1665n 0.732 1665.5n 0.728 1715n 0.728 1715.5n 0.724 1765n 0.724
-+ 1765.5n 0.728 1815n 0.728 1815.5n 0.732 1865n 0.732 1865.5n 0.65 1915n 0.65
-+ 1915.5n 0.764 1965n 0.764 1965.5n 0.746 2015n 0.746 2015.5n 0.742 2065n 0.742
-+ 2065.5n 0.76 2115n 0.76 2115.5n 0.764 2165n 0.764 2165.5n 0.752)
+vin vin_src 0 pwl(0n 0.7 165n 0.7 165.5n 1 215n 1 215.5n 0.698 265n 0.698 265.5n 0.65 315n 0.65
++ 315.5n 0.702 365n 0.702 365.5n 1 415n 1 415.5n 0.698 465n 0.698 465.5n 0.65 515n 0.65
++ 515.5n 0.702 565n 0.702 565.5n 1 615n 1 615.5n 0.728 665n 0.728 665.5n 0.65 715n 0.65
++ 715.5n 0.732 765n 0.732 765.5n 1 815n 1 815.5n 0.728 865n 0.728 865.5n 0.65 915n 0.65
++ 915.5n 0.732 965n 0.732 965.5n 1 1015n 1 1015.5n 0.76 1065n 0.76 1065.5n 0.65 1115n 0.65
++ 1115.5n 0.764 1165n 0.764 1165.5n 1 1215n 1 1215.5n 0.76 1265n 0.76 1265.5n 0.65 1315n 0.65
++ 1315.5n 0.764 1365n 0.764 1365.5n 0.65 1415n 0.65
++ 1415.5n 0.732 1465n 0.732 1465.5n 0.728 1515n 0.728 1515.5n 0.724 1565n 0.724
++ 1565.5n 0.728 1615n 0.728 1615.5n 0.732 1665n 0.732 1665.5n 0.65 1715n 0.65
++ 1715.5n 0.764 1765n 0.764 1765.5n 0.746 1815n 0.746 1815.5n 0.742 1865n 0.742
++ 1865.5n 0.76 1915n 0.76 1915.5n 0.764 1965n 0.764 1965.5n 0.752)
 rin vin_src vin 5k
 
 * Test sequencer on vddd, passing code_pin to the slicer
@@ -85,58 +85,58 @@ cload sd 0 20f
 .control
 option num_threads=1
 save v(sd) v(xslicer.tap) v(vdd)
-tran $&tmax 2335n 0 $&tmax
+tran $&tmax 2135n 0 $&tmax
 
 * Read sd 20 ns after each counted strobe
 meas tran supply find v(vdd) at=100n
 let half = supply / 2
-meas tran sd1 find v(sd) at=480n
-meas tran sd2 find v(sd) at=580n
-meas tran sd3 find v(sd) at=680n
-meas tran sd4 find v(sd) at=780n
-meas tran sd5 find v(sd) at=880n
-meas tran sd6 find v(sd) at=980n
-meas tran sd7 find v(sd) at=1080n
-meas tran sd8 find v(sd) at=1180n
-meas tran sd9 find v(sd) at=1280n
-meas tran sd10 find v(sd) at=1380n
-meas tran sd11 find v(sd) at=1480n
-meas tran sd12 find v(sd) at=1580n
+meas tran sd1 find v(sd) at=280n
+meas tran sd2 find v(sd) at=380n
+meas tran sd3 find v(sd) at=480n
+meas tran sd4 find v(sd) at=580n
+meas tran sd5 find v(sd) at=680n
+meas tran sd6 find v(sd) at=780n
+meas tran sd7 find v(sd) at=880n
+meas tran sd8 find v(sd) at=980n
+meas tran sd9 find v(sd) at=1080n
+meas tran sd10 find v(sd) at=1180n
+meas tran sd11 find v(sd) at=1280n
+meas tran sd12 find v(sd) at=1380n
 let correct = (sd1 lt half) + (sd2 gt half) + (sd3 lt half) + (sd4 gt half) + (sd5 lt half) + (sd6 gt half)
 let correct = correct + (sd7 lt half) + (sd8 gt half) + (sd9 lt half) + (sd10 gt half) + (sd11 lt half) + (sd12 gt half)
 
 * Read sd 20 ns after each step of the hysteresis staircase
-meas tran hyst1 find v(sd) at=1680n
-meas tran hyst2 find v(sd) at=1730n
-meas tran hyst3 find v(sd) at=1780n
-meas tran hyst4 find v(sd) at=1830n
-meas tran hyst5 find v(sd) at=1880n
-meas tran hyst6 find v(sd) at=1980n
-meas tran hyst7 find v(sd) at=2030n
-meas tran hyst8 find v(sd) at=2080n
-meas tran hyst9 find v(sd) at=2130n
-meas tran hyst10 find v(sd) at=2180n
-meas tran hyst11 find v(sd) at=2230n
-meas tran hyst12 find v(sd) at=2280n
-meas tran hyst13 find v(sd) at=2330n
+meas tran hyst1 find v(sd) at=1480n
+meas tran hyst2 find v(sd) at=1530n
+meas tran hyst3 find v(sd) at=1580n
+meas tran hyst4 find v(sd) at=1630n
+meas tran hyst5 find v(sd) at=1680n
+meas tran hyst6 find v(sd) at=1780n
+meas tran hyst7 find v(sd) at=1830n
+meas tran hyst8 find v(sd) at=1880n
+meas tran hyst9 find v(sd) at=1930n
+meas tran hyst10 find v(sd) at=1980n
+meas tran hyst11 find v(sd) at=2030n
+meas tran hyst12 find v(sd) at=2080n
+meas tran hyst13 find v(sd) at=2130n
 let hyst_steps = 13
 let hyst_correct = (hyst1 gt half) + (hyst2 gt half) + (hyst3 lt half) + (hyst4 lt half) + (hyst5 gt half)
 let hyst_correct = hyst_correct + (hyst6 gt half) + (hyst7 gt half) + (hyst8 lt half) + (hyst9 lt half) + (hyst10 gt half)
 let hyst_correct = hyst_correct + (hyst11 gt half) + (hyst12 lt half) + (hyst13 lt half)
 
 * Read the tap just before each counted strobe
-meas tran tap1 find v(xslicer.tap) at=459.8n
-meas tran tap2 find v(xslicer.tap) at=559.8n
-meas tran tap3 find v(xslicer.tap) at=659.8n
-meas tran tap4 find v(xslicer.tap) at=759.8n
-meas tran tap5 find v(xslicer.tap) at=859.8n
-meas tran tap6 find v(xslicer.tap) at=959.8n
-meas tran tap7 find v(xslicer.tap) at=1059.8n
-meas tran tap8 find v(xslicer.tap) at=1159.8n
-meas tran tap9 find v(xslicer.tap) at=1259.8n
-meas tran tap10 find v(xslicer.tap) at=1359.8n
-meas tran tap11 find v(xslicer.tap) at=1459.8n
-meas tran tap12 find v(xslicer.tap) at=1559.8n
+meas tran tap1 find v(xslicer.tap) at=259.8n
+meas tran tap2 find v(xslicer.tap) at=359.8n
+meas tran tap3 find v(xslicer.tap) at=459.8n
+meas tran tap4 find v(xslicer.tap) at=559.8n
+meas tran tap5 find v(xslicer.tap) at=659.8n
+meas tran tap6 find v(xslicer.tap) at=759.8n
+meas tran tap7 find v(xslicer.tap) at=859.8n
+meas tran tap8 find v(xslicer.tap) at=959.8n
+meas tran tap9 find v(xslicer.tap) at=1059.8n
+meas tran tap10 find v(xslicer.tap) at=1159.8n
+meas tran tap11 find v(xslicer.tap) at=1259.8n
+meas tran tap12 find v(xslicer.tap) at=1359.8n
 let tap_error = vector(12)
 let tap_error[0] = abs(tap1 - 0.700)
 let tap_error[1] = abs(tap2 - 0.700)

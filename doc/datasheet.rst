@@ -1235,9 +1235,11 @@ to 0.05 ns), for one offset sample at tt (-1.8553, -1.8555 and -1.8554 mV at
 0.5, 0.25 and 0.1 ns, before the history repair) and for bench ``whole`` at
 tt (12 of 12 and 13 of 13 at 0.1 ns, before the power-down repairs).
 
-Only benches ``whole`` and ``wake`` hold the sequencer's transistor netlist.
-The other whole-slicer benches (``wake_below``, ``rewake``, ``delay``,
-``supply``, ``powerdown``, ``startup`` and ``startup_dip``) drive the slicer's
-code directly, because the sequencer's 2582 transistors make a run about four
-times longer and, with ``test`` low, the sequencer only passes ``code_pin``
+Only benches ``whole``, ``wake`` and ``rewake_above`` hold the sequencer's
+transistor netlist. The other whole-slicer benches (``wake_below``,
+``rewake``, ``delay``, ``supply``, ``powerdown``, ``startup`` and
+``startup_dip``) drive the slicer's code directly, because the sequencer's
+2582 transistors make a run about six times longer (the first 400 ns of
+``whole`` at tt took 210 s of CPU with them and 35 s without, in ngspice
+alone) and, with ``test`` low, the sequencer only passes ``code_pin``
 through. Its ``vddd`` current is not part of the supply or power-down rows.

@@ -341,3 +341,18 @@ Power-down leakage of the input pair and tail mirror
    line to vss in power-down with the store switches closed, which leaves
    127 nA, and with the bias leaks cut the settled figure is 0.42 uA instead
    of 0.81 uA.
+
+Wake bench over its time-out in CI
+   With the sequencer's transistors, a 0.1 ns step and five transients of
+   320 ns, bench ``wake`` took about 35 minutes at each corner while the
+   other benches shared the cores, and the CI run at d080546 failed when
+   ngspice passed the bench's 30 minute limit at tt. The bench now runs at the
+   0.2 ns step of ``whole``, starts the first enable at 21 ns instead of 61 ns
+   and stops each transient 210 ns after its enable. The step record runs it
+   at 0.1 ns.
+
+Model row read as a unit slip
+   The model's crossing error fell to 0.021 mV at tt against the
+   specification's 1 mV, and the sign-off tool failed the row because the
+   figure seemed not to be printed in mV. The model bench now lists
+   ``crossing_err_mv`` as printed in mV.

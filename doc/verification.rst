@@ -15,8 +15,11 @@ Every transient bench sets its maximum step in one line, ``.param tmax``,
 and the Python command benches in ``STEP_NS``. Where the 0.5 ns edges of the
 clock and the digital pins run, the step is 0.2 ns or finer, so that every
 edge holds at least two steps besides the time points that ngspice places at
-each corner of a source. The wake benches keep 0.1 ns, because at 0.5 ns the
-``rdy`` edge once rang and set a ready flip-flop with no clock edge. Benches
+each corner of a source. The wake benches that drive the code directly
+(``wake_below`` and ``rewake``) keep 0.1 ns, because at 0.5 ns the ``rdy``
+edge once rang and set a ready flip-flop with no clock edge. ``wake`` and
+``rewake_above``, which hold the sequencer's transistors, run at 0.2 ns like
+``whole``, and the step record runs them at 0.1 ns. Benches
 that time a fast internal edge use finer steps: 0.05 ns for the delay to
 ``sd``, 20 ps for the tap settling, 10 ps for the output release and 5 ps for
 the phase generator. The 10 us supply ramp of bench ``startup`` runs at 2 ns

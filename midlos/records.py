@@ -90,8 +90,9 @@ def tolerance(name, value):
 
 
 def run_log(folder, bench, corner):
-    """The one run.log of a bench at a corner in a signoff sim folder."""
-    logs = sorted((Path(folder) / "spec" / bench).glob(f"{corner}*/run.log"))
+    """The one log of a bench at a corner in a signoff folder: run.log of a deck, command.log of a command."""
+    logs = sorted(log for name in ("run.log", "command.log")
+                  for log in (Path(folder) / "spec" / bench).glob(f"{corner}*/{name}"))
     logs = [log for log in logs if log.parent.name == corner or log.parent.name.startswith(corner + "_")]
     if len(logs) != 1:
         raise RecordError(f"{len(logs)} run logs of {bench} at {corner} in {folder}, one expected")
@@ -196,15 +197,21 @@ def step_record(out, benches, workers, base_run=None):
     return changed
 
 
-def clock_record(out, workers):
-    calls = [("whole", out / f"whole_{index}", settings)
-             for index, settings in enumerate(CLOCK_VARIANTS.values())]
+def clock_record(out, workers, base_run=None):
+    """The whole bench with each clock; the benches' own clock may come from a sign-off run."""
+    folders, calls = {}, []
+    for index, settings in enumerate(CLOCK_VARIANTS.values()):
+        if base_run and not settings:
+            folders[index] = base_run
+            continue
+        folders[index] = out / f"whole_{index}"
+        calls.append(("whole", folders[index], settings))
     run_parallel(calls, workers)
 
     rows = []
     for index, variant in enumerate(CLOCK_VARIANTS):
         for corner in CORNERS:
-            figures = read_figures(out / f"whole_{index}", "whole", corner, CLOCK_FIGURES)
+            figures = read_figures(folders[index], "whole", corner, CLOCK_FIGURES)
             rows.append((variant, corner, *(f"{figures[name]:g}" for name in CLOCK_FIGURES)))
     write_table(rows, ("clock", "corner", *CLOCK_FIGURES), out / "clock_record")
     return 0
@@ -223,7 +230,7 @@ def main(argv=None):
         if args.record == "step":
             step_record(args.out, args.bench or list(STEP_FIGURES), args.workers, args.base)
         else:
-            clock_record(args.out, args.workers)
+            clock_record(args.out, args.workers, args.base)
     except (RecordError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -51,12 +51,36 @@ def test_figures_read_from_the_corner_folder(tmp_path):
     assert read_figures(tmp_path, "delay", "ss_cold", ("t_ns",)) == {"t_ns": 2.5}
 
 
+def test_command_bench_log_is_read(tmp_path):
+    print("figures of a command bench, from its command.log")
+    path = tmp_path / "spec" / "model" / "ss_cold"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("crossing_err_mv = 0.088\nstep_ns = 0.2\n")
+    assert read_figures(tmp_path, "model", "ss_cold", ("crossing_err_mv",)) == {"crossing_err_mv": 0.088}
+
+
 def test_deck_step_is_read():
     print("the delay deck's step")
     assert bench_step_ns("delay") > 0
 
 
 # Missing and garbled input
+
+def test_clock_record_takes_the_benches_clock_from_a_run(tmp_path, monkeypatch):
+    print("the 50% clock from a sign-off run, the other clocks simulated")
+    import midlos.records as records
+    calls = []
+    monkeypatch.setattr(records, "run_parallel", lambda batch, workers: calls.extend(batch))
+    base = tmp_path / "ci"
+    for index, (folder, count) in enumerate(((base, 12), *((tmp_path / f"whole_{i}", 11) for i in (1, 2, 3)))):
+        for corner in records.CORNERS:
+            write_log(folder, "whole", corner, f"correct = {count}\nhyst_correct = 13\n")
+    records.clock_record(tmp_path, 1, base)
+    assert [call[1].name for call in calls] == ["whole_1", "whole_2", "whole_3"]
+    table = (tmp_path / "clock_record.csv").read_text().splitlines()
+    assert table[1] == "\"duty 50%, 0.5 ns edges\",tt,12,13"
+    assert table[4].endswith(",11,13")
+
 
 def test_missing_run_fails(tmp_path):
     print("no run at ff_hot")

@@ -126,7 +126,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`. Both co
 | `make delay-sweep` | delay against overdrive at tt, ss_cold and ff_hot, outside CI |
 | `make model-parameters` | writes model/parameters/CORNER.txt for tt, ss_cold and ff_hot from a sign-off run (`RUN`, default build/signoff/midlos) |
 | `make offset-200` | the offset bench with 200 samples at tt on the extracted core, and both sigmas with their 95% confidence intervals, outside CI |
-| `make step-record`, `make clock-record` | each timing bench at its step and at half of it, and the whole bench with a 40/60 and a 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI (`STEP_BASE` names a sign-off run that stands for the runs at the step) |
+| `make step-record`, `make clock-record` | each timing bench at its step and at half of it, and the whole bench with a 40/60 and a 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI (`STEP_BASE` names a sign-off run that stands for the runs at the step and with the benches' clock) |
 | `make hysteresis-ramp` | a slow ramp of `vin` up and down across code 15 with `hyst` 10 at tt, and doc/hysteresis.png, outside CI |
 | `make datasheet-tables`, `make plots` | the datasheet's rows table and curves from a sign-off run (`RUN`, `RUN_NAME`) |
 | `make tables`, `make latch-mismatch` | the gm/ID, switch and delay tables, and the latch-alone mismatch run |
