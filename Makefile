@@ -96,12 +96,12 @@ hysteresis-ramp: $(VENV)/ready gds seq-netlist
 # Run each timing bench at its step and at half of it, and the whole bench with a 40/60 and
 # 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI.
 # STEP_BASE names a sign-off run whose figures stand for the runs at the step and with the
-# benches' own clock.
+# benches' own clock. STEP_REUSE=1 keeps the step record's runs that already hold their figures.
 STEP_BASE ?=
 RECORD_WORKERS ?= 2
 step-record: $(VENV)/ready gds seq-netlist
 	python3 -m midlos.records step --out build/records/step --workers $(RECORD_WORKERS) \
-	  $(if $(STEP_BASE),--base $(STEP_BASE))
+	  $(if $(STEP_BASE),--base $(STEP_BASE)) $(if $(STEP_REUSE),--reuse)
 
 clock-record: $(VENV)/ready gds seq-netlist
 	python3 -m midlos.records clock --out build/records/clock --workers $(RECORD_WORKERS) \

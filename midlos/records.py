@@ -11,7 +11,7 @@ from pathlib import Path
 from . import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/midlos.toml"
+CONFIG = "records/midlos_records.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Timing figures of each bench, as the bench prints them
@@ -166,8 +166,21 @@ def compare_steps(base, half, names):
     return rows, changed
 
 
-def step_record(out, benches, workers, base_run=None):
-    """Each bench at its step and at half of it; the first may come from a sign-off run."""
+def finished(folder, bench):
+    """True when a folder already holds the bench's figures at every corner."""
+    try:
+        for corner in CORNERS:
+            read_figures(folder, bench, corner, STEP_FIGURES[bench])
+    except RecordError:
+        return False
+    return True
+
+
+def step_record(out, benches, workers, base_run=None, reuse=False):
+    """Each bench at its step and at half of it; the first may come from a sign-off run.
+
+    With reuse, a run whose folder already holds its figures is not repeated.
+    """
     calls, steps, bases = [], {}, {}
     for bench in benches:
         steps[bench] = bench_step_ns(bench)
@@ -178,6 +191,10 @@ def step_record(out, benches, workers, base_run=None):
             bases[bench] = out / f"{bench}_base"
             calls.append((bench, bases[bench], (f"tmax={steps[bench]:.6g}n",)))
         calls.append((bench, out / f"{bench}_half", (f"tmax={half}",)))
+    if reuse:
+        for call in [call for call in calls if finished(call[1], call[0])]:
+            print(f"reusing {call[1]}", flush=True)
+            calls.remove(call)
     run_parallel(calls, workers)
 
     rows, changed, total = [], 0, 0
@@ -224,11 +241,13 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=sorted(STEP_FIGURES))
     parser.add_argument("--workers", type=int, default=2, help="signoff sim calls at once, 3 corners each")
     parser.add_argument("--base", type=Path, help="sign-off run folder that gives the figures at the step")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the runs whose folders already hold their figures")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         if args.record == "step":
-            step_record(args.out, args.bench or list(STEP_FIGURES), args.workers, args.base)
+            step_record(args.out, args.bench or list(STEP_FIGURES), args.workers, args.base, args.reuse)
         else:
             clock_record(args.out, args.workers, args.base)
     except (RecordError, OSError) as error:

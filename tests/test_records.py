@@ -82,6 +82,22 @@ def test_clock_record_takes_the_benches_clock_from_a_run(tmp_path, monkeypatch):
     assert table[4].endswith(",11,13")
 
 
+def test_step_record_reuses_finished_runs(tmp_path, monkeypatch):
+    print("a half-step run with its figures is kept, a missing one is simulated")
+    import midlos.records as records
+    calls = []
+    monkeypatch.setattr(records, "run_parallel", lambda batch, workers: calls.extend(batch))
+    base = tmp_path / "ci"
+    for corner in records.CORNERS:
+        write_log(base, "delay", corner, "t_rise_ns = 2.50\nt_fall_ns = 2.40\n")
+        write_log(tmp_path / "delay_half", "delay", corner, "t_rise_ns = 2.51\nt_fall_ns = 2.40\n")
+    assert records.step_record(tmp_path, ["delay"], 1, base, reuse=True) == 0
+    assert calls == []
+    with pytest.raises(RecordError, match="0 run logs"):
+        records.step_record(tmp_path, ["phase"], 1, base, reuse=True)
+    assert [call[1].name for call in calls] == ["phase_half"]
+
+
 def test_missing_run_fails(tmp_path):
     print("no run at ff_hot")
     write_log(tmp_path, "delay", "tt", "t_ns = 1.5\n")

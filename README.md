@@ -197,4 +197,5 @@ Each instance draws its own residual offset, and the raw offset that applies whi
 | crossings/ | the configuration that adds the crossing corners, run by `make crossings` |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | plots/ | the configuration of benches that only draw datasheet plots, outside CI |
+| records/ | the configuration of the step and clock records, which lets each run take four times its limit, outside CI |
 | doc/ | datasheet, verification and CI time, design review table, design failures and plots |
