@@ -356,3 +356,9 @@ Model row read as a unit slip
    specification's 1 mV, and the sign-off tool failed the row because the
    figure seemed not to be printed in mV. The model bench now lists
    ``crossing_err_mv`` as printed in mV.
+
+Raw offset row judged at tt only
+   Row ``raw_offset_sigma`` named no corners, so the sign-off tool judged it
+   at tt alone although the offset bench finds the ``nocal`` crossing in
+   every sample at every corner, and ``make model-parameters`` found no raw
+   sigma at ss_cold. The row now names the offset row's three corners.
