@@ -121,10 +121,12 @@ model-records: $(VENV)/ready
 	python3 -m midlos.model_records --run $(MODEL_RUN) --values $(NOISE_VALUES) \
 	  --out build/records --doc doc
 
-# Write the model's parameter file of each corner under model/parameters from the sign-off run RUN
+# Write the model's parameter file of each corner under model/parameters from the sign-off run RUN,
+# named in their first lines by RUN_NAME where it is given
 # The parameters come from its model bench at each corner, the two sigmas from its offset rows.
 model-parameters: $(VENV)/ready
-	python3 -m midlos.model_parameters --run $(RUN) --out model/parameters
+	python3 -m midlos.model_parameters --run $(RUN) --out model/parameters \
+	  $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # Run the offset bench with 200 samples at tt on the extracted core, outside CI
 OFFSET_200 ?= build/offset_200

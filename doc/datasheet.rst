@@ -16,7 +16,7 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-at commit 6b42372 (2026-12-25). It ran ``signoff run`` on both configurations,
+at commit 3b083e1 (2026-12-26). It ran ``signoff run`` on both configurations,
 and both gave SIGNOFF PASS.
 
 Block diagram
@@ -445,18 +445,14 @@ The rows measure the following.
      - Share of a planted preamplifier imbalance that is still stored with
        ``nocal`` high.
 
-The supply figure is 47.5 uA from vdd and 3.95 uA from ``refh``. The
-power-down figure sums the currents of vdd, ``refh``, ``refl`` and ``vin``
-after ``en`` has fallen with the clock running, and nearly all of it is vdd
-leakage at ff_hot (0.881 uA). The vdd current is still falling when it is
-averaged (0.963 uA over 800 to 1000 ns, 0.916 uA over 1000 to 1200 ns and
-0.881 uA over 1200 to 1400 ns, in a copy of the CI run's ff_hot deck with the
-two earlier averages added), so the figure bounds the settled leakage from
-above.
+The supply figure is 47.7 uA from vdd and 3.95 uA from ``refh``. The
+power-down figure is settled to 0.04% between its two averages (see
+Power-down).
 
 The wake figure holds the worst enable phase. The bench measures the ``rdy``
 delay in a first run and then places ``en`` so that ``rdy`` arrives 0.3 ns
-before a strobe and 0.5, 2 and 5 ns after one. The re-wake holds ``en`` low
+before a strobe and 0.5, 2 and 5 ns after one. Each run ends 210 ns after its
+enable, two decisions after the slowest wake-up. The re-wake holds ``en`` low
 for 200 ns mid-run, with both edges 5 ns after a rising clock edge and the
 input 2 mV below the tap.
 
@@ -466,7 +462,7 @@ The tail current is taken as four times the drain current of the bias output
 device, because probes inside the core stop working once it is extracted. In
 a second dip run the bench stops the bias loop and charges ``detect`` late in
 the dip. Once the supply is back, ``rdy`` stays high with the tail current
-below half its settled value for 5.6 ns (tt), 12.2 ns (ss_cold) and 0 ns
+below half its settled value for 5.7 ns (tt), 12.0 ns (ss_cold) and 0 ns
 (ff_hot) before the stopped-loop detector pulls it low. Row
 ``dip_rdy_stopped`` holds this time under 25 ns, half a clock period, because
 the release needs ``rdy`` high at two strobes.
@@ -522,23 +518,25 @@ run).
      - 95% upper bound
      - Nominal offset, mismatch off
    * - tt
-     - 0.964 mV
-     - 1.234 mV
-     - -0.020 mV
+     - 0.835 mV
+     - 1.069 mV
+     - +0.017 mV
    * - ss_cold
-     - 0.891 mV
-     - 1.140 mV
-     - +0.057 mV
+     - 0.772 mV
+     - 0.987 mV
+     - +0.014 mV
    * - ff_hot
-     - 1.081 mV
-     - 1.383 mV
-     - +0.099 mV
+     - 0.970 mV
+     - 1.242 mV
+     - +0.137 mV
 
 The sigmas and bounds come from the CI run. The nominal offsets come from
-``signoff sim`` of bench ``offset`` with ``--samples 0`` on the layout of
-commit 9018eef, outside CI. The first drawn core showed -0.68 mV at tt from
-unequal wiring on the preamplifier outputs and plates, which the layout now
-balances. Every bound is under the specification's 2.5 mV limit, and every
+bench ``offset`` with mismatch off in the step record (``make step-record``
+with ``STEP_BASE`` set to the CI run's folder, the runs at the benches' step),
+and the model bench of the CI run finds the same figures. The first drawn core
+showed -0.68 mV at tt from unequal wiring on the preamplifier outputs and
+plates, which the layout now balances. The sigmas fell by 10 to 13% from the
+release before, with the history repair. Every bound is under the specification's 2.5 mV limit, and every
 sigma is under the stretch goal of 1.5 mV, which gates nothing.
 
 .. figure:: offset.png
@@ -565,27 +563,27 @@ estimate beside the row, which is the figure to use when your source has
      - Without the source
      - With the source
    * - Amplify phase, at the preamplifier outputs
-     - 0.212 mV
-     - 0.233 mV
+     - 0.209 mV
+     - 0.229 mV
    * - Store phase, the error left on the plates
-     - 0.157 mV
-     - 0.157 mV
+     - 0.156 mV
+     - 0.156 mV
    * - Latch at the start of its evaluation, over 1 GHz (latch netlist)
      - 0.043 mV
      - 0.043 mV
    * - Estimate over both phases
-     - 0.267 mV rms
-     - 0.284 mV rms
+     - 0.264 mV rms
+     - 0.281 mV rms
 
 Both columns come from the CI run, in which the noise bench prints the
 estimate with the source beside the row's figure. The source adds
-about 0.096 mV rms in quadrature, all of it in the amplify phase, because
+about 0.095 mV rms in quadrature, all of it in the amplify phase, because
 ``vin`` is disconnected during the store.
 
 Two further listings are taken at the preamplifier gates, before the
 preamplifier's own bandwidth, so they bound the input network's share of the
 amplify phase from above. The tap line alone (string, tree and power-down
-switch) gives 0.113 mV, and the whole input network gives 0.456 mV, neither
+switch) gives 0.112 mV, and the whole input network gives 0.433 mV, neither
 band-limited (CI run).
 
 Curves
@@ -597,8 +595,9 @@ Curves
    input overdrive at tt, ss_cold and ff_hot. Bench ``delay`` with its
    overdrive set by ``--at`` (``make delay-sweep``, outside CI, on the
    delay deck of commit f96223f). Its run at 10 mV and
-   ss_cold gives the CI run's 2.449 ns. The record is
-   build/records/delay_overdrive.csv.
+   ss_cold gave 2.449 ns, the CI figure of that release. The CI run of this
+   release gives 2.537 ns after the history and power-down repairs. The
+   record is build/records/delay_overdrive.csv.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +635,7 @@ Curves
 
    Wake-up at ss_cold with ``rdy`` arriving 0.3 ns before a strobe, the
    worst enable phase, and ``vin`` 2 mV above tap 15. ``sd`` rises at the
-   third rising ``phi_l`` edge after ``rdy``, 124.7 ns after ``en`` (run 1 of
+   third rising ``phi_l`` edge after ``rdy``, 125.0 ns after ``en`` (run 1 of
    bench ``wake`` in the CI run, drawn by ``make plots``).
 
 .. figure:: gmid.png
@@ -780,14 +779,14 @@ strips between dummies. Every port is labelled on metal in the top cell.
    * - Kit DRC (density and antenna rules not run)
      - no violation
    * - LVS (Magic extraction, netgen)
-     - 62 devices and 17 ports match
+     - 64 devices and 17 ports match
    * - Extraction (capacitance only)
-     - 490.7 fF of wiring capacitance, no wire resistance
+     - 529.4 fF of wiring capacitance, no wire resistance
    * - Core alone, 8 decisions at a 0.73 V tap with 2 mV overdrive, after
        a cycle at the opposite extreme of the input range
      - 8 at tt, ss_cold and ff_hot
    * - Area
-     - 5922 um²
+     - 6130 um²
    * - Substrate tie distance (LU.b) and wide-metal spacing (``make
        layout-rules``)
      - no violation, farthest N+ point 5.6 um from a tie
@@ -902,7 +901,7 @@ make them.
      - ss_cold
      - ff_hot
    * - Residual offset ``offset_mv``, mismatch off
-     - +0.018 mV
+     - +0.017 mV
      - +0.014 mV
      - +0.137 mV
    * - Residual offset sigma ``offset_sigma_mv``
@@ -910,8 +909,8 @@ make them.
      -
      -
    * - Raw offset ``raw_offset_mv``, mismatch off
-     - +0.022 mV
      - +0.021 mV
+     - +0.020 mV
      - +0.139 mV
    * - Raw offset sigma ``raw_offset_sigma_mv``
      - (row ``raw_offset_sigma``)
@@ -920,23 +919,23 @@ make them.
    * - History share ``history_share``
      - 0
      - +0.00022
-     - 0
+     - -0.00004
    * - Delay ``delay_ns``
      - 1.56 ns
-     - 2.52 ns
+     - 2.54 ns
      - 1.12 ns
    * - Wake-up ``wake_ns``
      - 121.5 ns
-     - 124.7 ns
-     - 119.4 ns
+     - 124.9 ns
+     - 119.5 ns
    * - Ready ``rdy_ns``
-     - 19.7 ns
-     - 22.1 ns
-     - 18.0 ns
+     - 19.8 ns
+     - 22.3 ns
+     - 18.1 ns
    * - Largest tap error
      - 0.327 mV
      - 0.351 mV
-     - 0.319 mV
+     - 0.320 mV
 
 The noise is off (``noise_mv = 0``) in these files, because ngspice's
 devices are silent in a transient and the model must match them. For records
@@ -955,7 +954,7 @@ precondition cycle. The model's crossings are found in Icarus by bisection to
 difference of the six and must be 1 mV or less at tt, and the project's row
 ``model_crossing_corners`` holds 0.2 mV at every corner. A model with ideal
 taps and no offset would miss by 0.29 mV at tt, 0.33 mV at ss_cold and
-0.37 mV at ff_hot in the runs below.
+0.37 mV at ff_hot in the CI run, whose crossings are below.
 
 .. list-table:: Crossings against the ideal tap (mV), after a cycle at 0.65 V and after one at 1.0 V
    :header-rows: 1
@@ -968,37 +967,37 @@ taps and no offset would miss by 0.29 mV at tt, 0.33 mV at ss_cold and
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - +0.216, +0.216
+     - +0.215, +0.215
      - +0.215, +0.215
      - +0.185, +0.263
      - +0.137, +0.215
-     - +0.354, +0.354
-     - +0.371, +0.371
+     - +0.355, +0.342
+     - +0.371, +0.332
    * - 15
-     - -0.040, -0.040
+     - -0.041, -0.041
      - -0.020, -0.020
      - -0.080, -0.002
      - -0.098, -0.020
-     - +0.087, +0.087
+     - +0.088, +0.075
      - +0.098, +0.098
    * - 31
-     - -0.309, -0.309
+     - -0.310, -0.310
      - -0.293, -0.293
-     - -0.361, -0.283
+     - -0.362, -0.284
      - -0.332, -0.254
-     - -0.182, -0.182
+     - -0.179, -0.192
      - -0.176, -0.176
    * - Worst difference
-     - 0.020
+     - 0.021
      -
-     - 0.049
+     - 0.048
      -
-     - 0.017
+     - 0.023
      -
 
 The store's memory of the last input is below the search's resolution at tt
-and ff_hot (the same crossing after both preconditions) and 0.078 mV at
-ss_cold, a history share of +0.00022. The model keeps the share, so that the
+(the same crossing after both preconditions), 0.078 mV at ss_cold (a history
+share of +0.00022) and 0.039 mV at code 0 at ff_hot (a share of -0.00004). The model keeps the share, so that the
 bench fits it again at every run and the committed files follow any change.
 
 Hysteresis staircase
@@ -1036,28 +1035,53 @@ by bisection in a ±30 mV window (three sigma at the 10 mV limit, widened to
 ±60 mV for a sample beyond it) to 0.5 mV, in the same ngspice process. Row
 ``raw_offset_sigma`` takes its sigma over 30 samples at every corner and must
 be 10 mV or less, so that test mode resolves three sigma of raw offset inside
-the 62 mV code range. ``make offset-200`` runs the offset bench with 200
-samples at tt on the extracted core, outside CI, and prints both sigmas with
-their 95% confidence intervals.
+the 62 mV code range. The CI run gives 2.230 mV at tt, 2.149 mV at ss_cold
+and 2.311 mV at ff_hot.
+
+Thirty samples bound a sigma only to within about 20%. ``make offset-200``
+runs the offset bench with 200 samples at tt on the extracted core, outside
+CI, and prints both sigmas with their 95% confidence intervals. Its run on
+this release's netlists (commit eb1643f, the benches of the CI run) gave:
+
+.. list-table:: Offset sigmas at tt
+   :header-rows: 1
+
+   * - Row
+     - 30 samples (CI run)
+     - 200 samples (``make offset-200``)
+     - 95% interval of the 200-sample sigma
+   * - ``offset_sigma``
+     - 0.835 mV
+     - 0.910 mV
+     - 0.829 to 1.009 mV
+   * - ``raw_offset_sigma``
+     - 2.230 mV
+     - 2.500 mV
+     - 2.276 to 2.772 mV
+
+The residual 30-sample figure lies inside the interval of the 200-sample one,
+and the raw one lies 0.05 mV below its interval. The 200-sample upper bounds
+(0.992 mV and 2.726 mV, one-sided 95%) are far under the limits of 2.5 mV and
+10 mV.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make model-records`` runs the model from the tt parameter file of the last
 model run. The threshold of every code is found by bisection with the noise
-off. With a seeded Gaussian noise equal to the noise row (0.267 mV rms at tt,
+off. With a seeded Gaussian noise equal to the noise row (0.264 mV rms at tt,
 85 C) it also counts the ones of 1000 decisions at each input from -1 mV to
 +1 mV about tap 15, in steps of 0.1 mV. The results are in
 build/records/model_thresholds.csv and model_noise.csv.
 
 The last run of ``make model-records`` took the tt parameters and the noise
 row of the CI run and completed with no failure. The model's thresholds step
-by 1.982 to 1.985 mV from code to code, and their worst error against the
-ideal taps is -0.346 mV at code 31, which is the string's own tap error
-(row ``tap_error``). Over 21 inputs about tap 15 the probability of a one
-follows a Gaussian with a fitted sigma of 0.275 mV, against the 0.267 mV of
-the noise row (ratio 1.03), centred at -0.063 mV against the noise-free
-threshold of -0.077 mV. Every input point uses the same seed, so the 21 points
+by 1.983 to 1.984 mV from code to code, and their worst error against the
+ideal taps is -0.310 mV at code 31, the string's tap error of -0.327 mV with
+the residual offset of +0.017 mV. Over 21 inputs about tap 15 the probability
+of a one follows a Gaussian with a fitted sigma of 0.270 mV, against the
+0.264 mV of the noise row (ratio 1.02), centred at -0.037 mV against the
+noise-free threshold of -0.041 mV. Every input point uses the same seed, so the 21 points
 share one set of 1000 noise draws.
 
 .. figure:: model_thresholds.png
@@ -1068,7 +1092,7 @@ share one set of 1000 noise draws.
 .. figure:: model_noise.png
 
    Probability of a one against the input about tap 15, from the model with
-   0.267 mV rms of seeded input noise, beside the Gaussian it should follow
+   0.264 mV rms of seeded input noise, beside the Gaussian it should follow
    (``make model-records``).
 
 Test sequencer
@@ -1162,16 +1186,16 @@ reported code moves by the raw offset divided by the 2 mV step.
      - Run
    * - Self-checking Icarus bench around the model, rows
        ``sequencer_bench_failures`` and ``sequencer_bench_checks``
-     - 0 failures in 104 frame checks
+     - 0 failures in 106 frame checks and 300 hysteresis checks
      - CI, bench ``seq``
    * - Reset test, row ``sequencer_reset_unknowns``
      - 0 unknown outputs
      - CI, bench ``seq``
    * - Routed setup and hold slack at the slow corner, 5% derate
-     - 4.07 ns, 0.3065 ns
+     - 0.557 ns, 0.378 ns
      - CI, bench ``flow``
    * - Routed setup and hold slack at the fast corner, 5% derate
-     - 4.50 ns, 0.0949 ns
+     - 1.317 ns, 0.126 ns
      - CI, bench ``flow``
    * - Detailed-route violations
      - 0
@@ -1197,10 +1221,11 @@ The worst setup path runs from ``test`` to ``code`` through the multiplexer,
 set by the port budgets (inputs valid 5 ns after the edge, ``code`` valid
 10 ns after it). The worst hold path runs from ``code_pin`` to ``code``.
 
-In benches ``whole`` and ``wake`` the sequencer's synthesised netlist
-(164 cells, 1942 transistors, written by ``make seq-netlist``
-in every CI run and never committed) sits between the code pins and the
-slicer on its own ``vddd`` supply, with ``test`` low.
+In benches ``whole``, ``wake`` and ``rewake_above`` the sequencer's
+synthesised netlist (271 cells, 2582 transistors, written by
+``make seq-netlist`` in every CI run and never committed) sits between the
+code pins and the slicer on its own ``vddd`` supply. ``test`` is low except
+for one decision of the staircase in ``whole``.
 
 Known limits
 ------------
@@ -1210,10 +1235,10 @@ On a slow supply ramp ``rdy`` rises when the bias loop has started, near
 while the supply is still below its range. On a 10 ns ramp with the flip-flops
 and the SR latch forced to 1, ``sd`` can show a glitch while the supply passes
 0.6 to 0.9 V. Bench ``startup`` prints its length as ``sd_ramp_fast_ns``
-(1.36 ns at tt, 2.53 ns at ss_cold and 0.21 ns at ff_hot in the CI run).
+(1.41 ns at tt, 2.41 ns at ss_cold and 0.22 ns at ff_hot in the CI run).
 ``sd`` is low once the supply is within 10% of its final value.
 
-The core's extraction holds 490.7 fF of wiring capacitance and no wire
+The core's extraction holds 529.4 fF of wiring capacitance and no wire
 resistance, so the extracted figures leave out the RC delay of the core's own
 routing.
 

@@ -343,7 +343,8 @@ its flow was read and run again with cases that its benches did not hold.
      - serious
      - Every transient bench sets its maximum step in ``.param tmax``: 0.2 ns
        or finer wherever the 0.5 ns source edges run, 0.1 ns in the wake
-       benches, and finer steps where a bench times a fast internal edge
+       benches that drive the code directly, and finer steps where a bench
+       times a fast internal edge
        (delay 0.05 ns, phase 5 ps, output release 10 ps). The bisections of
        the offset, history and model benches run at 0.2 ns.
      - ``make step-record`` (each timing figure at its step and at half of
@@ -396,9 +397,13 @@ Findings on the hysteresis and drawing plan
      - The staircase shares the wake-up of bench ``whole``, only the re-wake
        left bench ``wake`` (bench ``rewake_above``), both preconditions share
        one transient in the model bench, and the core's configuration runs
-       beside the models configuration.
+       beside the models configuration. After the CI run at d080546 failed
+       on the time-out of bench ``wake``, the offset decisions were
+       shortened, ``wake`` and ``rewake_above`` took the 0.2 ns step of
+       ``whole`` and ``wake`` ends each transient 210 ns after its enable.
      - The CI wall time and the longest benches, recorded in
-       doc/verification.rst.
+       doc/verification.rst. The 30 minute aim is not met and stays in
+       signoff/pending.
    * - H4
      - A raw offset sigma from a target outside CI, and parameter files that go
        stale when a block changes.

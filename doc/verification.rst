@@ -33,12 +33,12 @@ datasheet gives their results.
 Benches
 -------
 
-The times below were measured on this release's netlists with
-``signoff sim`` of one bench at one corner, one thread each, while other
-runs shared the 8 cores (so they are upper bounds), or are estimates where no
-such run was made. The CPU time of the CI run at 6b42372 was not kept, so
-the bench times of that run are known only from its wall time: ``wake`` took
-about 19 minutes at each corner, ``whole`` about 5 and ``model`` about 7.
+The times below are the wall time of each bench's runs in the CI run at
+commit 3b083e1 (``python3 -m midlos.bench_times`` on its run folder), where
+the sign-off tool ran eight jobs at once on 8 cores and the model bench ran
+four ngspice processes of its own. A run took longer there than alone. The
+first 400 ns of ``whole`` at tt took 210 s of CPU alone, with the
+sequencer's transistors, and 35 s without them.
 
 .. list-table::
    :header-rows: 1
@@ -46,71 +46,101 @@ about 19 minutes at each corner, ``whole`` about 5 and ``model`` about 7.
    * - Bench
      - Corners
      - Step
-     - CPU time at one corner
-     - Run
+     - Minutes at its slowest corner
+   * - ``offset`` (residual and ``nocal`` crossings), 30 samples a corner
+     - all
+     - 0.2 ns
+     - 47.8 for the 30 samples at tt, 1.6 a sample
    * - ``whole`` (12 decisions and the 13-step staircase, with the
        sequencer's 2582 transistors)
      - all
      - 0.2 ns
-     - 32 min at 0.1 ns (tt); about 20 min at 0.2 ns, estimated
-     - ``signoff sim signoff/midlos.toml whole --corner tt --out build/work_A/whole_tt``
+     - 26.4 (tt)
    * - ``wake`` (reference run and four enable phases, with the sequencer)
      - all
-     - 0.1 ns
-     - about 17 min, estimated from 19 min with the re-wake
-     -
-   * - ``rewake_above``
-     - all
-     - 0.1 ns
-     - about 6 min, estimated
-     -
-   * - ``model``
-     - all
      - 0.2 ns
-     - 30 min (ss_cold, 4 threads, 7.8 min wall)
-     - ``signoff sim signoff/midlos.toml model --corner ss_cold --out build/param_ss``
-   * - ``offset`` (residual and ``nocal`` crossings)
-     - 30 samples at each corner
-     - 0.2 ns
-     - 1 to 2 min a sample
-     - ``signoff sim signoff/midlos.toml offset --corner ss_cold --samples 2``
-   * - ``startup``
-     - all
-     - 0.2 ns, 2 ns on the slow ramp
-     - 7.4 min (ss_cold)
-     - ``signoff sim signoff/midlos.toml startup --corner ss_cold --out build/lead/startup_ss``
+     - 22.5 (tt)
    * - ``startup_dip``
      - all
      - 0.2 ns
-     - 17 min (ss_cold)
-     - ``signoff sim signoff/midlos.toml startup_dip --corner ss_cold --out build/lead/dip_ss``
-   * - ``supply``
-     - tt
-     - 0.2 ns
-     - 1.6 min
-     - ``signoff sim signoff/midlos.toml supply --corner tt --out build/lead/supply_tt``
-   * - ``delay``
-     - ss_cold
-     - 0.05 ns
-     - 2.3 min (tt)
-     - ``signoff sim signoff/midlos.toml delay --corner tt --at tmax=0.05n``
-   * - ``history``
+     - 22.5 (ff_hot)
+   * - ``model`` (four ngspice processes)
      - all
      - 0.2 ns
-     - 3 min (tt, at 0.1 ns)
-     - ``signoff sim build/work_C/cfg_orig.toml history --corner tt``
+     - 12.8 (ff_hot)
+   * - ``startup``
+     - all
+     - 0.2 ns, 2 ns on the slow ramp
+     - 11.3 (ff_hot)
+   * - ``rewake_above`` (with the sequencer)
+     - all
+     - 0.2 ns
+     - 9.6 (tt)
+   * - ``powerdown``
+     - ff_hot
+     - 0.2 ns
+     - 8.3
+   * - ``wake_below``
+     - all
+     - 0.1 ns
+     - 5.0 (ss_cold)
    * - ``flow``
      - once
      -
-     - 2.7 min
-     - ``signoff sim signoff/midlos.toml flow --out build/work_A/flow``
+     - 3.5
+   * - ``delay``
+     - ss_cold
+     - 0.05 ns
+     - 3.0
+   * - ``history``, ``supply``, ``nocal``, ``rewake``, ``out_release``,
+       ``phase``, ``hyst_settle``, ``string_dc``, ``tap_settle``, ``seq``,
+       ``noise``
+     - as their rows name
+     -
+     - 2.4 or less
+
+In all, the runs took 488 minutes, one thread each.
 
 CI time
 -------
 
-The clean-clone CI run of this release (``.ci/run`` at commit d080546, started
-at 22:05 UTC) had run for more than 65 minutes on 8 cores and had not ended
-when this was written, against an aim of 30 minutes. From its run folders
-(``python3 -m midlos.bench_times build/signoff/midlos``), bench ``whole`` took
-about 36 minutes at each corner, and the offset row 50 to 76 minutes of runs
-at each corner over its 30 samples. The time stays listed in signoff/pending.
+The aim is 30 minutes for the whole ``.ci/run`` on 8 cores, and it is not
+met. The attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Wall time
+   * - d080546
+     - The staircase shares the transient of ``whole``, the re-wake left
+       ``wake``, both preconditions share one transient in the model bench,
+       and the core's configuration runs beside the models configuration.
+     - 77 minutes, then a failure: ``wake`` (0.1 ns step, five 320 ns
+       transients with the sequencer) passed its 30 minute limit at tt.
+   * - eb1643f
+     - The offset decision starts from the settled store 2 ns before the
+       clock falls and ends 10 ns after the strobe (37 ns in place of 70 ns,
+       the same crossings to 0.1 uV in two samples), ``wake`` and
+       ``rewake_above`` run at 0.2 ns, ``wake`` ends each transient 210 ns
+       after its enable, and the pattern of ``whole`` starts 200 ns earlier.
+     - 96.6 minutes, with the 200-sample offset record running beside it at
+       the same priority. The same commit's runs at 3b083e1 (which only adds
+       the raw offset row's corners) took 77.5 minutes with the records
+       beside it at the lowest priority.
+   * - after 3b083e1
+     - The project's rows are ordered so that the long benches that only
+       they call (``startup_dip``, ``rewake_above``) start with the first
+       free cores instead of last. In the run at 3b083e1, ``startup_dip``
+       started 52 minutes in and ended the run.
+     - measured by the next CI run
+
+The floor is set by the rows themselves. In the run at 3b083e1 the 90 offset
+samples took 116 minutes of CPU (the sum of their ``cpu_s`` lines), the model,
+``nocal`` and history benches 93 minutes, and the three runs of ``whole``
+about 75 minutes, one thread each, with the sequencer's transistors at a
+0.2 ns step. These alone need 284 minutes of CPU, which is 36 minutes on
+8 cores before any other bench, so the 30 minute aim cannot be met without
+fewer samples, corners or transistors than the rows name. The time stays
+listed in signoff/pending.

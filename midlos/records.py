@@ -179,13 +179,14 @@ def finished(folder, bench):
 def step_record(out, benches, workers, base_run=None, reuse=False):
     """Each bench at its step and at half of it; the first may come from a sign-off run.
 
-    With reuse, a run whose folder already holds its figures is not repeated.
+    A sign-off run stands for the step only where it holds the bench at every corner of the
+    record. With reuse, a run whose folder already holds its figures is not repeated.
     """
     calls, steps, bases = [], {}, {}
     for bench in benches:
         steps[bench] = bench_step_ns(bench)
         half = f"{steps[bench] / 2:.6g}n"
-        if base_run and bench not in SAMPLED:
+        if base_run and bench not in SAMPLED and finished(base_run, bench):
             bases[bench] = base_run
         else:
             bases[bench] = out / f"{bench}_base"

@@ -83,7 +83,7 @@ def test_clock_record_takes_the_benches_clock_from_a_run(tmp_path, monkeypatch):
 
 
 def test_step_record_reuses_finished_runs(tmp_path, monkeypatch):
-    print("a half-step run with its figures is kept, a missing one is simulated")
+    print("a half-step run with its figures is kept, missing ones are simulated")
     import midlos.records as records
     calls = []
     monkeypatch.setattr(records, "run_parallel", lambda batch, workers: calls.extend(batch))
@@ -95,7 +95,18 @@ def test_step_record_reuses_finished_runs(tmp_path, monkeypatch):
     assert calls == []
     with pytest.raises(RecordError, match="0 run logs"):
         records.step_record(tmp_path, ["phase"], 1, base, reuse=True)
-    assert [call[1].name for call in calls] == ["phase_half"]
+    assert [call[1].name for call in calls] == ["phase_base", "phase_half"]
+
+
+def test_base_run_without_every_corner_is_simulated(tmp_path, monkeypatch):
+    print("a sign-off run with the delay at ss_cold alone, so the record runs the delay at its step")
+    import midlos.records as records
+    calls = []
+    monkeypatch.setattr(records, "run_parallel", lambda batch, workers: calls.extend(batch))
+    write_log(tmp_path / "ci", "delay", "ss_cold", "t_rise_ns = 2.50\nt_fall_ns = 2.40\n")
+    with pytest.raises(RecordError):
+        records.step_record(tmp_path, ["delay"], 1, tmp_path / "ci")
+    assert [call[1].name for call in calls] == ["delay_base", "delay_half"]
 
 
 def test_missing_run_fails(tmp_path):

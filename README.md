@@ -18,95 +18,82 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-25, commit 6b42372), which ran `signoff run` on both configurations. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `wake` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-26, commit 3b083e1), which ran `signoff run` on both configurations, and both gave SIGNOFF PASS. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole`, `wake` and `rewake_above` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core, sequencer netlist | CI, bench `whole` |
 | main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
-| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 1.08 mV (1.38 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
-| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.08 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
-| noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.267 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
-| delay, 10 mV overdrive, worse edge | at most 8 ns | 2.45 ns | ss_cold | extracted core | CI, bench `delay` |
-| wake, enable to first correct decision, worst phase | at most 250 ns | 124.7 ns | ss_cold | extracted core, sequencer netlist | CI, bench `wake` |
-| supply_current at 20 MHz, vdd and refh | at most 90 uA | 51.5 uA | tt | extracted core | CI, bench `supply` |
-| powerdown_current, every pin | at most 1 uA | 0.884 uA | ff_hot | extracted core | CI, bench `powerdown` |
+| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 0.970 mV (1.242 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 0.970 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.264 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
+| delay, 10 mV overdrive, worse edge | at most 8 ns | 2.54 ns | ss_cold | extracted core | CI, bench `delay` |
+| wake, enable to first correct decision, worst phase | at most 250 ns | 125.0 ns | ss_cold | extracted core, sequencer netlist | CI, bench `wake` |
+| supply_current at 20 MHz, vdd and refh | at most 90 uA | 51.6 uA | tt | extracted core | CI, bench `supply` |
+| powerdown_current, every source, settled | at most 1 uA | 0.421 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | bias_startup, tail current after both ramps | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup` |
 | core_function, drawn core alone, 8 decisions | at least 8 | 8 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `core` |
-| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.249 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
+| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.021 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
 | sequencer_bench_failures, self-checking Icarus bench around the model | at most 0 | 0 | once | logic | CI, bench `seq` |
-| sequencer_bench_checks, 50% codes compared | at least 32 | 104 | once | logic | CI, bench `seq` |
+| sequencer_bench_checks, 50% codes compared | at least 32 | 106 | once | logic | CI, bench `seq` |
 | sequencer_reset_unknowns, outputs unknown after reset | at most 0 | 0 | once | logic | CI, bench `seq` |
-| flow_setup_slack_slow, flow_hold_slack_slow (routed, 5% derate) | at least 0 ns | 4.07 ns, 0.3065 ns | slow | routed sequencer | CI, bench `flow` |
-| flow_setup_slack_fast, flow_hold_slack_fast (routed, 5% derate) | at least 0 ns | 4.50 ns, 0.0949 ns | fast | routed sequencer | CI, bench `flow` |
+| flow_setup_slack_slow, flow_hold_slack_slow (routed, 5% derate) | at least 0 ns | 0.557 ns, 0.378 ns | slow | routed sequencer | CI, bench `flow` |
+| flow_setup_slack_fast, flow_hold_slack_fast (routed, 5% derate) | at least 0 ns | 1.317 ns, 0.126 ns | fast | routed sequencer | CI, bench `flow` |
 | flow_route_violations, detailed-route DRC | at most 0 | 0 | once | routed sequencer | CI, bench `flow` |
 
 The drawn core has no DRC error and matches its netlist in LVS (CI, `signoff run signoff/midlos_core.toml`), and the project's own check of the substrate tie distance and wide-metal spacing finds no violation (CI, `make layout-rules`).
 
-The project adds rows of its own for the review findings. All are met at every corner that they name.
+The project adds rows of its own for the review findings and the hysteresis option. All are met at every corner that they name.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
+| hysteresis_function, 13-step staircase after the 12 decisions | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
+| hysteresis_settle, tap error at the next strobe after code 31 to 22 with a gate dump | at most 0.1 mV | 0.0126 mV | ss_cold | schematic | CI, bench `hyst_settle` |
+| sequencer_hysteresis_checks | at least 300 | 300 | once | logic | CI, bench `seq` |
+| raw_offset_sigma, offset sigma with nocal high | at most 10 mV | 2.311 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.037 mV | tt | extracted core | CI, bench `history` |
+| powerdown_settled, power-down current counted once, settled | at most 0.5 uA | 0.421 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | tap_error, all 32 taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | schematic | CI, bench `string_dc` |
-| tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.0569 mV | ss_cold | schematic | CI, bench `tap_settle` |
-| phase_nonoverlap, input and store switch pairs | at least 0.05 ns | 0.32 ns | ff_hot | schematic | CI, bench `phase` |
+| tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.0321 mV | ss_cold | schematic | CI, bench `tap_settle` |
+| phase_nonoverlap, input and store switch pairs | at least 0.05 ns | 0.317 ns | ff_hot | schematic | CI, bench `phase` |
 | phase_equalize_width, phi_e | 2 to 4.5 ns | 2.90 to 3.04 ns | every corner | schematic | CI, bench `phase` |
-| phase_plate_hold, phi_l falling to the plates opening | at least 0.5 ns | 1.19 ns | ff_hot | schematic | CI, bench `phase` |
+| phase_plate_hold, phi_l falling to the plates opening | at least 0.5 ns | 2.74 ns | ff_hot | schematic | CI, bench `phase` |
 | release_false_high and release_follows | 0 ns, a pass | 0 ns, pass | every corner | schematic | CI, bench `out_release` |
-| wake_false_high, wake_below_false_high, rewake_false_high | at most 0 ns | 0 ns | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake` |
-| release_strobes rows, strobes from rdy to the release | at least 2 | 2 | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake` |
+| wake_false_high, wake_below_false_high, rewake_false_high, rewake_above_false_high | at most 0 ns | 0 ns | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake`, `rewake_above` |
+| release_strobes rows, strobes from rdy to the release | at least 2 | 2 | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake`, `rewake_above` |
+| rewake_above_wake, enable to the first correct decision after 200 ns of power-down | at most 250 ns | 97.8 ns | ss_cold | extracted core, sequencer netlist | CI, bench `rewake_above` |
 | startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | extracted core | CI, bench `startup` |
 | dip_tail_restart, tail current after a dip to 0.4 V with en high | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup_dip` |
 | dip_false_high, dip_rdy_early, dip_rdy_follows | 0 ns, 0 ns, a pass | 0 ns, 0 ns, pass | every corner | extracted core | CI, bench `startup_dip` |
-| dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.2 ns | ss_cold | extracted core | CI, bench `startup_dip` |
-| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0206 | tt | extracted core | CI, bench `nocal` |
-| model_crossing_corners, model crossing at every corner with that corner's parameters | at most 1 mV | 0.274 mV | ss_cold | model against the whole slicer (extracted core) | CI, bench `model` |
+| dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.0 ns | ss_cold | extracted core | CI, bench `startup_dip` |
+| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0199 | ff_hot | extracted core | CI, bench `nocal` |
+| model_crossing_corners, model crossing at every corner with that corner's parameters | at most 0.2 mV | 0.048 mV | ss_cold | model against the whole slicer (extracted core) | CI, bench `model` |
+| model_staircase, staircase on the macro model | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | model and sequencer RTL | CI, bench `model` |
+| model_stale_parameters, committed parameters outside their tolerance | at most 0 | 0 at every corner | tt, ss_cold, ff_hot | model bench | CI, bench `model` |
 
-Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
+Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench with 15 failures) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 1801 s of wall time on 8 cores, and both configurations gave SIGNOFF PASS.
+The CI run took 77.5 minutes of wall time on 8 cores (02:54:46 to 04:12:18 UTC), while the step and clock records ran beside it at the lowest scheduling priority. The aim of 30 minutes is not met and stays listed in signoff/pending (see [doc/verification.rst](doc/verification.rst)).
 
 ### This release
 
-This release adds the hysteresis option, the macro model, the threshold history, tree-well, undriven-node and power-down repairs, and a maximum step in every transient bench. The tables above still give the figures of the CI run at 6b42372. The figures below come from `signoff sim` runs of single benches on this release's netlists, each named in doc/verification.rst, while the clean-clone CI run of this release was still going.
+This release adds the hysteresis option, the macro model with offset spread and the store's memory, the threshold history, tree-well, undriven-node and power-down repairs, and a maximum step in every transient bench. Against the CI run of the release before (commit 6b42372), these figures moved:
 
-| Row | Limit | Figure | Corner | From | Run |
-|---|---|---|---|---|---|
-| hysteresis_function, 13-step staircase after the 12 decisions | at least 13 | 13 | tt (0.1 ns step), ss_cold | extracted core, sequencer netlist | `signoff sim` of `whole` |
-| hysteresis_settle, tap error at the next strobe after code 31 to 22 with a gate dump | at most 0.1 mV | 0.0126 mV | ss_cold | schematic | `signoff sim` of `hyst_settle` |
-| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.037, 0.024, 0.027 mV (1.37 mV at tt before) | tt, ss_cold, ff_hot | extracted core | `signoff sim` of `history` |
-| powerdown_settled, power-down current counted once, settled | at most 0.5 uA | 0.421 uA | ff_hot | extracted core | `signoff sim` of `powerdown` |
-| model_crossing_corners, worst of six crossings | at most 0.2 mV | 0.021, 0.088, 0.022 mV | tt, ss_cold, ff_hot | model against the whole slicer | `signoff sim` of `model` |
-| model_staircase, staircase on the macro model | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | model and sequencer RTL | `signoff sim` of `model` |
-| model_stale_parameters | at most 0 | 0 at every corner | tt, ss_cold, ff_hot | model bench | `signoff sim` of `model` |
-| sequencer_hysteresis_checks | at least 300 | 300 | once | logic | `signoff sim` of `seq` |
-| flow slacks with the hysteresis logic (setup, hold) | at least 0 ns | slow 0.557, 0.378 ns; fast 1.317, 0.126 ns; 0 route violations | slow, fast | routed sequencer | `signoff sim` of `flow` |
-
-The clean-clone CI run of this release (started 22:05 UTC at commit d080546) had finished these benches when this was written, and its run logs give:
-
-| Row | Limit | Figure | Corner | From | Run |
-|---|---|---|---|---|---|
-| offset_sigma, 30 samples | at most 2.5 mV | 0.839, 0.772, 0.967 mV (0.964, 0.891, 1.081 before) | tt, ss_cold, ff_hot | extracted core | CI, bench `offset`, sample logs |
-| raw_offset_sigma, 30 samples | at most 10 mV | 2.248, 2.149, 2.311 mV | tt, ss_cold, ff_hot | extracted core | CI, bench `offset`, sample logs |
-| main_function, hysteresis_function | 12, 13 | 12 and 13 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
-| delay | at most 8 ns | 2.537 ns | ss_cold | extracted core | CI, bench `delay` |
-| supply_current | at most 90 uA | 51.65 uA | tt | extracted core | CI, bench `supply` |
-| noise | at most 0.5 mV rms | 0.2644 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
-| tap_error, tap_settling, hysteresis_settle | 0.5, 0.1, 0.1 mV | 0.351, 0.0321, 0.0126 mV | ss_cold | schematic | CI |
-| powerdown_current, powerdown_settled | at most 1 uA, 0.5 uA | 0.4206 uA (settled to 0.04%) | ff_hot | extracted core | CI, bench `powerdown` |
-| model_crossing_corners, model_staircase, model_stale_parameters | 0.2 mV, 13, 0 | 0.021, 0.088, 0.022 mV; 13; 0 | tt, ss_cold, ff_hot | model against the whole slicer | CI, bench `model` |
-| bias_startup | at least 10 uA | 13.08 uA | ss_cold | extracted core | CI, bench `startup` |
-| rewake_above_wake, rewake_above_false_high, rewake_above_release_strobes | 250 ns, 0 ns, 2 | 97.8 ns (ss_cold), 0 ns, 2 | every corner | extracted core, sequencer netlist | CI, bench `rewake_above` |
-| history_shift | at most 0.2 mV | 0.0367, 0.0235 mV | tt, ss_cold | extracted core | CI, bench `history` |
-| sequencer rows, flow rows | as above | 0 failures, 106 checks, 300 hysteresis checks, 0 unknowns; slack 0.557, 0.378, 1.317, 0.126 ns, 0 violations | once | logic, routed sequencer | CI, benches `seq` and `flow` |
-
-The drawn core's configuration gave SIGNOFF PASS in the same CI run (DRC, LVS, core bench, layout fault).
-
-
+| Figure | Before | Now | Why |
+|---|---|---|---|
+| offset_sigma at tt, ss_cold, ff_hot | 0.964, 0.891, 1.081 mV | 0.835, 0.772, 0.970 mV | came with the history repair (re-routed core, dummies on `gate_n`, longer plate hold), not separated further |
+| powerdown_current at ff_hot | 0.884 uA, still falling | 0.421 uA, settled | tap line pulled to vss in power-down, bias leaks cut, each source counted once |
+| tap_settling at ss_cold | 0.0569 mV | 0.0321 mV | tree wells on `refh` |
+| phase_plate_hold at ff_hot | 1.19 ns | 2.74 ns | longer falling edge of the phase delay |
+| model_crossing at tt | 0.249 mV | 0.021 mV | the model carries the tap errors and the offsets of its corner |
+| delay at ss_cold | 2.45 ns | 2.54 ns | came with the re-routed core (529.4 fF of wiring against 490.7 fF) and the new step limits, not separated further |
+| noise | 0.267 mV rms | 0.264 mV rms | came with the re-routed core, not separated further |
+| flow slack, setup at slow | 4.07 ns | 0.557 ns | the hysteresis logic on the path from `sd` to `code` |
+| sequencer netlist | 164 cells, 1942 transistors | 271 cells, 2582 transistors | hysteresis logic |
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), which is empty now, and the verdict is then SIGNOFF OPEN.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list now holds only records outside CI and the CI time, which no row of the sign-off judges.
 
 On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
