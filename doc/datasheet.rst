@@ -1227,6 +1227,99 @@ synthesised netlist (271 cells, 2582 transistors, written by
 code pins and the slicer on its own ``vddd`` supply. ``test`` is low except
 for one decision of the staircase in ``whole``.
 
+Clock and time step
+-------------------
+
+The macro accepts a 20 MHz clock with a duty between 40% and 60% at mid-rail
+and 0.5 ns edges, and a 50% clock with edges up to 2 ns. Within these the 12
+decisions and the 13 staircase steps of bench ``whole`` are all correct at
+tt, ss_cold and ff_hot (``make clock-record`` with ``STEP_BASE`` set to the CI
+run of eb1643f, whose benches and figures are those of the CI run, for the
+50% clock with 0.5 ns edges). Duty and edge time were not varied together.
+
+.. list-table:: Clock record, correct decisions of 12 and staircase steps of 13
+   :header-rows: 1
+
+   * - Clock
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 50%, 0.5 ns edges
+     - 12, 13
+     - 12, 13
+     - 12, 13
+   * - 40%, 0.5 ns edges
+     - 12, 13
+     - 12, 13
+     - 12, 13
+   * - 60%, 0.5 ns edges
+     - 12, 13
+     - 12, 13
+     - 12, 13
+   * - 50%, 2 ns edges
+     - 12, 13
+     - 12, 13
+     - 12, 13
+
+``make step-record`` runs each timing bench at half of its maximum step at
+tt, ss_cold and ff_hot and compares every timing figure with the one at the
+step, here the CI run of eb1643f where it holds the bench at all three
+corners. A time counts as unchanged within 2% or 20 ps, a crossing within
+0.05 mV and a count exactly. Every figure compared below was unchanged, so
+each bench's step stands.
+
+.. list-table:: Step record, the figure at the bench's step and at half of it
+   :header-rows: 1
+
+   * - Bench, step
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``whole``, 0.2 ns
+     - correct, hyst_correct
+     - 12, 13 and 12, 13
+     - 12, 13 and 12, 13
+     - 12, 13 and 12, 13
+   * - ``delay``, 0.05 ns
+     - rising and falling ``sd`` (ns)
+     - 1.563, 1.548 and 1.554, 1.535
+     - 2.537, 2.494 and 2.529, 2.485
+     - 1.119, 1.125 and 1.110, 1.106
+   * - ``wake``, 0.2 ns
+     - wake-up (ns)
+     - 121.63 and 121.56
+     - 124.96 and 124.94
+     - 119.41 and 119.52
+   * - ``out_release``, 10 ps
+     - false high (ns), release follows
+     - 0, pass and 0, pass
+     - 0, pass and 0, pass
+     - 0, pass and 0, pass
+   * - ``phase``, 5 ps
+     - non-overlap, ``phi_e``, plate hold (ns)
+     - 0.4215, 2.899, 2.846 and 0.4214, 2.899, 2.846
+     - 0.6280, 3.035, 3.143 and 0.6279, 3.035, 3.143
+     - 0.3168, 2.971, 2.741 and 0.3167, 2.971, 2.741
+   * - ``offset``, 0.2 ns, mismatch off
+     - residual and raw crossing (mV)
+     - 0.0172, 0.2364 and 0.0172, 0.2362
+     - 0.0137, 0.2358 and 0.0138, 0.2359
+     - 0.1367, 0.2367 and 0.1369, 0.2367
+   * - ``model``, 0.2 ns
+     - worst model error (mV)
+     - 0.0211 and 0.0211
+     - 0.0479 and 0.0479
+     - 0.0229 and within 0.0211 to 0.0479
+
+The half-step runs of ``wake`` and ``model`` printed the figures above, and
+then a rerun of the record emptied their folders before the comparison, so
+the record's own table holds the other five benches (33 of 33 figures
+unchanged) and the model's crossings at each code were not kept at half the
+step. The wake bench also released ``sd`` two strobes after ``rdy`` with no early
+high at both steps. The raw crossing of the offset bench is the coarse one
+(0.5 mV), so it differs from the model's raw offset.
+
 Known limits
 ------------
 
@@ -1250,15 +1343,6 @@ ss_high_cold --samples 0``).
 The noise figure is an estimate from .noise of each phase, because ngspice
 has no periodic noise analysis, and it leaves out the low-frequency
 cancellation of the offset store.
-
-The step record (``make step-record``) and the clock record
-(``make clock-record``) were not run for this release, so the macro is
-specified with the clock of the benches alone: 20 MHz, 50% duty and 0.5 ns
-edges. A figure at half of its bench's step exists for the delay at tt
-(1.550 ns at 0.1 ns and 1.513 ns at 0.05 ns, which set the delay bench's step
-to 0.05 ns), for one offset sample at tt (-1.8553, -1.8555 and -1.8554 mV at
-0.5, 0.25 and 0.1 ns, before the history repair) and for bench ``whole`` at
-tt (12 of 12 and 13 of 13 at 0.1 ns, before the power-down repairs).
 
 Only benches ``whole``, ``wake`` and ``rewake_above`` hold the sequencer's
 transistor netlist. The other whole-slicer benches (``wake_below``,

@@ -22,8 +22,8 @@ STEP_FIGURES = {
     "out_release": ("false_high_ns", "release_ok"),
     "phase": ("nonoverlap_ns", "phi_e_ns", "c1_after_l_ns"),
     "offset": ("vos_mv", "raw_vos_mv"),
-    "model": ("transistor_crossing_mv_0", "transistor_crossing_mv_15", "transistor_crossing_mv_31",
-              "crossing_err_mv"),
+    "model": tuple(f"transistor_crossing_mv_{code}_{after}" for code in (0, 15, 31)
+                   for after in ("low", "high")) + ("crossing_err_mv",),
 }
 
 # Python command benches, which take the step from SIGNOFF_TMAX and print it
@@ -100,9 +100,14 @@ def run_log(folder, bench, corner):
 
 
 def read_figures(folder, bench, corner, names):
+    """Figures of a run from its log, and from the log of its post script where it has one."""
     log = run_log(folder, bench, corner)
+    text = log.read_text()
+    post = log.parent / "post.log"
+    if post.is_file():
+        text += "\n" + post.read_text()
     try:
-        values = spice.parse_values(log.read_text(), names)
+        values = spice.parse_values(text, names)
     except spice.SpiceError as error:
         raise RecordError(f"{log}: {error}") from error
     return {name: values[name] for name in names}

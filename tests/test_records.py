@@ -59,6 +59,21 @@ def test_command_bench_log_is_read(tmp_path):
     assert read_figures(tmp_path, "model", "ss_cold", ("crossing_err_mv",)) == {"crossing_err_mv": 0.088}
 
 
+def test_post_script_figures_are_read(tmp_path):
+    print("a wake run whose t_ns comes from its post script")
+    write_log(tmp_path, "wake", "tt", "rdy_delay_ns = 19.8\n")
+    (tmp_path / "spec" / "wake" / "tt" / "post.log").write_text("t_ns = 121.630\nrelease_strobes = 2\n")
+    figures = read_figures(tmp_path, "wake", "tt", ("t_ns", "release_strobes", "rdy_delay_ns"))
+    assert figures == {"t_ns": 121.63, "release_strobes": 2, "rdy_delay_ns": 19.8}
+
+
+def test_model_figures_name_both_preconditions():
+    print("the model bench prints each crossing after the low and the high precondition")
+    from midlos.records import STEP_FIGURES
+    assert "transistor_crossing_mv_15_high" in STEP_FIGURES["model"]
+    assert "transistor_crossing_mv_15" not in STEP_FIGURES["model"]
+
+
 def test_deck_step_is_read():
     print("the delay deck's step")
     assert bench_step_ns("delay") > 0

@@ -91,6 +91,14 @@ This release adds the hysteresis option, the macro model with offset spread and 
 | flow slack, setup at slow | 4.07 ns | 0.557 ns | the hysteresis logic on the path from `sd` to `code` |
 | sequencer netlist | 164 cells, 1942 transistors | 271 cells, 2582 transistors | hysteresis logic |
 
+Records outside CI, on this release's benches:
+
+| Record | Result | Run |
+|---|---|---|
+| clock | the macro accepts 40% to 60% duty with 0.5 ns edges and a 50% clock with 2 ns edges: 12 of 12 and 13 of 13 at tt, ss_cold and ff_hot | `make clock-record STEP_BASE=` the CI run of eb1643f |
+| time step | every timing figure of `whole`, `delay`, `out_release`, `phase` and `offset` unchanged at half the step at tt, ss_cold and ff_hot (33 of 33); `wake` and `model` printed unchanged figures at half the step, but their folders were emptied before the comparison (datasheet, Clock and time step) | `make step-record STEP_BASE=` the CI run of eb1643f |
+| offset, 200 samples at tt | offset_sigma 0.910 mV (95% interval 0.829 to 1.009 mV), raw_offset_sigma 2.500 mV (2.276 to 2.772 mV) | `make offset-200` on the netlists and offset bench of eb1643f |
+
 ## Set-up and use
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list now holds only records outside CI and the CI time, which no row of the sign-off judges.
