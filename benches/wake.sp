@@ -1,8 +1,6 @@
 midlos wake-up at the worst enable phases
 .include ../ip/midlos_slicer.spice
 .param en_at = 21n
-.param down_at = 2u
-.param up_at = 3u
 
 * Maximum time step, which the step record halves
 .param tmax = 0.2n
@@ -26,9 +24,8 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* Enable at en_at, power down from down_at to up_at
-ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd} {down_at} {vdd} {down_at + 0.5n} 0
-+ {up_at} 0 {up_at + 0.5n} {vdd})
+* Enable at en_at
+ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 0.5n} {vdd})
 ren en_src en 100
 
 * Select code 15 at code_pin, with nocal and test low

@@ -350,7 +350,9 @@ its flow was read and run again with cases that its benches did not hold.
      - ``make step-record`` (each timing figure at its step and at half of
        it) and ``make clock-record`` (40/60 and 60/40 duty, 2 ns edges), both
        at tt, ss_cold and ff_hot, outside CI, with their results in the
-       datasheet.
+       datasheet: the clock record 12 of 12 and 13 of 13 everywhere, the step
+       record 33 of 33 figures unchanged for whole, delay, out_release, phase
+       and offset, with wake and model still to compare (signoff/pending).
 
 F17, on the core's layout (common centroid of the latch's PMOS pair and
 equal neighbours of the preamplifier outputs), is left for the drawing of the

@@ -362,3 +362,10 @@ Raw offset row judged at tt only
    at tt alone although the offset bench finds the ``nocal`` crossing in
    every sample at every corner, and ``make model-parameters`` found no raw
    sigma at ss_cold. The row now names the offset row's three corners.
+
+Step record lost two half-step runs
+   The step record read the wake figures from the deck's log, not from the
+   post script's, and asked the model bench for crossings under names that
+   it does not print, so a rerun with ``--reuse`` found both runs unfinished
+   and ran them again, which emptied their folders. The record now reads the
+   post script's log and the names that the model prints, both under test.
