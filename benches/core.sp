@@ -104,5 +104,7 @@ meas tran tap_last find v(tap) at=1159.8n
 let tap_error_mv = max(abs(tap_first - 0.73), abs(tap_last - 0.73)) * 1000
 print tap_error_mv
 print correct
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

@@ -67,5 +67,7 @@ print sd_before
 print t_rise_ns
 print t_fall_ns
 print t_ns
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

@@ -71,5 +71,7 @@ meas tran sd_rise_vin find v(vin_src) at=$&rise_at
 meas tran sd_fall_vin find v(vin_src) at=$&fall_at
 print sd_rise_vin
 print sd_fall_vin
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

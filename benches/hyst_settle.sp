@@ -76,6 +76,8 @@ echo "step_late_err_mv = $late_err"
 echo "step_early_err_mv = $&early_err"
 echo "settle_err_mv = $&settle"
 echo "tau_ns = $tau"
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 
 .end

@@ -88,5 +88,7 @@ let offset_mean = $sum / $samples
 let offset_sigma = sqrt(($squares - $samples * offset_mean * offset_mean) / ($samples - 1))
 echo offset_mean = $&offset_mean
 echo offset_sigma = $&offset_sigma
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

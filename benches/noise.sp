@@ -116,5 +116,7 @@ alter vphi_c1 dc = 0
 alter vphi_c1b dc = $vdd_value
 noise v(xcore.xpre.amp_p, xcore.xpre.amp_n) vin dec 20 1e6 1e10 1
 print all > amplify_source.txt
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

@@ -55,5 +55,7 @@ meas tran sd_on_one find v(sd) at=200n
 meas tran sd_on_zero find v(sd) at=249n
 let release_ok = (released gt half) * (sd_after_release lt half) * (sd_on_one gt half) * (sd_on_zero lt half)
 print release_ok
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

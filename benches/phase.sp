@@ -167,5 +167,7 @@ let plate_open[0] = c1_open_n
 let plate_open[1] = c1_open_p
 let c1_after_l_ns = (vecmax(plate_open) - l_fall) * 1e9
 print c1_after_l_ns
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

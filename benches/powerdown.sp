@@ -129,5 +129,7 @@ let early_ua = -(string_early + bias_early + phase_early + core_early + out_earl
 let settle_pct = (early_ua - i_ua) / i_ua * 100
 print early_ua
 print settle_pct
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

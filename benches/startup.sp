@@ -134,5 +134,7 @@ let tail_ua = vecmin(both)
 print tail_ua
 let sd_high_ns = $sd_fast_value + sd_slow_ns
 print sd_high_ns
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

@@ -125,5 +125,7 @@ let sd_dip_ns = $sd_tipped + sd_stopped_ns
 let rdy_follows = $follows_tipped * follows_stopped
 let rdy_early_ns = $rdy_early_tipped
 print tail_after_ua sd_dip_ns rdy_follows rdy_early_ns
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

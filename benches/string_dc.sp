@@ -59,6 +59,8 @@ while $code < 32
   set code = $&next
 end
 echo "err_max_mv = $worst"
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 
 .end

@@ -57,5 +57,7 @@ print vdd_ua
 print iref_ua
 print refl_ua
 print i_ua
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

@@ -55,6 +55,8 @@ let tau = 15 / ln(abs(early - before) / abs(late - before))
 echo "jump_mv = $&jump"
 echo "settle_err_mv = $&settle"
 echo "tau_ns = $&tau"
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 
 .end

@@ -106,5 +106,7 @@ foreach offset -0.3n 0.5n 2n 5n
   set run = "$&run"
 end
 
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end

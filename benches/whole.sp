@@ -155,5 +155,7 @@ print tap_err_mv
 print correct
 print hyst_correct
 print hyst_steps
+* Report this ngspice process's own CPU time
+shell awk -f $ROOT/benches/cpu_time.awk
 .endc
 .end
