@@ -1,4 +1,4 @@
-midlos whole slicer, 12 decisions after wake-up and the hysteresis staircase
+midlos whole slicer, 12 decisions after wake-up
 .include ../ip/midlos_slicer.spice
 
 * Maximum time step
@@ -22,26 +22,21 @@ rrefl refl_src refl 50
 vclk clk_src 0 pulse(0 {vdd} 10n {clock_edge} {clock_edge} {clock_duty * 50n - clock_edge} 50n)
 rclk clk_src clk 100
 
-* Enable after 20 ns, nocal low, test high from 1970 ns to 2020 ns
+* Enable after 20 ns, nocal, test and hyst low
 ven en_src 0 pwl(0 0 20n 0 20.5n {vdd})
 ren en_src en 100
-vnocal nocal_src 0 0
-rnocal nocal_src nocal 100
-vtest test_src 0 pwl(0 0 1970n 0 1970.5n {vdd} 2020n {vdd} 2020.5n 0)
-rtest test_src test 100
+vlow low_src 0 0
+rnocal low_src nocal 100
+rtest low_src test 100
+rhyst0 low_src hyst0 100
+rhyst1 low_src hyst1 100
 
-* No hysteresis, then 4 mV (10) from 1420 ns and 3 dB (11) from 1720 ns, each set while sd is low
-vhyst0 hyst0_src 0 pwl(0 0 1720n 0 1720.5n {vdd})
-rhyst0 hyst0_src hyst0 100
-vhyst1 hyst1_src 0 pwl(0 0 1420n 0 1420.5n {vdd})
-rhyst1 hyst1_src hyst1 100
-
-* Code 0 at code_pin, then 15 from 565 ns, 31 from 965 ns, 15 from 1420 ns and 31 from 1720 ns
+* Code 0 at code_pin, then 15 from 565 ns and 31 from 965 ns
 vcode0 code0_src 0 pwl(0 0 565n 0 565.5n {vdd})
 vcode1 code1_src 0 pwl(0 0 565n 0 565.5n {vdd})
 vcode2 code2_src 0 pwl(0 0 565n 0 565.5n {vdd})
 vcode3 code3_src 0 pwl(0 0 565n 0 565.5n {vdd})
-vcode4 code4_src 0 pwl(0 0 965n 0 965.5n {vdd} 1420n {vdd} 1420.5n 0 1720n 0 1720.5n {vdd})
+vcode4 code4_src 0 pwl(0 0 965n 0 965.5n {vdd})
 rcode0 code0_src code_pin0 100
 rcode1 code1_src code_pin1 100
 rcode2 code2_src code_pin2 100
@@ -50,20 +45,13 @@ rcode4 code4_src code_pin4 100
 
 * Input through the TIA's 5 kOhm
 * Each counted level (tap -/+ 2 mV) follows a cycle at 1.0 V or 0.65 V.
-* The hysteresis staircase follows from 1415.5 ns, one decision a level, at code 15 with 10
-* (taps 15 and 13) and then at code 31 with 11 (taps 31 and 22). Its last level (0.752 V) lies
-* inside the 3 dB band while test is high for one decision at code 0.
 vin vin_src 0 pwl(0n 0.7 165n 0.7 165.5n 1 215n 1 215.5n 0.698 265n 0.698 265.5n 0.65 315n 0.65
 + 315.5n 0.702 365n 0.702 365.5n 1 415n 1 415.5n 0.698 465n 0.698 465.5n 0.65 515n 0.65
 + 515.5n 0.702 565n 0.702 565.5n 1 615n 1 615.5n 0.728 665n 0.728 665.5n 0.65 715n 0.65
 + 715.5n 0.732 765n 0.732 765.5n 1 815n 1 815.5n 0.728 865n 0.728 865.5n 0.65 915n 0.65
 + 915.5n 0.732 965n 0.732 965.5n 1 1015n 1 1015.5n 0.76 1065n 0.76 1065.5n 0.65 1115n 0.65
 + 1115.5n 0.764 1165n 0.764 1165.5n 1 1215n 1 1215.5n 0.76 1265n 0.76 1265.5n 0.65 1315n 0.65
-+ 1315.5n 0.764 1365n 0.764 1365.5n 0.65 1415n 0.65
-+ 1415.5n 0.732 1465n 0.732 1465.5n 0.728 1515n 0.728 1515.5n 0.724 1565n 0.724
-+ 1565.5n 0.728 1615n 0.728 1615.5n 0.732 1665n 0.732 1665.5n 0.65 1715n 0.65
-+ 1715.5n 0.764 1765n 0.764 1765.5n 0.746 1815n 0.746 1815.5n 0.742 1865n 0.742
-+ 1865.5n 0.76 1915n 0.76 1915.5n 0.764 1965n 0.764 1965.5n 0.752)
++ 1315.5n 0.764 1365n 0.764 1365.5n 0.65)
 rin vin_src vin 5k
 
 * Test sequencer on vddd, passing code_pin to the slicer
@@ -85,7 +73,7 @@ cload sd 0 20f
 .control
 option num_threads=1
 save v(sd) v(xslicer.tap) v(vdd)
-tran $&tmax 2135n 0 $&tmax
+tran $&tmax 1385n 0 $&tmax
 
 * Read sd 20 ns after each counted strobe
 meas tran supply find v(vdd) at=100n
@@ -104,25 +92,6 @@ meas tran sd11 find v(sd) at=1280n
 meas tran sd12 find v(sd) at=1380n
 let correct = (sd1 lt half) + (sd2 gt half) + (sd3 lt half) + (sd4 gt half) + (sd5 lt half) + (sd6 gt half)
 let correct = correct + (sd7 lt half) + (sd8 gt half) + (sd9 lt half) + (sd10 gt half) + (sd11 lt half) + (sd12 gt half)
-
-* Read sd 20 ns after each step of the hysteresis staircase
-meas tran hyst1 find v(sd) at=1480n
-meas tran hyst2 find v(sd) at=1530n
-meas tran hyst3 find v(sd) at=1580n
-meas tran hyst4 find v(sd) at=1630n
-meas tran hyst5 find v(sd) at=1680n
-meas tran hyst6 find v(sd) at=1780n
-meas tran hyst7 find v(sd) at=1830n
-meas tran hyst8 find v(sd) at=1880n
-meas tran hyst9 find v(sd) at=1930n
-meas tran hyst10 find v(sd) at=1980n
-meas tran hyst11 find v(sd) at=2030n
-meas tran hyst12 find v(sd) at=2080n
-meas tran hyst13 find v(sd) at=2130n
-let hyst_steps = 13
-let hyst_correct = (hyst1 gt half) + (hyst2 gt half) + (hyst3 lt half) + (hyst4 lt half) + (hyst5 gt half)
-let hyst_correct = hyst_correct + (hyst6 gt half) + (hyst7 gt half) + (hyst8 lt half) + (hyst9 lt half) + (hyst10 gt half)
-let hyst_correct = hyst_correct + (hyst11 gt half) + (hyst12 lt half) + (hyst13 lt half)
 
 * Read the tap just before each counted strobe
 meas tran tap1 find v(xslicer.tap) at=259.8n
@@ -153,8 +122,6 @@ let tap_error[11] = abs(tap12 - 0.762)
 let tap_err_mv = vecmax(tap_error) * 1000
 print tap_err_mv
 print correct
-print hyst_correct
-print hyst_steps
 * Report this ngspice process's own CPU time
 shell awk -f $ROOT/benches/cpu_time.awk
 .endc

@@ -150,6 +150,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow took {time.monotonic() - started:.0f} s wall and "
           f"{usage.ru_utime + usage.ru_stime:.0f} s CPU")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     for corner, figures in slacks.items():
         print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")

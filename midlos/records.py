@@ -16,7 +16,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Timing figures of each bench, as the bench prints them
 STEP_FIGURES = {
-    "whole": ("correct", "hyst_correct"),
+    "whole": ("correct",),
+    "staircase": ("hyst_correct",),
     "delay": ("t_rise_ns", "t_fall_ns"),
     "wake": ("t_ns", "sd_early_ns", "release_strobes"),
     "out_release": ("false_high_ns", "release_ok"),
@@ -26,20 +27,22 @@ STEP_FIGURES = {
                    for after in ("low", "high")) + ("crossing_err_mv",),
 }
 
-# Python command benches, which take the step from SIGNOFF_TMAX and print it
+# Python command benches, which take the step from SIGNOFF_TMAX and print it, and the module
+# that holds each one's STEP_NS
 COMMAND_BENCHES = ("offset", "model")
+STEP_MODULES = {"offset": "offset", "model": "crossing"}
 
 # A sign-off run holds mismatch samples of these, not the nominal run
 SAMPLED = ("offset",)
 
-# The clock variants of the whole bench: duty at mid-rail and edge time
+# The clock variants of the whole-circuit benches: duty at mid-rail and edge time
 CLOCK_VARIANTS = {
     "duty 50%, 0.5 ns edges": (),
     "duty 40%, 0.5 ns edges": ("duty=0.4",),
     "duty 60%, 0.5 ns edges": ("duty=0.6",),
     "duty 50%, 2 ns edges": ("edge=2n",),
 }
-CLOCK_FIGURES = ("correct", "hyst_correct")
+CLOCK_FIGURES = {"whole": ("correct",), "staircase": ("hyst_correct",)}
 
 # A time is unchanged within 2% or 20 ps, whichever is larger; an input crossing within
 # 0.05 mV, the resolution of the bisections; a count exactly.
@@ -72,7 +75,7 @@ def bench_step_ns(bench):
         if len(found) != 1:
             raise RecordError(f"{deck} has {len(found)} '.param tmax' lines, one expected")
         return seconds_ns(found[0])
-    module = ROOT / "midlos" / f"{bench}.py"
+    module = ROOT / "midlos" / f"{STEP_MODULES.get(bench, bench)}.py"
     if not module.is_file():
         raise RecordError(f"bench {bench} has no deck and no module")
     found = STEP_CONSTANT.findall(module.read_text())
@@ -221,22 +224,26 @@ def step_record(out, benches, workers, base_run=None, reuse=False):
 
 
 def clock_record(out, workers, base_run=None):
-    """The whole bench with each clock; the benches' own clock may come from a sign-off run."""
+    """The whole-circuit benches with each clock; the benches' own clock may come from a sign-off run."""
     folders, calls = {}, []
     for index, settings in enumerate(CLOCK_VARIANTS.values()):
-        if base_run and not settings:
-            folders[index] = base_run
-            continue
-        folders[index] = out / f"whole_{index}"
-        calls.append(("whole", folders[index], settings))
+        for bench in CLOCK_FIGURES:
+            if base_run and not settings:
+                folders[bench, index] = base_run
+                continue
+            folders[bench, index] = out / f"{bench}_{index}"
+            calls.append((bench, folders[bench, index], settings))
     run_parallel(calls, workers)
 
     rows = []
+    names = [name for figures in CLOCK_FIGURES.values() for name in figures]
     for index, variant in enumerate(CLOCK_VARIANTS):
         for corner in CORNERS:
-            figures = read_figures(folders[index], "whole", corner, CLOCK_FIGURES)
-            rows.append((variant, corner, *(f"{figures[name]:g}" for name in CLOCK_FIGURES)))
-    write_table(rows, ("clock", "corner", *CLOCK_FIGURES), out / "clock_record")
+            figures = {}
+            for bench, bench_figures in CLOCK_FIGURES.items():
+                figures.update(read_figures(folders[bench, index], bench, corner, bench_figures))
+            rows.append((variant, corner, *(f"{figures[name]:g}" for name in names)))
+    write_table(rows, ("clock", "corner", *names), out / "clock_record")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -113,6 +114,8 @@ def main():
     print(f"checks = {bench['checks']}")
     print(f"hysteresis_checks = {bench['hysteresis_checks']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

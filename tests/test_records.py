@@ -1,7 +1,7 @@
 import pytest
 
-from midlos.records import (RecordError, compare_steps, read_figures, seconds_ns, tolerance,
-                            bench_step_ns)
+from midlos.records import (STEP_FIGURES, RecordError, bench_step_ns, compare_steps, read_figures,
+                            seconds_ns, tolerance)
 
 
 def write_log(folder, bench, corner, text):
@@ -79,6 +79,12 @@ def test_deck_step_is_read():
     assert bench_step_ns("delay") > 0
 
 
+def test_every_bench_step_is_read():
+    print("the step of every bench of the step record, decks and Python modules alike")
+    for bench in STEP_FIGURES:
+        assert bench_step_ns(bench) > 0
+
+
 # Missing and garbled input
 
 def test_clock_record_takes_the_benches_clock_from_a_run(tmp_path, monkeypatch):
@@ -87,12 +93,17 @@ def test_clock_record_takes_the_benches_clock_from_a_run(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(records, "run_parallel", lambda batch, workers: calls.extend(batch))
     base = tmp_path / "ci"
-    for index, (folder, count) in enumerate(((base, 12), *((tmp_path / f"whole_{i}", 11) for i in (1, 2, 3)))):
-        for corner in records.CORNERS:
-            write_log(folder, "whole", corner, f"correct = {count}\nhyst_correct = 13\n")
+    for corner in records.CORNERS:
+        write_log(base, "whole", corner, "correct = 12\n")
+        write_log(base, "staircase", corner, "hyst_correct = 13\n")
+        for index in (1, 2, 3):
+            write_log(tmp_path / f"whole_{index}", "whole", corner, "correct = 11\n")
+            write_log(tmp_path / f"staircase_{index}", "staircase", corner, "hyst_correct = 13\n")
     records.clock_record(tmp_path, 1, base)
-    assert [call[1].name for call in calls] == ["whole_1", "whole_2", "whole_3"]
+    assert [call[1].name for call in calls] == ["whole_1", "staircase_1", "whole_2", "staircase_2",
+                                                "whole_3", "staircase_3"]
     table = (tmp_path / "clock_record.csv").read_text().splitlines()
+    assert table[0] == "clock,corner,correct,hyst_correct"
     assert table[1] == "\"duty 50%, 0.5 ns edges\",tt,12,13"
     assert table[4].endswith(",11,13")
 
