@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from . import spice
-from .offset import TAP_V, Session
-from .search import SearchError, bisect_threshold
+from .offset import TAP_V, LatchGuide, Session
+from .search import SearchError, find_threshold
 
 PERIOD_NS = 50.0
 EDGE_NS = 0.5
@@ -20,8 +20,9 @@ DECIDE_NS = 10.0
 LEAD_NS = 1.5
 PLATES_WITHIN_NS = 10.0
 PRECONDITIONS = {"low": 0.65, "high": 1.0}
-WINDOW_MV = 2.0
-WIDEN_MV = (10.0, 40.0)
+# The first search starts at the tap and the second at the first one's crossing
+STEP_MV = 0.5
+LIMIT_MV = 40.0
 RESOLUTION_MV = 0.02
 
 
@@ -116,6 +117,8 @@ class Core:
         (folder / "history.sp").write_text(history_deck(header, netlist))
         self.vdd = vdd
         self.taps = []
+        self.latch_file = folder / "latch.txt"
+        self.guide = LatchGuide(vdd)
         self.session = Session(folder / "history.sp", folder)
         self.move = move_time(self.plates_open())
 
@@ -144,7 +147,10 @@ class Core:
         return spice.parse_values(text, ["plates_open"])["plates_open"] * 1e9
 
     def decide(self, before_v, input_mv):
-        """One precondition cycle at before_v and one decision at the tap plus input_mv."""
+        """One precondition cycle at before_v and one decision at the tap plus input_mv.
+
+        Returns whether the decision reads high and the crossing guessed so far, or None.
+        """
         _, strobe, stop = timing()
         level = TAP_V + input_mv * 1e-3
         text = self.simulate(
@@ -155,16 +161,20 @@ class Core:
             f"meas tran outn_v find v(outn) at={stop - 0.1}n",
             f"meas tran tap_v find v(tap) at={strobe}n",
             "print outp_v outn_v tap_v",
+            "let latch_difference = v(outp) - v(outn)",
+            f"wrdata {self.latch_file} latch_difference",
             "destroy all")
         values = spice.parse_values(text, ["outp_v", "outn_v", "tap_v"])
         self.taps.append(values["tap_v"])
-        return reads_high(values, self.vdd)
+        decision = reads_high(values, self.vdd)
+        return decision, self.guide.read(input_mv, decision, self.latch_file, strobe)
 
-    def crossing(self, before_v, log=print):
+    def crossing(self, before_v, start_mv=0.0, log=print):
         """Input crossing after a cycle at before_v, relative to the mean tap of the search, in mV."""
         self.taps = []
-        found = bisect_threshold(lambda mv: self.decide(before_v, mv), -WINDOW_MV, WINDOW_MV,
-                                 RESOLUTION_MV, widen=WIDEN_MV, log=log)
+        self.guide = LatchGuide(self.vdd)
+        found = find_threshold(lambda mv: self.decide(before_v, mv), start_mv, STEP_MV,
+                               RESOLUTION_MV, LIMIT_MV, log=log)
         tap_mv = (sum(self.taps) / len(self.taps) - TAP_V) * 1e3
         return found - tap_mv
 
@@ -175,9 +185,11 @@ class Core:
 def measure(core, log=print):
     """Both crossings and their difference."""
     crossings = {}
+    start_mv = 0.0
     for name, before_v in PRECONDITIONS.items():
         log(f"after a cycle at {before_v} V")
-        crossings[name] = core.crossing(before_v, log=log)
+        crossings[name] = core.crossing(before_v, start_mv=start_mv, log=log)
+        start_mv = crossings[name]
         log(f"crossing {crossings[name]:+.4f} mV after {len(core.taps)} decisions")
     return {"crossing_low_mv": crossings["low"], "crossing_high_mv": crossings["high"],
             "history_shift_mv": history_shift(crossings)}

@@ -12,8 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spice
-from .offset import Core, Session
-from .search import SearchError, bisect_threshold, bisect_thresholds, worst
+from .crossing import (PERIOD_NS, PRECONDITIONS, READ_NS, STEP_NS, TAPS, ideal_tap, slicer_body,
+                       transistor_crossing)
+from .offset import Core
+from .search import SearchError, bisect_threshold, worst
 from .wake import NAMES as WAKE_NAMES, last_enable, wake_time
 from .waveform import WaveformError, crossings, read_wrdata
 
@@ -23,14 +25,8 @@ STAIRCASE_SOURCES = [ROOT / "model/midlos_model.sv", ROOT / "model/midlos.sv",
                      ROOT / "rtl/midlos_seq.sv", ROOT / "model/staircase_tb.sv"]
 SHIPPED = ROOT / "model/parameters"
 BENCHES = ROOT / "benches"
-SLICER = ROOT / "ip/midlos_slicer.spice"
 
-REFL = 0.700
-REFH = 0.764
-TAPS = 32
 CODES = (0, 15, 31)
-PERIOD_NS = 50.0
-READ_NS = 20.0
 CORES = 4
 
 SCALARS = ("offset_mv", "offset_sigma_mv", "raw_offset_mv", "raw_offset_sigma_mv", "history_share",
@@ -39,23 +35,14 @@ TAP_ERRORS = tuple(f"tap_error_mv_{code}" for code in range(TAPS))
 PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 MODEL_WINDOW_MV = 5.0
+MODEL_WIDEN_MV = (20.0,)
 MODEL_RESOLUTION_MV = 0.001
-WINDOW_MV = 5.0
-WIDEN_MV = (20.0,)
-RESOLUTION_MV = 0.05
-
-# Each counted decision at the transistors follows one decision at one of these inputs
-PRECONDITIONS = {"low": 0.65, "high": 1.0}
-FIRST_STROBE_NS = 360.0
-# Two searches of at most 14 decisions each: the window, its widening and ten halvings
-MAX_DECISIONS = 28
-STEP_NS = 0.2
 
 # A committed parameter may differ from the fresh one by at most its tolerance
 TOLERANCES = {
     # a quarter of the 0.2 mV allowed between model and transistor crossings
     "tap_error_mv": 0.05,
-    # two halvings of the offset search (0.04 mV each)
+    # twice the 0.05 mV resolution of the offset search
     "offset_mv": 0.1,
     # a quarter of the 2 mV code step, which is all that the raw offset screen resolves
     "raw_offset_mv": 0.5,
@@ -77,10 +64,6 @@ MISMATCH = re.compile(r"_(mismatch|stat)\b", re.I)
 
 class ModelError(RuntimeError):
     """The model or its parameters cannot give a figure."""
-
-
-def ideal_tap(code):
-    return REFL + code * (REFH - REFL) / TAPS
 
 
 # Parameter file
@@ -218,7 +201,7 @@ class ModelBench:
             return self.count_ones(parameter_file, vin, code, 1, skip, precondition) == 1
 
         return bisect_threshold(decide, -MODEL_WINDOW_MV, MODEL_WINDOW_MV, MODEL_RESOLUTION_MV,
-                                widen=WIDEN_MV, log=log)
+                                widen=MODEL_WIDEN_MV, log=log)
 
 
 # Hysteresis staircase on the macro model
@@ -319,12 +302,6 @@ def check_header(header):
     return sections
 
 
-def slicer_body():
-    """The slicer's top level without its .include lines, which the netlist replaces."""
-    lines = SLICER.read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
-
-
 def bench_deck(name, header, netlist, slicer=True, edits=()):
     """A deck of benches/ that includes the corner's header and cells instead of ip/.
 
@@ -343,6 +320,9 @@ def bench_deck(name, header, netlist, slicer=True, edits=()):
         if body.count(old) != 1:
             raise ModelError(f"{path} no longer holds {old.splitlines()[0]!r} exactly once")
         body = body.replace(old, new)
+
+    # fill in the project's root as the sign-off tool does, because ngspice has no $ROOT of its own
+    body = body.replace("$ROOT", str(ROOT))
     return f"{title}\n{includes}{body}"
 
 
@@ -461,170 +441,6 @@ def wake(header, netlist, vdd, folder, log):
     _, wake_s = worst(wakes)
     _, ready_s = worst(readies)
     return {"wake_ns": wake_s * 1e9, "rdy_ns": ready_s * 1e9}
-
-
-# Transistor crossing
-
-def code_sources(code):
-    """Code pin sources of one code, each through 100 Ohm."""
-    lines = []
-    for bit in range(5):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vcode{bit} code{bit}_src 0 {level}")
-        lines.append(f"rcode{bit} code{bit}_src code{bit} 100")
-    return "\n".join(lines)
-
-
-def crossing_deck(header, netlist, code):
-    """The whole slicer at one code with vin left to alter between decisions."""
-    return f"""midlos slicer crossing at code {code}
-.include {header}
-.include {netlist}
-{slicer_body()}
-
-* Supply and references
-vdd vdd 0 {{vdd}}
-vrefh refh_src 0 {REFH}
-rrefh refh_src refh 50
-vrefl refl_src 0 {REFL}
-rrefl refl_src refl 50
-
-* Clock, rising at 10 ns + 50 ns * k
-vclk clk_src 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 24.5n 50n)
-rclk clk_src clk 100
-
-* Enable after 20 ns, nocal low
-ven en_src 0 pwl(0 0 20n 0 20.5n {{vdd}})
-ren en_src en 100
-vnocal nocal_src 0 0
-rnocal nocal_src nocal 100
-{code_sources(code)}
-
-* Input through the TIA's 5 kOhm
-vin vin_src 0 {PRECONDITIONS["low"]}
-rin vin_src vin 5k
-
-xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
-
-* Output load, a kit flip-flop and 20 fF
-xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
-cload sd 0 20f
-
-* Solve with KLU, as Sparse 1.3 turned the operating point at ss_cold with en low to NaN
-.options reltol=1e-4 klu
-.control
-option num_threads=1
-save v(sd)
-.endc
-.end
-"""
-
-
-class LoggedSession(Session):
-    """A pipe-mode session that keeps ngspice's output in a file."""
-
-    def __init__(self, deck, folder):
-        self.log_path = Path(folder) / "session.log"
-        self.log_path.write_text("")
-        super().__init__(deck, folder)
-
-    def run(self, *commands):
-        try:
-            text = super().run(*commands)
-        except spice.SpiceError as error:
-            with self.log_path.open("a") as log:
-                log.write(f"{error}\n")
-            raise
-        with self.log_path.open("a") as log:
-            log.write(text)
-        return text
-
-
-class Slicer:
-    """One continuous transient of the whole slicer, stopped after every strobe.
-
-    Each counted decision follows a decision at one of the PRECONDITIONS, so
-    that it starts from a known sd and a known last input.
-    """
-
-    def __init__(self, header, netlist, vdd, code, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "crossing.sp").write_text(crossing_deck(header, netlist, code))
-        self.vdd = vdd
-        self.code = code
-        self.strobe_ns = FIRST_STROBE_NS
-        self.started = False
-        self.decisions = 0
-        self.session = LoggedSession(folder / "crossing.sp", folder)
-
-    def advance(self, until_ns):
-        """Run to a time and return sd there."""
-        start = "resume" if self.started else \
-            f"tran {spice.step_ns(STEP_NS)}n {FIRST_STROBE_NS + 2 * PERIOD_NS * MAX_DECISIONS}n"
-        self.started = True
-        text = self.session.run(
-            "delete all",
-            f"stop when time = {until_ns}n",
-            start,
-            "let sd_now = v(sd)[length(time) - 1]",
-            "let time_now = time[length(time) - 1] * 1e9",
-            "print sd_now time_now")
-        values = spice.parse_values(text, ["sd_now", "time_now"])
-        if abs(values["time_now"] - until_ns) > 1e-3:
-            raise spice.SpiceError(f"the transient stopped at {values['time_now']} ns, "
-                                   f"not at {until_ns} ns")
-        return values["sd_now"]
-
-    def level(self, sd, when):
-        if sd > 0.8 * self.vdd:
-            return True
-        if sd < 0.2 * self.vdd:
-            return False
-        raise SearchError(f"sd undecided at {sd:.3f} V {when}")
-
-    def decide(self, precondition, input_mv):
-        """Decide at a precondition, then once counted; True when the second reads vin above the tap."""
-        if self.decisions == MAX_DECISIONS:
-            raise SearchError(f"no crossing at code {self.code} after {MAX_DECISIONS} decisions")
-        self.decisions += 1
-        level = PRECONDITIONS[precondition]
-        vin = ideal_tap(self.code) + input_mv * 1e-3
-        strobe = self.strobe_ns
-
-        # decide once at the precondition
-        self.session.run(f"alter vin dc = {level}")
-        before = self.advance(strobe - PERIOD_NS + READ_NS)
-        expected = level > ideal_tap(self.code)
-        if self.level(before, f"after the decision at {level} V") != expected:
-            raise SearchError(f"sd reads {'low' if expected else 'high'} after a decision at "
-                              f"{level} V at code {self.code}")
-
-        # step the input 20 ns after that strobe and read the next decision
-        self.session.run(f"alter vin dc = {vin:.7f}")
-        after = self.advance(strobe + READ_NS)
-        self.strobe_ns += 2 * PERIOD_NS
-        return self.level(after, f"{READ_NS} ns after the strobe at {strobe} ns")
-
-    def close(self):
-        self.session.close()
-
-
-def transistor_crossing(header, netlist, vdd, code, folder, log):
-    """Inputs at which the whole slicer turns high after each precondition, in mV from the ideal tap.
-
-    The two searches take turns in one transient.
-    """
-    slicer = Slicer(header, netlist, vdd, code, folder)
-    try:
-        found = bisect_thresholds(slicer.decide, list(PRECONDITIONS), -WINDOW_MV, WINDOW_MV,
-                                  RESOLUTION_MV, widen=WIDEN_MV, log=log)
-    finally:
-        slicer.close()
-    for key, value in found.items():
-        log(f"transistor crossing {value:+.4f} mV from the ideal tap after {PRECONDITIONS[key]} V")
-    log(f"{slicer.decisions} decisions in one transient")
-    return {f"transistor_crossing_mv_{code}_{key}": value for key, value in found.items()}
 
 
 # Bench

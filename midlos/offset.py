@@ -1,4 +1,4 @@
-"""Residual offset of the midlos core, by bisection in one ngspice process.
+"""Residual offset of the midlos core, found in one ngspice process.
 
 Run by the sign-off tool as a command bench, once for each corner and
 mismatch sample, from the project's root. It prints vos_mv, the input
@@ -16,17 +16,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
-from .search import SearchError, bisect_threshold
+from .search import SearchError, find_threshold
+from .waveform import WaveformError, read_wrdata
 
 TAP_V = 0.732
-WINDOW_MV = 10.0
-WIDEN_MV = (40.0,)
+# The first step is about one sigma of the offset at 30 samples a corner
+STEP_MV = 1.0
+LIMIT_MV = 40.0
 RESOLUTION_MV = 0.05
-# The raw crossing only has to resolve a 2 mV code step. Its window is three sigma at the
-# 10 mV limit of the raw offset, widened once for a sample beyond it.
-RAW_WINDOW_MV = 30.0
-RAW_WIDEN_MV = (60.0,)
+# The raw crossing only has to resolve a 2 mV code step. Its first step is about one sigma
+# of the raw offset, and its limit is six sigma at the 10 mV limit of the raw offset.
+RAW_STEP_MV = 2.5
+RAW_LIMIT_MV = 60.0
 RAW_RESOLUTION_MV = 0.5
 PERIOD_NS = 50.0
 # The operating point is the settled store with the clock high, so the clock falls soon after.
@@ -40,6 +44,9 @@ IMBALANCE_UA = 1.8
 GAIN_STEP_MV = 5.0
 PREAMP_NETS = "amp_p", "amp_n"
 FAILURE_SIGNS = ("error", "failed", "not available", "no such", "too small")
+# The strobe's kickback moves the latch difference by up to 2 mV at any input, so a smaller
+# swing against the decision tells nothing about the input
+SWING_FLOOR_V = 4e-3
 # ngspice goes on to the next method after these, and prints an error if the last one fails
 STEPPING_NOTES = ("gmin stepping failed", "source stepping failed")
 
@@ -102,7 +109,7 @@ cload_n outn 0 3f
 * planted preamplifier imbalance, off unless the nocal check sets it
 iimbalance 0 {outputs[0]} 0
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .control
 option num_threads=1
 save v(outp) v(outn) v(tap) v({outputs[0]}) v({outputs[1]})
@@ -110,6 +117,92 @@ save v(outp) v(outn) v(tap) v({outputs[0]}) v({outputs[1]})
 .end
 """
     return deck, stop, outputs
+
+
+def latch_reads_high(plus, minus, vdd, where):
+    """True when the latch outputs read high; a latch with both outputs on one side is undecided."""
+    if min(plus, minus) > vdd / 2 or max(plus, minus) < vdd / 2:
+        raise SearchError(f"latch undecided at {where} (outp {plus:.3f} V, outn {minus:.3f} V)")
+    return plus > minus
+
+
+def swing_time(time_ns, difference, strobe_ns, decided_v):
+    """Time at which the latch difference has swung half way to its last peak against the decision.
+
+    The latch first swings against the way it decides and then regenerates. Up to that peak the
+    difference is about linear in the input, and its zero lies close to the decision crossing.
+    Returns None where the latch does not decide or shows no such swing.
+    """
+    window = np.nonzero(time_ns >= strobe_ns)[0]
+    decided = window[np.abs(difference[window]) >= decided_v]
+    if decided.size == 0:
+        return None
+    against = -np.sign(difference[decided[0]]) * difference
+    opposed = window[(window < decided[0]) & (against[window] > 0)]
+    if opposed.size == 0:
+        return None
+
+    # walk back to the peak, then to half of it
+    index = opposed[-1]
+    while index > window[0] and against[index - 1] >= against[index]:
+        index -= 1
+    if against[index] < SWING_FLOOR_V:
+        return None
+    half = against[index] / 2
+    while index > window[0] and against[index - 1] > half:
+        index -= 1
+    if index == window[0]:
+        return None
+    share = (half - against[index - 1]) / (against[index] - against[index - 1])
+    return float(time_ns[index - 1] + share * (time_ns[index] - time_ns[index - 1]))
+
+
+class LatchGuide:
+    """Crossing guessed from the latch differences of the decisions of one search.
+
+    The guess interpolates between the nearest decisions on either side of the crossing, or
+    extrapolates from the last two while every decision reads the same way. Both differences
+    are read at the earlier of the two runs' swing times, where the run farther from the
+    crossing is still about linear in the input.
+    """
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.runs = []
+
+    def add(self, value, reads_high, time_ns, difference, strobe_ns):
+        """Note one decision at input value; return the guessed crossing or None."""
+        swing = swing_time(time_ns, difference, strobe_ns, self.vdd / 2)
+        after = time_ns - strobe_ns
+        kept = after >= 0
+        self.runs.append((value, reads_high, after[kept], difference[kept],
+                          None if swing is None else swing - strobe_ns))
+        return self.guess()
+
+    def guess(self):
+        lows = [run for run in self.runs if not run[1]]
+        highs = [run for run in self.runs if run[1]]
+        if lows and highs:
+            pair = [max(lows, key=lambda run: run[0]), min(highs, key=lambda run: run[0])]
+        else:
+            pair = self.runs[-2:]
+        swings = [run[4] for run in pair if run[4] is not None]
+        if len(pair) < 2 or not swings:
+            return None
+        at = min(swings)
+        (first, *_), (second, *_) = pair
+        first_v, second_v = (float(np.interp(at, run[2], run[3])) for run in pair)
+        if first == second or first_v == second_v:
+            return None
+        return second - second_v * (second - first) / (second_v - first_v)
+
+    def read(self, value, reads_high, path, strobe_ns):
+        """Note one decision from a wrdata file of the latch difference."""
+        try:
+            waves = read_wrdata(path, ["difference"])
+        except WaveformError as error:
+            raise spice.SpiceError(str(error)) from error
+        return self.add(value, reads_high, waves["time"] * 1e9, waves["difference"], strobe_ns)
 
 
 class Session:
@@ -162,6 +255,8 @@ class Core:
         (folder / "offset.sp").write_text(deck)
         self.vdd = vdd
         self.taps = []
+        self.latch_file = folder / "latch.txt"
+        self.guide = LatchGuide(vdd)
         self.session = Session(folder / "offset.sp", folder)
 
     def set(self, nocal=False, imbalance_ua=0.0):
@@ -183,7 +278,7 @@ class Core:
                 self.session.run("option method=trap")
 
     def decide(self, vin_mv):
-        """One store and one strobe; True when the core reads vin above the tap."""
+        """One store and one strobe; return (vin reads above the tap, guessed crossing in mV or None)."""
         vin = TAP_V + vin_mv * 1e-3
         at = self.stop - 0.1
         text = self.simulate(
@@ -193,21 +288,20 @@ class Core:
             f"meas tran outn_v find v(outn) at={at}n",
             f"meas tran tap_v find v(tap) at={STROBE_NS}n",
             "print outp_v outn_v tap_v",
+            "let latch_difference = v(outp) - v(outn)",
+            f"wrdata {self.latch_file} latch_difference",
             "destroy all")
         values = spice.parse_values(text, ["outp_v", "outn_v", "tap_v"])
-        high, low = values["outp_v"], values["outn_v"]
-        if min(high, low) > self.vdd / 2 or max(high, low) < self.vdd / 2:
-            raise SearchError(f"latch undecided at vin {vin:.6f} V "
-                              f"(outp {high:.3f} V, outn {low:.3f} V)")
         self.taps.append(values["tap_v"])
-        return high > low
+        where = f"vin {vin:.6f} V"
+        reads_high = latch_reads_high(values["outp_v"], values["outn_v"], self.vdd, where)
+        return reads_high, self.guide.read(vin_mv, reads_high, self.latch_file, STROBE_NS)
 
-    def crossing(self, log=print, window_mv=WINDOW_MV, widen_mv=WIDEN_MV,
-                 resolution_mv=RESOLUTION_MV):
+    def crossing(self, log=print, step_mv=STEP_MV, limit_mv=LIMIT_MV, resolution_mv=RESOLUTION_MV):
         """Input crossing relative to the mean tap of the search, in mV."""
         self.taps = []
-        found = bisect_threshold(self.decide, -window_mv, window_mv, resolution_mv,
-                                 widen=widen_mv, log=log)
+        self.guide = LatchGuide(self.vdd)
+        found = find_threshold(self.decide, 0.0, step_mv, resolution_mv, limit_mv, log=log)
         tap_mv = (sum(self.taps) / len(self.taps) - TAP_V) * 1e3
         return found - tap_mv, tap_mv
 
@@ -245,7 +339,7 @@ def residual(core):
     # find the crossing again with nocal high, coarsely
     print("nocal high", flush=True)
     core.set(nocal=True)
-    raw_mv, _ = core.crossing(window_mv=RAW_WINDOW_MV, widen_mv=RAW_WIDEN_MV,
+    raw_mv, _ = core.crossing(step_mv=RAW_STEP_MV, limit_mv=RAW_LIMIT_MV,
                               resolution_mv=RAW_RESOLUTION_MV)
     print(f"raw_steps = {len(core.taps)}")
     return {"vos_mv": vos_mv, "raw_vos_mv": raw_mv}

@@ -1,10 +1,12 @@
 import re
 
+import numpy as np
 import pytest
 
 from midlos import history
 from midlos.history import (LEAD_NS, PRECONDITIONS, RESOLUTION_MV, TAP_V, Core, history_deck,
                             history_shift, measure, move_time, reads_high, timing)
+from midlos.offset import LatchGuide
 from midlos.search import SearchError
 from midlos.spice import SpiceError
 
@@ -21,6 +23,7 @@ class FakeSession:
         self.jump = None
 
     def run(self, *commands):
+        latch_file = None
         for command in commands:
             match = re.match(r"alter vlevel dc = (\S+)", command)
             if match:
@@ -28,9 +31,14 @@ class FakeSession:
             match = re.match(r"alter @vjump\[pulse\] = \[ (\S+) 0 (\S+)n", command)
             if match:
                 self.jump = float(match.group(1))
+            match = re.match(r"wrdata (\S+) latch_difference", command)
+            if match:
+                latch_file = match.group(1)
         before = round(self.level + self.jump, 6)
         threshold = self.thresholds[before]
         high = (self.level - self.tap_v) * 1e3 > threshold
+        if latch_file:
+            self.write_latch(latch_file, high, threshold)
         values = {"outp_v": self.vdd if high else 0.0, "outn_v": 0.0 if high else self.vdd,
                   "tap_v": self.tap_v}
         if self.drop:
@@ -38,10 +46,24 @@ class FakeSession:
         return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 
 
-def fake_core(session, vdd=1.2, move=50.0):
+    def write_latch(self, path, high, threshold):
+        """A swing against the decision whose zero lies 0.01 mV below the crossing, then regeneration."""
+        _, strobe, stop = timing()
+        time_ns = np.arange(0.0, stop, 0.02)
+        after = np.clip(time_ns - strobe, 0.0, None)
+        distance = (self.level - self.tap_v) * 1e3 - threshold + 0.01
+        swing = -0.01 * distance * np.minimum(after, 1.4)
+        final = self.vdd if high else -self.vdd
+        settle = 1 - np.exp(-np.clip(after - 1.4, 0.0, None) / 0.1)
+        np.savetxt(path, np.column_stack([time_ns * 1e-9, swing + (final - swing) * settle]))
+
+
+def fake_core(session, folder, vdd=1.2, move=50.0):
     core = Core.__new__(Core)
     core.vdd = vdd
     core.taps = []
+    core.latch_file = folder / "latch.txt"
+    core.guide = LatchGuide(vdd)
     core.session = session
     core.move = move
     return core
@@ -51,12 +73,16 @@ def quiet(text):
     pass
 
 
-def test_known_shift_and_both_crossings():
+def test_known_shift_and_both_crossings(tmp_path):
+    print("crossings of 0.30 and -0.15 mV after the two preconditions, tap 0.2 mV high")
     session = FakeSession({0.65: 0.30, 1.0: -0.15}, tap_shift_mv=0.2)
-    figures = measure(fake_core(session), log=quiet)
-    assert figures["crossing_low_mv"] == pytest.approx(0.30, abs=RESOLUTION_MV)
-    assert figures["crossing_high_mv"] == pytest.approx(-0.15, abs=RESOLUTION_MV)
-    assert figures["history_shift_mv"] == pytest.approx(0.45, abs=2 * RESOLUTION_MV)
+    core = fake_core(session, tmp_path)
+    decisions = []
+    figures = measure(core, log=decisions.append)
+    assert figures["crossing_low_mv"] == pytest.approx(0.30, abs=RESOLUTION_MV / 2 + 1e-9)
+    assert figures["crossing_high_mv"] == pytest.approx(-0.15, abs=RESOLUTION_MV / 2 + 1e-9)
+    assert figures["history_shift_mv"] == pytest.approx(0.45, abs=RESOLUTION_MV)
+    assert sum(line.startswith("  input") for line in decisions) <= 12
 
 
 def test_shift_is_absolute_in_both_orders():
@@ -72,9 +98,9 @@ def test_missing_or_empty_crossing_fails():
         history_shift({"low": 0.1, "high": float("nan")})
 
 
-def test_jump_carries_the_precondition():
+def test_jump_carries_the_precondition(tmp_path):
     session = FakeSession({0.65: 0.0, 1.0: 0.0})
-    fake_core(session).decide(1.0, 1.5)
+    fake_core(session, tmp_path).decide(1.0, 1.5)
     assert session.level == pytest.approx(TAP_V + 1.5e-3)
     assert session.level + session.jump == pytest.approx(1.0)
 
@@ -88,10 +114,22 @@ def test_latch_sense_and_undecided_latch():
         reads_high({"outp_v": 0.1, "outn_v": 0.2}, 1.2)
 
 
-def test_missing_measure_fails():
+def test_missing_measure_fails(tmp_path):
     session = FakeSession({0.65: 0.0, 1.0: 0.0}, drop="tap_v")
     with pytest.raises(SpiceError, match="tap_v"):
-        fake_core(session).decide(0.65, 0.0)
+        fake_core(session, tmp_path).decide(0.65, 0.0)
+
+
+def test_undecided_latch_stops_the_search(tmp_path):
+    print("a latch with both outputs high")
+    session = FakeSession({0.65: 0.0, 1.0: 0.0}, vdd=1.2)
+    original = session.run
+
+    def undecided(*commands):
+        return original(*commands).replace("outn_v = 0.0", "outn_v = 1.2")
+    session.run = undecided
+    with pytest.raises(SearchError, match="undecided"):
+        fake_core(session, tmp_path).crossing(0.65, log=quiet)
 
 
 def test_move_follows_the_plates():

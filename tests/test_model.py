@@ -204,6 +204,14 @@ def test_wake_deck_keeps_the_worst_phase():
         bench_deck("wake", "/h.spice", "/n.spice", edits=(("foreach offset 1n", "x"),))
 
 
+def test_bench_deck_fills_in_the_root():
+    print("the delay deck's CPU time script under the project's root")
+    from midlos.model import ROOT
+    deck = bench_deck("delay", "/h.spice", "/n.spice")
+    assert "$ROOT" not in deck
+    assert f"{ROOT}/benches/cpu_time.awk" in deck
+
+
 # Model in Icarus
 
 def test_model_crossing_known_answer(bench):
