@@ -43,8 +43,8 @@ def sigma_interval(sigma, count, confidence=0.95):
             sigma * math.sqrt((count - 1) / stats.chi2.ppf(tail, count - 1)))
 
 
-def sigma_rows(path, row="offset_sigma"):
-    """Read (corner, sigma, count) of a sigma row from a sign-off values.csv."""
+def row_values(path, row):
+    """Read (where, value) of every line of one row in a sign-off values.csv."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"values file {path} is missing")
@@ -56,16 +56,24 @@ def sigma_rows(path, row="offset_sigma"):
         for record in reader:
             if record["row"] != row:
                 continue
-            match = SIGMA_WHERE.fullmatch(record["where"] or "")
-            if not match:
-                raise ValueError(f"{path}: cannot read the samples of {record['where']!r}")
             try:
-                sigma = float(record["value"])
+                value = float(record["value"])
             except (TypeError, ValueError) as error:
                 raise ValueError(f"{path}: {row} has no number in {record['value']!r}") from error
-            found.append((match.group(1), sigma, int(match.group(2))))
+            found.append(((record["where"] or "").strip(), value))
     if not found:
         raise ValueError(f"{path} holds no {row} row")
+    return found
+
+
+def sigma_rows(path, row="offset_sigma"):
+    """Read (corner, sigma, count) of a sigma row from a sign-off values.csv."""
+    found = []
+    for where, sigma in row_values(path, row):
+        match = SIGMA_WHERE.fullmatch(where)
+        if not match:
+            raise ValueError(f"{path}: cannot read the samples of {where!r}")
+        found.append((match.group(1), sigma, int(match.group(2))))
     return found
 
 

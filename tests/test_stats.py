@@ -1,7 +1,7 @@
 import pytest
 
-from midlos.stats import (main, sample_sigma, sigma_interval, sigma_rows, sigma_spread,
-                          sigma_upper_bound)
+from midlos.stats import (main, row_values, sample_sigma, sigma_interval, sigma_rows,
+                          sigma_spread, sigma_upper_bound)
 
 
 def test_sample_sigma_known_answer():
@@ -70,3 +70,15 @@ def test_sigma_rows_missing_or_garbled_fail(tmp_path):
     with pytest.raises(ValueError, match="no offset_sigma"):
         sigma_rows(other)
     assert main([str(tmp_path / "none.csv")]) == 1
+
+
+def test_row_values_known_answer(tmp_path):
+    print("read a plain row at each corner, apart from a row at one temperature")
+    values = write_values(tmp_path / "values.csv", [
+        'noise,tt temp=85,0.2644,mV rms,schematic',
+        'model_noise,tt,0.2394,mV rms,schematic',
+        'model_noise,ss_cold,0.2208,mV rms,schematic'])
+    assert row_values(values, "model_noise") == [("tt", 0.2394), ("ss_cold", 0.2208)]
+    assert row_values(values, "noise") == [("tt temp=85", 0.2644)]
+    with pytest.raises(ValueError, match="no model_noise_tt"):
+        row_values(values, "model_noise_tt")
