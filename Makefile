@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: test pytest signoff whole tables plots latch-mismatch crossings gds layout-rules layout-png \
   datasheet-tables delay-sweep hysteresis-ramp model-records model-parameters offset-200 seq-netlist seq-netlist-check \
-  step-record clock-record
+  step-record clock-record seq-cosim
 
 # Run the unit tests, then every sign-off configuration
 test: pytest gds layout-rules signoff
@@ -19,7 +19,7 @@ pytest: $(VENV)/ready
 # output in build/signoff/NAME.log, which is printed once it ends.
 SIDE_CONFIGS := $(filter-out signoff/midlos.toml,$(CONFIGS))
 
-signoff: $(VENV)/ready gds seq-netlist
+signoff: $(VENV)/ready gds seq-netlist seq-cosim
 	@mkdir -p build/signoff
 	@pids=""; for config in $(SIDE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -28,6 +28,7 @@ signoff: $(VENV)/ready gds seq-netlist
 	done; \
 	signoff run signoff/midlos.toml; status=$$?; \
 	if [ $$status -eq 0 ]; then python3 -m midlos.stats build/signoff/midlos/spec/values.csv || status=$$?; fi; \
+	python3 -m midlos.model_sigmas build/signoff/midlos/spec/values.csv || status=$$?; \
 	for entry in $$pids; do \
 	  pid=$${entry%%:*}; name=$${entry#*:}; \
 	  wait $$pid; side=$$?; \
@@ -49,13 +50,14 @@ layout-png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/midlos_core.gds \
 	  -rd png=doc/layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
 
-# Run the whole-circuit bench at typical
-whole: $(VENV)/ready gds seq-netlist
-	signoff sim signoff/midlos.toml whole --corner tt
+# Run the whole-circuit benches at typical, the 12 counted decisions and the staircase
+whole: $(VENV)/ready gds seq-netlist seq-cosim
+	@echo "running benches whole and staircase at tt, about 10 minutes on two cores"
+	signoff sim signoff/midlos.toml whole staircase --corner tt -j 2
 
 # Run each block's shortest bench and the whole bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_low_hot,ss_high_cold,tt_low_cold,tt_high_hot,ss_bcs_low_cold,ss_bcs_high_cold,ff_wcs_low_hot
-CROSSING_BENCHES := string_dc tap_settle phase startup out_release offset whole
+CROSSING_BENCHES := string_dc tap_settle phase startup out_release offset whole staircase
 crossings: $(VENV)/ready gds seq-netlist
 	signoff sim crossings/midlos_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $$(nproc) --out build/crossings
@@ -99,11 +101,11 @@ hysteresis-ramp: $(VENV)/ready gds seq-netlist
 # benches' own clock. STEP_REUSE=1 keeps the step record's runs that already hold their figures.
 STEP_BASE ?=
 RECORD_WORKERS ?= 2
-step-record: $(VENV)/ready gds seq-netlist
+step-record: $(VENV)/ready gds seq-netlist seq-cosim
 	python3 -m midlos.records step --out build/records/step --workers $(RECORD_WORKERS) \
 	  $(if $(STEP_BASE),--base $(STEP_BASE)) $(if $(STEP_REUSE),--reuse)
 
-clock-record: $(VENV)/ready gds seq-netlist
+clock-record: $(VENV)/ready gds seq-netlist seq-cosim
 	python3 -m midlos.records clock --out build/records/clock --workers $(RECORD_WORKERS) \
 	  $(if $(STEP_BASE),--base $(STEP_BASE))
 
@@ -143,6 +145,15 @@ seq-netlist: $(VENV)/ready
 # Run 1 us of that subcircuit in ngspice with test low, outside CI
 seq-netlist-check: seq-netlist
 	python3 -m midlos.netlist check
+
+# Build the sequencer's Icarus images for the co-simulated wake benches, one sequencer for
+# rewake_above and five for wake
+# The wrapper goes first, so that its timescale also covers midlos_seq.
+seq-cosim:
+	mkdir -p build/seq
+	iverilog -g2012 -s midlos_seq_cosim -o build/seq/midlos_seq_cosim.vvp rtl/midlos_seq_cosim.sv rtl/midlos_seq.sv
+	iverilog -g2012 -s midlos_seq_cosim_wake -o build/seq/midlos_seq_cosim_wake.vvp \
+	  rtl/midlos_seq_cosim.sv rtl/midlos_seq.sv
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

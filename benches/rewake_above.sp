@@ -1,5 +1,6 @@
 midlos re-wake above the tap after 200 ns of power-down
 .include ../ip/midlos_slicer.spice
+.include cosim/midlos_seq_cells.spice
 
 * Maximum time step, which the step record halves
 .param tmax = 0.2n
@@ -44,9 +45,22 @@ vin vin_src 0 0.732
 rin vin_src vin 5k
 
 * Test sequencer on vddd, passing code_pin to the slicer
+* Its RTL runs in Icarus behind kit cells, because its 2582 transistors cost six times the
+* slicer's own. Bench whole keeps the synthesised netlist.
 xseq vddd 0 clk en rdy test hyst0 hyst1 code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 sd
-+ code0 code1 code2 code3 code4 so midlos_seq
++ code0 code1 code2 code3 code4 so
++ seq_clk seq_en seq_rdy seq_test seq_hyst1 seq_hyst0
++ seq_code_pin4 seq_code_pin3 seq_code_pin2 seq_code_pin1 seq_code_pin0 seq_sd
++ seq_code4 seq_code3 seq_code2 seq_code1 seq_code0 seq_so midlos_seq_cells
 cso so 0 20f
+
+* Run the RTL
+* The output delay is the clock-to-output time of sg13g2_dfrbpq_1 into a sg13g2_buf_1 at tt
+* (160 ps rising, 154 ps falling).
+aseq [seq_clk seq_en seq_rdy seq_test seq_hyst1 seq_hyst0
++ seq_code_pin4 seq_code_pin3 seq_code_pin2 seq_code_pin1 seq_code_pin0 seq_sd]
++ [seq_code4 seq_code3 seq_code2 seq_code1 seq_code0 seq_so] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/midlos_seq_cosim.vvp"] delay=160p
 
 xslicer vdd 0 vin refh refl clk en nocal code0 code1 code2 code3 code4 sd rdy midlos_slicer
 
@@ -55,7 +69,6 @@ xload load_q load_qn clk sd vdd vdd 0 sg13g2_dfrbp_1
 cload sd 0 20f
 
 * Solve with KLU
-* With the sequencer's standard cells in the matrix, Sparse 1.3 ran ten times slower.
 .options klu
 
 .control
