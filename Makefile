@@ -51,7 +51,7 @@ layout-png: gds
 	  -rd png=doc/layout.png -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
 
 # Run the whole-circuit benches at typical, the 12 counted decisions and the staircase
-whole: $(VENV)/ready gds seq-netlist seq-cosim
+whole: $(VENV)/ready gds seq-netlist
 	@echo "running benches whole and staircase at tt, about 10 minutes on two cores"
 	signoff sim signoff/midlos.toml whole staircase --corner tt -j 2
 

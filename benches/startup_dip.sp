@@ -13,7 +13,8 @@ midlos bias restart after a supply dip with enable high
 .csparam t_dip = {dip_at + 900n}
 .csparam t_end = {dip_at + 2.5u}
 .csparam t_read = {dip_at + 2.49u}
-.option method=gear reltol=1e-4
+* Gear at the default reltol gave the figures of reltol=1e-4 at ss_cold in half the time
+.option method=gear
 
 * Maximum time step, which the step record halves
 .param tmax = 0.2n
