@@ -381,7 +381,7 @@ Findings on the hysteresis and drawing plan
        rises.
      - Bench ``seq`` (rows sequencer_bench_failures and
        sequencer_hysteresis_checks), and the last three steps of the staircase
-       in bench ``whole`` (row hysteresis_function), which leave test mode
+       in bench ``staircase`` (row hysteresis_function), which leave test mode
        inside the band with ``sd`` high and expect low.
    * - H2
      - Hysteresis in both the sequencer and the slicer's model lowered the
@@ -390,8 +390,8 @@ Findings on the hysteresis and drawing plan
      - The hysteresis lives in the sequencer alone, and the customer simulates
        the macro model ``midlos`` (model/midlos.sv), which holds the
        sequencer's RTL and the slicer's model.
-     - Row model_staircase, the staircase of bench ``whole`` run on the macro
-       model at each corner's parameters.
+     - Row model_staircase, the staircase of bench ``staircase`` run on the
+       macro model at each corner's parameters.
    * - H3
      - A second whole-slicer transient, doubled model crossings and analog
        configurations run one after another would take CI past 30 minutes.

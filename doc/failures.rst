@@ -369,3 +369,38 @@ Step record lost two half-step runs
    it does not print, so a rerun with ``--reuse`` found both runs unfinished
    and ran them again, which emptied their folders. The record now reads the
    post script's log and the names that the model prints, both under test.
+
+Model bench stopped by the CPU time line
+   Every deck ends by printing the ngspice process's CPU time through a
+   script under ``$ROOT``, which the sign-off tool replaces with the
+   project's folder. The model bench also runs three of these decks itself,
+   outside the sign-off tool, so ngspice met ``$ROOT`` unreplaced and the
+   bench failed with "ROOT: no such variable". The model bench now fills in
+   the project's folder when it writes those decks.
+
+Step windows that cost more than the step they replaced
+   A source with a corner every 0.2 ns for 6 ns after each clock edge,
+   under a 1 ns maximum step, was meant to keep the 0.2 ns step where edges
+   run. ngspice cuts the step to a tenth of the corner spacing after every
+   corner, so the first 400 ns of ``whole`` at tt took 2892 time points and
+   207.8 s against 2326 points and 176.3 s at a plain 0.2 ns step. The
+   benches keep the plain step.
+
+Icarus runs once in an ngspice process
+   With the sequencer's RTL in ``d_cosim``, the second transient of bench
+   ``wake`` (after ``reset``) found the co-simulation with no ports
+   ("mismatched XSPICE/co-simulator input counts: 12/0"), because the Icarus
+   run cannot be restarted, and the code stayed at 0. The bench now finds
+   the ready time in a first run with a pass-through in place of the RTL,
+   then runs the reference wake-up and the four enable phases in one
+   transient, each on its own copy of the circuit, with one co-simulation
+   that holds five sequencers.
+
+Sigma comparison that could not fail the old sigma
+   The committed sigmas were first compared with the two-sided 95% interval
+   of the run's 30-sample sigma, which at tt runs from 0.665 to 1.123 mV and
+   so still held 0.964 mV, the sigma of the release before. Because every
+   run draws the same seeded samples, the comparison now also requires the
+   committed sigma to lie within the search resolution of the run's
+   (0.051 mV for the residual offset, 0.509 mV for the raw one), and the old
+   sigma fails it.

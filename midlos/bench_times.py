@@ -54,18 +54,19 @@ def time_run(folder):
 def bench_key(run, folder):
     """(bench, corner) of a run folder; a planted fault's runs name the fault beside the bench."""
     parts = folder.relative_to(run).parts
-    if len(parts) < 3 or parts[-3] != "spec":
-        raise TimesError(f"{folder} is not a run folder of the form spec/BENCH/CORNER")
     bench = parts[-2]
-    if parts[0] == "faults" and len(parts) > 4:
+    if parts[0] == "faults":
         bench = f"{bench} (fault {parts[1]})"
     return bench, SAMPLE.sub("", parts[-1])
 
 
 def run_folders(run):
-    """Every folder under RUN that holds a run's command line."""
+    """Every bench run under RUN: a folder spec/BENCH/CORNER, also inside a planted fault's run.
+
+    The sign-off tool's own logs (extraction, LVS, a fault's patch) lie elsewhere and are no bench runs.
+    """
     found = {path.parent for name in LOGS for path in Path(run).rglob(f"{name}.cmd")}
-    return sorted(found)
+    return sorted(folder for folder in found if len(folder.parts) >= 3 and folder.parts[-3] == "spec")
 
 
 def bench_times(runs):

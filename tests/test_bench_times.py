@@ -36,7 +36,7 @@ def test_samples_add_up(tmp_path):
 def test_fault_runs_named_apart(tmp_path):
     print("a planted fault's rerun of string_dc counts apart from the clean run")
     make_run(tmp_path, "string_dc", "tt", 1000, 1005, cpu_s=4)
-    make_run(tmp_path, "string_dc", "tt", 1000, 1005, cpu_s=5, under=("faults", "string_bit_order"))
+    make_run(tmp_path, "string_dc", "tt", 1000, 1005, cpu_s=5, under=("faults", "string_bit_order", "run"))
     times = bench_times([tmp_path])
     assert figures(times, ("string_dc", "tt"))[1] == pytest.approx(4)
     assert figures(times, ("string_dc (fault string_bit_order)", "tt"))[1] == pytest.approx(5)
@@ -97,3 +97,15 @@ def test_log_older_than_start_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     print("no spec folder")
     assert main([str(tmp_path)]) == 1
+
+
+def test_tool_logs_are_no_runs(tmp_path):
+    print("the sign-off tool's own logs beside the bench runs are left out")
+    make_run(tmp_path, "delay", "ss_cold", 1000, 1100, cpu_s=90, under=("faults", "sd_driver_length", "run"))
+    for folder in (tmp_path / "faults" / "sd_driver_length", tmp_path / "cells" / "midlos_core"):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log.cmd").write_text("signoff\n")
+        (folder / "run.log").write_text("no cpu line\n")
+    make_run(tmp_path, "delay", "ss_cold", 1000, 1100, cpu_s=80)
+    times = bench_times([tmp_path])
+    assert set(times) == {("delay", "ss_cold"), ("delay (fault sd_driver_length)", "ss_cold")}

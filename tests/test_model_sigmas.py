@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -7,7 +8,7 @@ from midlos.model_sigmas import compare, compare_noise, compare_sigma, main, see
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "model_sigmas"
-# Sigma rows of the CI run at 3b083e1, noise rows of signoff sim noise on the same netlists
+# Sigma and noise rows of the CI run at 91308fc, from which model/parameters was written
 VALUES = CASES / "values.csv"
 
 
@@ -54,13 +55,13 @@ def test_committed_files_pass_against_the_run(capsys):
 
 
 def test_old_sigma_fails(tmp_path, capsys):
-    print("tt file with the release before's 0.964 mV against the run's 0.835 mV over 30 samples")
+    print("tt file with the release before's 0.964 mV against the run's 0.832 mV over 30 samples")
     folder = parameter_folder(tmp_path / "parameters", CASES / "tt_old_sigma.txt")
     assert compare(VALUES, folder) == (1, 9)
     printed = capsys.readouterr().out
     print(printed)
-    assert ("tt offset_sigma_mv: committed 0.964 mV, run 0.835 mV over 30 samples, "
-            "95% interval 0.665 to 1.123, seeded tolerance 0.051, "
+    assert ("tt offset_sigma_mv: committed 0.964 mV, run 0.832 mV over 30 samples, "
+            "95% interval 0.663 to 1.119, seeded tolerance 0.051, "
             "FAIL, more than the seeded tolerance from the run") in printed
 
 
@@ -70,19 +71,20 @@ def test_seeded_tolerance_known_answer():
     assert seeded_tolerance("raw_offset_sigma_mv", 30) == pytest.approx(0.5085, abs=1e-4)
 
 
-@pytest.mark.parametrize("line, value", [
-    ("offset_sigma_mv = 0.835473", "offset_sigma_mv = 1.700000"),
-    ("offset_sigma_mv = 0.835473", "offset_sigma_mv = 0.600000"),
-    ("raw_offset_sigma_mv = 2.229599", "raw_offset_sigma_mv = 4.500000"),
-    ("noise_mv = 0.239400", "noise_mv = 0.000000"),
-    ("noise_mv = 0.239400", "noise_mv = 0.264400"),
+@pytest.mark.parametrize("name, value", [
+    ("offset_sigma_mv", "1.700000"),
+    ("offset_sigma_mv", "0.600000"),
+    ("raw_offset_sigma_mv", "4.500000"),
+    ("noise_mv", "0.000000"),
+    ("noise_mv", "0.264400"),
 ])
-def test_stale_figure_fails(tmp_path, capsys, line, value):
-    print(f"tt file with {value} against the run")
+def test_stale_figure_fails(tmp_path, capsys, name, value):
+    print(f"tt file with {name} = {value} against the run")
     tt = tmp_path / "tt.txt"
     text = (ROOT / "model" / "parameters" / "tt.txt").read_text()
-    assert line in text
-    tt.write_text(text.replace(line, value))
+    text, count = re.subn(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
+    assert count == 1
+    tt.write_text(text)
     folder = parameter_folder(tmp_path / "parameters", tt)
     assert main([str(VALUES), "--parameters", str(folder)]) == 1
     captured = capsys.readouterr()
