@@ -16,8 +16,8 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-at commit 3b083e1 (2026-12-26). It ran ``signoff run`` on both configurations,
-and both gave SIGNOFF PASS.
+with an empty HOME at commit 91308fc (2026-12-26). It ran ``signoff run`` on
+both configurations, and both gave SIGNOFF PASS.
 
 Block diagram
 -------------
@@ -391,7 +391,7 @@ The rows measure the following.
        1.0 V, with ``vin`` moving 1.5 ns before the plates open, on the core
        with its phase generator and bias, mismatch off.
    * - ``hysteresis_function``, ``hysteresis_settle``
-     - The 13 steps of the hysteresis staircase in bench ``whole``, and the tap
+     - The 13 steps of the hysteresis staircase in bench ``staircase``, and the tap
        error at the next strobe after the code falls from 31 to 22 (see
        Hysteresis).
    * - ``raw_offset_sigma``, ``model_staircase``, ``model_stale_parameters``
@@ -505,8 +505,9 @@ Offset
 ------
 
 The offset sigma is the sample standard deviation of the residual offset,
-found by bisection to 0.05 mV on the core with its phase generator and tail
-bias. Its upper bound is the one-sided 95% bound of a chi-square interval
+found to 0.05 mV on the core with its phase generator and tail bias, by a
+search that ends between a low and a high decision (see the verification
+document, Crossing searches). Its upper bound is the one-sided 95% bound of a chi-square interval
 over 30 samples (``python3 -m midlos.stats``, printed at the end of the CI
 run).
 
@@ -518,26 +519,26 @@ run).
      - 95% upper bound
      - Nominal offset, mismatch off
    * - tt
-     - 0.835 mV
-     - 1.069 mV
-     - +0.017 mV
+     - 0.832 mV
+     - 1.065 mV
+     - +0.023 mV
    * - ss_cold
      - 0.772 mV
-     - 0.987 mV
-     - +0.014 mV
+     - 0.988 mV
+     - +0.019 mV
    * - ff_hot
-     - 0.970 mV
-     - 1.242 mV
-     - +0.137 mV
+     - 0.965 mV
+     - 1.235 mV
+     - +0.156 mV
 
-The sigmas and bounds come from the CI run. The nominal offsets come from
-bench ``offset`` with mismatch off in the step record (``make step-record``
-with ``STEP_BASE`` set to the CI run's folder, the runs at the benches' step),
-and the model bench of the CI run finds the same figures. The first drawn core
+The sigmas and bounds come from the CI run at 91308fc. The nominal offsets,
+mismatch off, come from the model bench of the same run. The first drawn core
 showed -0.68 mV at tt from unequal wiring on the preamplifier outputs and
-plates, which the layout now balances. The sigmas fell by 10 to 13% from the
-release before, with the history repair. Every bound is under the specification's 2.5 mV limit, and every
-sigma is under the stretch goal of 1.5 mV, which gates nothing.
+plates, which the layout now balances. With the crossing search in place of
+the bisection the sigmas moved by less than 1% (0.835, 0.772 and 0.970 mV in
+the CI run at 3b083e1). Every bound is under the specification's 2.5 mV
+limit, and every sigma is under the stretch goal of 1.5 mV, which gates
+nothing.
 
 .. figure:: offset.png
 
@@ -635,8 +636,9 @@ Curves
 
    Wake-up at ss_cold with ``rdy`` arriving 0.3 ns before a strobe, the
    worst enable phase, and ``vin`` 2 mV above tap 15. ``sd`` rises at the
-   third rising ``phi_l`` edge after ``rdy``, 125.0 ns after ``en`` (run 1 of
-   bench ``wake`` in the CI run, drawn by ``make plots``).
+   third rising ``phi_l`` edge after ``rdy``, 124.9 ns after ``en`` (the first
+   enable phase of bench ``wake`` in the CI run at 91308fc, with the
+   sequencer's RTL, drawn by ``make plots``).
 
 .. figure:: gmid.png
 
@@ -890,8 +892,13 @@ and must be 0, and a missing file or parameter fails the bench.
      - 5 ns
      - a tenth of a clock period
 
-The sigmas and the noise are not compared, because the model bench does not
-make them.
+The model bench does not make the sigmas and the noise. After each sign-off
+run, ``python3 -m midlos.model_sigmas`` compares each committed sigma with its
+row at the same corner and fails outside the row's 95% confidence interval,
+more than the search resolution from the run's sigma (0.051 mV for the
+residual, 0.509 mV for the raw offset, because every run draws the same
+seeded samples), or when the row is missing. It compares the noise with row
+``model_noise`` within 0.02 mV.
 
 .. list-table:: Model parameters
    :header-rows: 1
@@ -901,25 +908,25 @@ make them.
      - ss_cold
      - ff_hot
    * - Residual offset ``offset_mv``, mismatch off
-     - +0.017 mV
-     - +0.014 mV
-     - +0.137 mV
+     - +0.023 mV
+     - +0.019 mV
+     - +0.156 mV
    * - Residual offset sigma ``offset_sigma_mv``
      - (row ``offset_sigma``)
      -
      -
    * - Raw offset ``raw_offset_mv``, mismatch off
-     - +0.021 mV
-     - +0.020 mV
-     - +0.139 mV
+     - +0.027 mV
+     - +0.026 mV
+     - +0.138 mV
    * - Raw offset sigma ``raw_offset_sigma_mv``
      - (row ``raw_offset_sigma``)
      -
      -
    * - History share ``history_share``
-     - 0
-     - +0.00022
-     - -0.00004
+     - -0.00006
+     - +0.00020
+     - -0.00003
    * - Delay ``delay_ns``
      - 1.56 ns
      - 2.54 ns
@@ -928,6 +935,10 @@ make them.
      - 121.5 ns
      - 124.9 ns
      - 119.5 ns
+   * - Noise ``noise_mv``, rms
+     - 0.239 mV
+     - 0.221 mV
+     - 0.237 mV
    * - Ready ``rdy_ns``
      - 19.8 ns
      - 22.3 ns
@@ -937,15 +948,18 @@ make them.
      - 0.351 mV
      - 0.320 mV
 
-The noise is off (``noise_mv = 0``) in these files, because ngspice's
-devices are silent in a transient and the model must match them. For records
-you set it from the noise row.
+The files are written by ``make model-parameters`` from the CI run at
+91308fc. Each holds the input-referred noise of its corner, estimated from
+``.noise`` as for the noise row, by bench ``noise`` run at every corner at the
+corner's own temperature (row ``model_noise``). The model bench sets the
+noise to 0 for its own crossings, because ngspice's devices are silent in a
+transient.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same bench finds the crossing of the whole slicer on transistors at codes
-0, 15 and 31, by bisection to 0.05 mV, once after a decision at 0.65 V and
+0, 15 and 31, to 0.05 mV by the crossing search, once after a decision at 0.65 V and
 once after a decision at 1.0 V. Both searches of a code take turns in one
 continuous transient (one ngspice process for each code, stopped after every
 decision to set the next input), so every counted decision follows its own
@@ -953,8 +967,8 @@ precondition cycle. The model's crossings are found in Icarus by bisection to
 0.001 mV after the same preconditions. Row ``model_crossing`` takes the worst
 difference of the six and must be 1 mV or less at tt, and the project's row
 ``model_crossing_corners`` holds 0.2 mV at every corner. A model with ideal
-taps and no offset would miss by 0.29 mV at tt, 0.33 mV at ss_cold and
-0.37 mV at ff_hot in the CI run, whose crossings are below.
+taps and no offset would miss by 0.31 mV at tt, 0.35 mV at ss_cold and
+0.35 mV at ff_hot in the CI run at 91308fc, whose crossings are below.
 
 .. list-table:: Crossings against the ideal tap (mV), after a cycle at 0.65 V and after one at 1.0 V
    :header-rows: 1
@@ -967,43 +981,46 @@ taps and no offset would miss by 0.29 mV at tt, 0.33 mV at ss_cold and
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - +0.215, +0.215
-     - +0.215, +0.215
-     - +0.185, +0.263
-     - +0.137, +0.215
-     - +0.355, +0.342
-     - +0.371, +0.332
+     - +0.224, +0.202
+     - +0.205, +0.188
+     - +0.191, +0.261
+     - +0.133, +0.211
+     - +0.374, +0.362
+     - +0.352, +0.333
    * - 15
-     - -0.041, -0.041
-     - -0.020, -0.020
-     - -0.080, -0.002
-     - -0.098, -0.020
-     - +0.088, +0.075
-     - +0.098, +0.098
+     - -0.030, -0.053
+     - -0.025, -0.025
+     - -0.073, -0.003
+     - -0.075, -0.025
+     - +0.107, +0.096
+     - +0.074, +0.078
    * - 31
-     - -0.310, -0.310
-     - -0.293, -0.293
-     - -0.362, -0.284
-     - -0.332, -0.254
-     - -0.179, -0.192
-     - -0.176, -0.176
+     - -0.297, -0.320
+     - -0.259, -0.309
+     - -0.354, -0.284
+     - -0.348, -0.265
+     - -0.160, -0.172
+     - -0.152, -0.169
    * - Worst difference
-     - 0.021
+     - 0.038
      -
-     - 0.048
+     - 0.058
      -
-     - 0.023
+     - 0.032
      -
 
-The store's memory of the last input is below the search's resolution at tt
-(the same crossing after both preconditions), 0.078 mV at ss_cold (a history
-share of +0.00022) and 0.039 mV at code 0 at ff_hot (a share of -0.00004). The model keeps the share, so that the
-bench fits it again at every run and the committed files follow any change.
+The store's memory of the last input moves the crossing by up to 0.083 mV
+between the two preconditions at ss_cold (a history share of +0.00020). At tt
+and ff_hot the shifts lie within the search's resolution (shares of -0.00006
+and -0.00003). The model keeps the share, so that the bench fits it again at
+every run and the committed files follow any change. The crossings of the
+model column come from the parameter files of the CI run at 3b083e1, which
+the run's model bench compared and found within their tolerances.
 
 Hysteresis staircase
 ~~~~~~~~~~~~~~~~~~~~
 
-The bench also runs the hysteresis staircase of the whole-circuit bench on
+The bench also runs the hysteresis staircase of bench ``staircase`` on
 the macro model with its corner's nominal parameters, one decision at each
 input, and row ``model_staircase`` needs all 13 verdicts right:
 
@@ -1031,17 +1048,18 @@ Raw offset
 ~~~~~~~~~~
 
 Each sample of the offset bench also finds the crossing with ``nocal`` high,
-by bisection in a ±30 mV window (three sigma at the 10 mV limit, widened to
-±60 mV for a sample beyond it) to 0.5 mV, in the same ngspice process. Row
+to 0.5 mV by the crossing search, starting with a step of 2.5 mV and
+reaching at most 60 mV, in the same ngspice process. Row
 ``raw_offset_sigma`` takes its sigma over 30 samples at every corner and must
 be 10 mV or less, so that test mode resolves three sigma of raw offset inside
-the 62 mV code range. The CI run gives 2.230 mV at tt, 2.149 mV at ss_cold
-and 2.311 mV at ff_hot.
+the 62 mV code range. The CI run at 91308fc gives 2.200 mV at tt, 2.200 mV
+at ss_cold and 2.321 mV at ff_hot.
 
 Thirty samples bound a sigma only to within about 20%. ``make offset-200``
 runs the offset bench with 200 samples at tt on the extracted core, outside
 CI, and prints both sigmas with their 95% confidence intervals. Its run on
-this release's netlists (commit eb1643f, the benches of the CI run) gave:
+this release's netlists (commit eb1643f, with the bisection that the crossing
+search has since replaced) gave:
 
 .. list-table:: Offset sigmas at tt
    :header-rows: 1
@@ -1051,11 +1069,11 @@ this release's netlists (commit eb1643f, the benches of the CI run) gave:
      - 200 samples (``make offset-200``)
      - 95% interval of the 200-sample sigma
    * - ``offset_sigma``
-     - 0.835 mV
+     - 0.835 mV (CI run at 3b083e1)
      - 0.910 mV
      - 0.829 to 1.009 mV
    * - ``raw_offset_sigma``
-     - 2.230 mV
+     - 2.230 mV (CI run at 3b083e1)
      - 2.500 mV
      - 2.276 to 2.772 mV
 
@@ -1075,7 +1093,8 @@ off. With a seeded Gaussian noise equal to the noise row (0.264 mV rms at tt,
 build/records/model_thresholds.csv and model_noise.csv.
 
 The last run of ``make model-records`` took the tt parameters and the noise
-row of the CI run and completed with no failure. The model's thresholds step
+row of the CI run at 3b083e1 and completed with no failure. It was not run
+again in this release. The model's thresholds step
 by 1.983 to 1.984 mV from code to code, and their worst error against the
 ideal taps is -0.310 mV at code 31, the string's tap error of -0.327 mV with
 the residual offset of +0.017 mV. Over 21 inputs about tap 15 the probability
@@ -1221,21 +1240,25 @@ The worst setup path runs from ``test`` to ``code`` through the multiplexer,
 set by the port budgets (inputs valid 5 ns after the edge, ``code`` valid
 10 ns after it). The worst hold path runs from ``code_pin`` to ``code``.
 
-In benches ``whole``, ``wake`` and ``rewake_above`` the sequencer's
-synthesised netlist (271 cells, 2582 transistors, written by
-``make seq-netlist`` in every CI run and never committed) sits between the
-code pins and the slicer on its own ``vddd`` supply. ``test`` is low except
-for one decision of the staircase in ``whole``.
+In benches ``whole`` and ``staircase`` the sequencer's synthesised netlist
+(271 cells, 2582 transistors, written by ``make seq-netlist`` in every CI run
+and never committed) sits between the code pins and the slicer on its own
+``vddd`` supply. ``test`` is low except for one decision of the staircase.
+Benches ``wake`` and ``rewake_above`` run the sequencer's RTL in ngspice's
+co-simulation with Icarus, with a kit buffer on transistors at every bridge
+(see the verification document).
 
 Clock and time step
 -------------------
 
 The macro accepts a 20 MHz clock with a duty between 40% and 60% at mid-rail
 and 0.5 ns edges, and a 50% clock with edges up to 2 ns. Within these the 12
-decisions and the 13 staircase steps of bench ``whole`` are all correct at
-tt, ss_cold and ff_hot (``make clock-record`` with ``STEP_BASE`` set to the CI
-run of eb1643f, whose benches and figures are those of the CI run, for the
-50% clock with 0.5 ns edges). Duty and edge time were not varied together.
+decisions and the 13 staircase steps of bench ``whole`` (then one transient)
+are all correct at tt, ss_cold and ff_hot (``make clock-record`` with
+``STEP_BASE`` set to the CI run of eb1643f, for the 50% clock with 0.5 ns
+edges). Duty and edge time were not varied together. The record was not run
+again after ``whole`` and ``staircase`` were split, which changed their
+stimulus timing but no circuit.
 
 .. list-table:: Clock record, correct decisions of 12 and staircase steps of 13
    :header-rows: 1
@@ -1344,11 +1367,11 @@ The noise figure is an estimate from .noise of each phase, because ngspice
 has no periodic noise analysis, and it leaves out the low-frequency
 cancellation of the offset store.
 
-Only benches ``whole``, ``wake`` and ``rewake_above`` hold the sequencer's
-transistor netlist. The other whole-slicer benches (``wake_below``,
-``rewake``, ``delay``, ``supply``, ``powerdown``, ``startup`` and
-``startup_dip``) drive the slicer's code directly, because the sequencer's
-2582 transistors make a run about six times longer (the first 400 ns of
-``whole`` at tt took 210 s of CPU with them and 35 s without, in ngspice
-alone) and, with ``test`` low, the sequencer only passes ``code_pin``
-through. Its ``vddd`` current is not part of the supply or power-down rows.
+Only benches ``whole`` and ``staircase`` hold the sequencer's transistor
+netlist, and ``wake`` and ``rewake_above`` its RTL. The other whole-slicer
+benches (``wake_below``, ``rewake``, ``delay``, ``supply``, ``powerdown``,
+``startup`` and ``startup_dip``) drive the slicer's code directly, because
+the sequencer's 2582 transistors make a run about six times longer (the
+first 400 ns of ``whole`` at tt took 210 s of CPU with them and 35 s
+without, in ngspice alone) and, with ``test`` low, the sequencer only passes
+``code_pin`` through. Its ``vddd`` current is not part of the supply or power-down rows.

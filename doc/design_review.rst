@@ -414,3 +414,73 @@ Findings on the hysteresis and drawing plan
        compares the committed parameter file of its corner with the
        parameters it has just made.
      - Rows raw_offset_sigma and model_stale_parameters at every corner.
+
+Findings on the hysteresis landing and the CPU plan
+---------------------------------------------------
+
+The landing with the hysteresis option and the macro model was reviewed by a
+clean-clone CI run, by reading the sequencer, the model and the benches, and
+by runs of two slicers on shared references. The plan's change for the CPU
+budget was then read by a fresh reviewer. The findings below are mended in
+this release. F21, F22, F24, F26, P1 to P3 and P5 are mended with the
+circuit work of the next release and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F20
+     - Nothing compared the model's committed sigmas with a run, so a
+       parameter file that still held 0.964 mV (the sigma of the release
+       before) or a latch change that doubled the sigma would pass every row.
+     - serious
+     - After ``signoff run``, ``python3 -m midlos.model_sigmas`` compares
+       each committed sigma with its row at the same corner. It fails outside
+       the row's 95% confidence interval, more than the search resolution
+       away from the run's sigma (the run draws the same seeded samples, so
+       only a changed circuit can move it further), or when the row is
+       missing. The 95% interval alone still holds 0.964 mV at tt (0.663 to
+       1.119 mV), so the resolution test is the one that catches it.
+     - CI, after the sign-off run: all 9 comparisons pass in the run at
+       91308fc. tests/test_model_sigmas.py: the copy of tt.txt with 0.964 mV
+       in tests/cases fails, and so do 1.7 mV, a missing row and too few
+       samples.
+   * - F23
+     - Every parameter file held ``noise_mv = 0``, so a customer's simulation
+       showed no chatter near the threshold.
+     - minor
+     - Row ``model_noise`` runs the noise bench at every corner at its own
+       temperature, and the parameter files take their noise from it.
+     - Row model_noise in CI (0.239, 0.221 and 0.237 mV rms at tt, ss_cold
+       and ff_hot in the run at 91308fc), and the comparison of F20 within
+       0.02 mV.
+   * - F25
+     - CI took 3825 s, and its runs about 450 minutes of wall time, one
+       thread each. The single runs of ``whole`` and ``startup_dip`` set the
+       wall time, and the extractions still to come would pass the two-hour
+       limit on 2 cores.
+     - serious
+     - The CPU time of every run is printed and added up. The wake benches
+       run the sequencer's RTL in co-simulation behind kit cells, the
+       crossings take a search that ends between two decisions, the offset
+       deck runs KLU, ``whole`` and its staircase run apart, the two dip
+       runs run apart, and the dip bench runs Gear at its default tolerance.
+       Every row, corner, sample count and fault stays.
+     - The CPU table that ``.ci/run`` prints: 183.0 CPU-minutes in 154 runs
+       and 25.7 minutes of wall time in the run at 91308fc, longest run
+       10.8 CPU-minutes (doc/verification.rst).
+   * - P4
+     - 240 CPU-minutes would fill the two-hour limit on 2 cores before any
+       build, and co-simulation and shorter searches were expected to reach
+       only about 336 from 450.
+     - budget
+     - A limit of 200 CPU-minutes with a split by bench, and the step lever
+       measured on ``whole`` first. It did not serve (a corner every 0.2 ns
+       near each edge cost more than the plain step), and the measured CPU
+       of the runs was far below their wall time, so the total came to 183.
+     - The CPU table with its total and longest run, printed by every CI run.

@@ -18,22 +18,22 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main, 2026-12-26, commit 3b083e1), which ran `signoff run` on both configurations, and both gave SIGNOFF PASS. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole`, `wake` and `rewake_above` also hold the synthesised sequencer in the kit's standard cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main with an empty HOME, 2026-12-26, commit 91308fc), which ran `signoff run` on both configurations, and both gave SIGNOFF PASS. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `staircase` also hold the synthesised sequencer in the kit's standard cells, and benches `wake` and `rewake_above` run its RTL in co-simulation behind kit cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core, sequencer netlist | CI, bench `whole` |
 | main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
-| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 0.970 mV (1.242 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
-| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 0.970 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 0.965 mV (1.235 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 0.965 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
 | noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.264 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
 | delay, 10 mV overdrive, worse edge | at most 8 ns | 2.54 ns | ss_cold | extracted core | CI, bench `delay` |
-| wake, enable to first correct decision, worst phase | at most 250 ns | 125.0 ns | ss_cold | extracted core, sequencer netlist | CI, bench `wake` |
+| wake, enable to first correct decision, worst phase | at most 250 ns | 124.9 ns | ss_cold | extracted core, sequencer RTL | CI, bench `wake` |
 | supply_current at 20 MHz, vdd and refh | at most 90 uA | 51.6 uA | tt | extracted core | CI, bench `supply` |
 | powerdown_current, every source, settled | at most 1 uA | 0.421 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | bias_startup, tail current after both ramps | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup` |
 | core_function, drawn core alone, 8 decisions | at least 8 | 8 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `core` |
-| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.021 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
+| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.038 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
 | sequencer_bench_failures, self-checking Icarus bench around the model | at most 0 | 0 | once | logic | CI, bench `seq` |
 | sequencer_bench_checks, 50% codes compared | at least 32 | 106 | once | logic | CI, bench `seq` |
 | sequencer_reset_unknowns, outputs unknown after reset | at most 0 | 0 | once | logic | CI, bench `seq` |
@@ -47,11 +47,11 @@ The project adds rows of its own for the review findings and the hysteresis opti
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| hysteresis_function, 13-step staircase after the 12 decisions | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
+| hysteresis_function, 13-step staircase after wake-up | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `staircase` |
 | hysteresis_settle, tap error at the next strobe after code 31 to 22 with a gate dump | at most 0.1 mV | 0.0126 mV | ss_cold | schematic | CI, bench `hyst_settle` |
 | sequencer_hysteresis_checks | at least 300 | 300 | once | logic | CI, bench `seq` |
-| raw_offset_sigma, offset sigma with nocal high | at most 10 mV | 2.311 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
-| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.037 mV | tt | extracted core | CI, bench `history` |
+| raw_offset_sigma, offset sigma with nocal high | at most 10 mV | 2.321 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.026 mV | ff_hot | extracted core | CI, bench `history` |
 | powerdown_settled, power-down current counted once, settled | at most 0.5 uA | 0.421 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | tap_error, all 32 taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | schematic | CI, bench `string_dc` |
 | tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.0321 mV | ss_cold | schematic | CI, bench `tap_settle` |
@@ -61,35 +61,36 @@ The project adds rows of its own for the review findings and the hysteresis opti
 | release_false_high and release_follows | 0 ns, a pass | 0 ns, pass | every corner | schematic | CI, bench `out_release` |
 | wake_false_high, wake_below_false_high, rewake_false_high, rewake_above_false_high | at most 0 ns | 0 ns | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake`, `rewake_above` |
 | release_strobes rows, strobes from rdy to the release | at least 2 | 2 | every corner | extracted core | CI, benches `wake`, `wake_below`, `rewake`, `rewake_above` |
-| rewake_above_wake, enable to the first correct decision after 200 ns of power-down | at most 250 ns | 97.8 ns | ss_cold | extracted core, sequencer netlist | CI, bench `rewake_above` |
+| rewake_above_wake, enable to the first correct decision after 200 ns of power-down | at most 250 ns | 97.7 ns | ss_cold | extracted core, sequencer RTL | CI, bench `rewake_above` |
 | startup_false_high, sd high after either supply ramp | at most 0 ns | 0 ns | every corner | extracted core | CI, bench `startup` |
 | dip_tail_restart, tail current after a dip to 0.4 V with en high | at least 10 uA | 13.1 uA | ss_cold | extracted core | CI, bench `startup_dip` |
 | dip_false_high, dip_rdy_early, dip_rdy_follows | 0 ns, 0 ns, a pass | 0 ns, 0 ns, pass | every corner | extracted core | CI, bench `startup_dip` |
-| dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.0 ns | ss_cold | extracted core | CI, bench `startup_dip` |
-| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0199 | ff_hot | extracted core | CI, bench `nocal` |
-| model_crossing_corners, model crossing at every corner with that corner's parameters | at most 0.2 mV | 0.048 mV | ss_cold | model against the whole slicer (extracted core) | CI, bench `model` |
+| dip_rdy_stopped, rdy high on a stopped loop after the dip | at most 25 ns | 12.1 ns | ss_cold | extracted core | CI, bench `startup_dip` |
+| nocal_stored_share, planted imbalance stored with nocal high | at most 0.05 | 0.0193 | tt | extracted core | CI, bench `nocal` |
+| model_crossing_corners, model crossing at every corner with that corner's parameters | at most 0.2 mV | 0.058 mV | ss_cold | model against the whole slicer (extracted core) | CI, bench `model` |
 | model_staircase, staircase on the macro model | at least 13 | 13 at every corner | tt, ss_cold, ff_hot | model and sequencer RTL | CI, bench `model` |
 | model_stale_parameters, committed parameters outside their tolerance | at most 0 | 0 at every corner | tt, ss_cold, ff_hot | model bench | CI, bench `model` |
+| model_noise, input-referred noise at the model's corners, each at its own temperature | at most 0.5 mV rms | 0.239 mV rms | tt, 27 C | extracted core | CI, bench `noise` |
 
 Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench with 15 failures) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 77.5 minutes of wall time on 8 cores (02:54:46 to 04:12:18 UTC), while the step and clock records ran beside it at the lowest scheduling priority. The aim of 30 minutes is not met and stays listed in signoff/pending (see [doc/verification.rst](doc/verification.rst)).
+The CI run took 25.7 minutes of wall time on 8 cores (12:05:03 to 12:30:46 UTC), and its 154 bench runs 183.0 CPU-minutes, within the budget of 200 (the table by bench is in [doc/verification.rst](doc/verification.rst)). The longest run was `whole` at tt, 10.8 CPU-minutes and 12.1 minutes of wall time.
 
 ### This release
 
-This release adds the hysteresis option, the macro model with offset spread and the store's memory, the threshold history, tree-well, undriven-node and power-down repairs, and a maximum step in every transient bench. Against the CI run of the release before (commit 6b42372), these figures moved:
+This release brings the sign-off from about 450 minutes of runs (wall time, one thread each) and 64 minutes of CI to 183 CPU-minutes and 26 minutes, with every row, corner, sample count and fault of the release before. The wake benches run the sequencer's RTL in co-simulation behind kit cells, the crossings of the offset, history and model benches take a search that ends between two decisions, the offset deck runs KLU, the staircase runs apart from the 12 counted decisions, and the dip bench runs its two runs apart at Gear's default tolerance. The model's parameter files now hold the noise of each corner (row model_noise), and CI compares their sigmas and noise with the run. Against the CI run of the release before (commit 3b083e1), these figures moved:
 
 | Figure | Before | Now | Why |
 |---|---|---|---|
-| offset_sigma at tt, ss_cold, ff_hot | 0.964, 0.891, 1.081 mV | 0.835, 0.772, 0.970 mV | came with the history repair (re-routed core, dummies on `gate_n`, longer plate hold), not separated further |
-| powerdown_current at ff_hot | 0.884 uA, still falling | 0.421 uA, settled | tap line pulled to vss in power-down, bias leaks cut, each source counted once |
-| tap_settling at ss_cold | 0.0569 mV | 0.0321 mV | tree wells on `refh` |
-| phase_plate_hold at ff_hot | 1.19 ns | 2.74 ns | longer falling edge of the phase delay |
-| model_crossing at tt | 0.249 mV | 0.021 mV | the model carries the tap errors and the offsets of its corner |
-| delay at ss_cold | 2.45 ns | 2.54 ns | came with the re-routed core (529.4 fF of wiring against 490.7 fF) and the new step limits, not separated further |
-| noise | 0.267 mV rms | 0.264 mV rms | came with the re-routed core, not separated further |
-| flow slack, setup at slow | 4.07 ns | 0.557 ns | the hysteresis logic on the path from `sd` to `code` |
-| sequencer netlist | 164 cells, 1942 transistors | 271 cells, 2582 transistors | hysteresis logic |
+| offset_sigma at tt, ss_cold, ff_hot | 0.835, 0.772, 0.970 mV | 0.832, 0.772, 0.965 mV | crossing search and KLU, each crossing within one resolution step of the bisection's |
+| raw_offset_sigma at tt, ss_cold, ff_hot | 2.230, 2.149, 2.311 mV | 2.200, 2.200, 2.321 mV | crossing search, within the 0.5 mV resolution |
+| wake at tt, ss_cold, ff_hot | 121.63, 124.96, 119.41 ns | 121.54, 124.91, 119.47 ns | sequencer's RTL at the bridges: `sd` resolved to 20 ps, lighter load on `clk` |
+| rewake_above_wake at tt, ss_cold, ff_hot | 96.82, 97.80, 96.20 ns | 96.74, 97.74, 96.33 ns | as for wake |
+| model_crossing at tt, model_crossing_corners at ss_cold | 0.021, 0.048 mV | 0.038, 0.058 mV | the search places each crossing anywhere within its resolution, the bisection on one grid for both preconditions |
+| history_shift at tt, ss_cold, ff_hot | 0.037, 0.024, 0.027 mV | 0.024, 0.026, 0.026 mV | as for the model's crossings |
+| nocal_stored_share, worst corner | 0.0199 (ff_hot) | 0.0193 (tt) | crossing search |
+| dip_rdy_stopped at tt, ss_cold | 5.67, 12.05 ns | 5.68, 12.10 ns | 300 ns less before the dip, Gear at its default tolerance |
+| model noise_mv at tt, ss_cold, ff_hot | 0 | 0.239, 0.221, 0.237 mV rms | row model_noise, each corner at its own temperature |
 
 Records outside CI, on this release's benches:
 
@@ -101,27 +102,30 @@ Records outside CI, on this release's benches:
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list now holds only records outside CI and the CI time, which no row of the sign-off judges.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list now holds only records outside CI, which no row of the sign-off judges.
 
 On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
-| Command | What it does |
-|---|---|
-| `make whole` | runs the whole-circuit bench at typical and prints its 12 counted decisions and the 13 steps of the hysteresis staircase |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make whole` | runs the whole-circuit benches at typical, `whole` and `staircase` side by side, and prints the 12 counted decisions and the 13 steps of the hysteresis staircase | 11.2 minutes on a fresh clone with an empty HOME (673 s, of which about a minute builds the core's GDS and the sequencer's netlist) |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` | 25.7 minutes in the CI run at 91308fc |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`. Both commands also build the sequencer's transistor netlist (`make seq-netlist`, through the stock OpenROAD flow's synthesis under `FLOW_HOME`, default /opt/orfs/flow, and Yosys), and the tests need Icarus Verilog. Other targets:
+The sign-off tool prints nothing while its benches run. `make whole` says how long they take before it starts them, and `make test` shows `signoff run` working for about 23 minutes after the unit tests.
+
+CI runs `.ci/run`, which installs what is missing, calls `make test` and prints the CPU time of every bench run with their total. Both commands also build the sequencer's transistor netlist (`make seq-netlist`, through the stock OpenROAD flow's synthesis under `FLOW_HOME`, default /opt/orfs/flow, and Yosys), and the tests need Icarus Verilog. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make gds`, `make layout-rules`, `make layout-png` | draws the core's GDS into build/gds, runs the substrate tie and wide-metal check on it, and draws the layout picture in doc/ |
 | `make seq-netlist` | writes build/seq/midlos_seq.spice, the synthesised sequencer in the kit's standard cells |
-| `make crossings` | each block's shortest bench and the whole bench at the seven crossings of the ranges, outside CI |
+| `make seq-cosim` | builds the sequencer's Icarus images in build/seq for the co-simulated wake benches |
+| `make crossings` | each block's shortest bench and the whole-circuit benches at the seven crossings of the ranges, outside CI |
 | `make model-records` | the model's threshold at all 32 codes and its probability of a one with seeded input noise, outside CI (`MODEL_RUN`, `NOISE_VALUES`) |
 | `make delay-sweep` | delay against overdrive at tt, ss_cold and ff_hot, outside CI |
 | `make model-parameters` | writes model/parameters/CORNER.txt for tt, ss_cold and ff_hot from a sign-off run (`RUN`, default build/signoff/midlos) |
 | `make offset-200` | the offset bench with 200 samples at tt on the extracted core, and both sigmas with their 95% confidence intervals, outside CI |
-| `make step-record`, `make clock-record` | each timing bench at its step and at half of it, and the whole bench with a 40/60 and a 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI (`STEP_BASE` names a sign-off run that stands for the runs at the step and with the benches' clock) |
+| `make step-record`, `make clock-record` | each timing bench at its step and at half of it, and the whole-circuit benches with a 40/60 and a 60/40 clock and with 2 ns edges, at tt, ss_cold and ff_hot, outside CI (`STEP_BASE` names a sign-off run that stands for the runs at the step and with the benches' clock) |
 | `make hysteresis-ramp` | a slow ramp of `vin` up and down across code 15 with `hyst` 10 at tt, and doc/hysteresis.png, outside CI |
 | `make datasheet-tables`, `make plots` | the datasheet's rows table and curves from a sign-off run (`RUN`, `RUN_NAME`) |
 | `make tables`, `make latch-mismatch` | the gm/ID, switch and delay tables, and the latch-alone mismatch run |
@@ -180,12 +184,12 @@ Each instance draws its own residual offset, and the raw offset that applies whi
 
 | Path | Contents |
 |---|---|
-| rtl/ | the test sequencer `midlos_seq` in synthesisable SystemVerilog |
+| rtl/ | the test sequencer `midlos_seq` in synthesisable SystemVerilog, and its wrappers with one input and one output vector for the co-simulation |
 | model/ | the real-number model of the slicer `midlos_model`, the macro model `midlos` that adds the sequencer, their Icarus testbenches, and the generated parameter file of each corner under model/parameters |
 | flow/ | the sequencer's settings for the kit's stock OpenROAD flow (config.mk, SDC, track and routing scripts, the timing script) |
 | ip/ | one block a file: `midlos_preamp`, `midlos_latch`, `midlos_core`, `midlos_string` (typed out by `midlos_string.py`), `midlos_phase`, `midlos_bias`, `midlos_out` and the top level `midlos_slicer` |
-| benches/ | plain ngspice decks, and the sequencer's Icarus testbenches (`seq_tb.sv`, `seq_reset_tb.sv`); `offset` and `nocal` are the Python command bench `midlos.offset`, and `history`, `model`, `seq` and `flow` are `midlos.history`, `midlos.model`, `midlos.seq` and `midlos.flow` |
-| midlos/ | Python: gm/ID tables (`gmid`), offset bisection (`offset`, `search`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`), the model bench and its records (`model`, `model_records`), the sequencer's benches, flow and netlist (`seq`, `flow`, `netlist`), datasheet tables and plots (`datasheet`, `plots`), the threshold history bench (`history`), the model's parameter files (`model_parameters`), the step and clock records (`records`) and the time of each bench in a run (`bench_times`) |
+| benches/ | plain ngspice decks, the kit cells at the co-simulation's bridges (benches/cosim), the script that prints each run's CPU time, and the sequencer's Icarus testbenches (`seq_tb.sv`, `seq_reset_tb.sv`); `offset` and `nocal` are the Python command bench `midlos.offset`, and `history`, `model`, `seq` and `flow` are `midlos.history`, `midlos.model`, `midlos.seq` and `midlos.flow` |
+| midlos/ | Python: gm/ID tables (`gmid`), offset search (`offset`, `search`), the whole slicer's crossing (`crossing`), wake and noise evaluation, waveform reading, confidence of a sigma (`stats`), the substrate tie and wide-metal check (`layout_rules`), the model bench and its records (`model`, `model_records`), the sequencer's benches, flow and netlist (`seq`, `flow`, `netlist`), datasheet tables and plots (`datasheet`, `plots`), the threshold history bench (`history`), the model's parameter files and their comparison with a run (`model_parameters`, `model_sigmas`), the step and clock records (`records`) and the CPU and wall time of each bench in a run (`bench_times`) |
 | midlos/tables/ | generated gm/ID, switch and delay tables |
 | layout/ | the gdstk script that draws `midlos_core` from the kit's PCells, and the picture script |
 | signoff/ | the sign-off configurations of the slicer and of the drawn core, the copied locked limits and the pending list |
