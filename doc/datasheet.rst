@@ -1286,10 +1286,10 @@ stimulus timing but no circuit.
 
 ``make step-record`` runs each timing bench at half of its maximum step at
 tt, ss_cold and ff_hot and compares every timing figure with the one at the
-step, here the CI run of eb1643f where it holds the bench at all three
-corners. A time counts as unchanged within 2% or 20 ps, a crossing within
-0.05 mV and a count exactly. Every figure compared below was unchanged, so
-each bench's step stands.
+step, here the CI run at 91308fc where it holds the bench at all three
+corners (``make step-record STEP_BASE=`` that run's folder). A time counts as
+unchanged within 2% or 20 ps, a crossing within 0.05 mV and a count exactly.
+All 63 figures compared were unchanged, so each bench's step stands.
 
 .. list-table:: Step record, the figure at the bench's step and at half of it
    :header-rows: 1
@@ -1300,20 +1300,25 @@ each bench's step stands.
      - ss_cold
      - ff_hot
    * - ``whole``, 0.2 ns
-     - correct, hyst_correct
-     - 12, 13 and 12, 13
-     - 12, 13 and 12, 13
-     - 12, 13 and 12, 13
+     - correct
+     - 12 and 12
+     - 12 and 12
+     - 12 and 12
+   * - ``staircase``, 0.2 ns
+     - hyst_correct
+     - 13 and 13
+     - 13 and 13
+     - 13 and 13
    * - ``delay``, 0.05 ns
      - rising and falling ``sd`` (ns)
      - 1.563, 1.548 and 1.554, 1.535
      - 2.537, 2.494 and 2.529, 2.485
      - 1.119, 1.125 and 1.110, 1.106
-   * - ``wake``, 0.2 ns
-     - wake-up (ns)
-     - 121.63 and 121.56
-     - 124.96 and 124.94
-     - 119.41 and 119.52
+   * - ``wake``, 0.2 ns, sequencer's RTL
+     - wake-up (ns), early high (ns), strobes to the release
+     - 121.54, 0, 2 and 121.53, 0, 2
+     - 124.91, 0, 2 and 124.91, 0, 2
+     - 119.47, 0, 2 and 119.47, 0, 2
    * - ``out_release``, 10 ps
      - false high (ns), release follows
      - 0, pass and 0, pass
@@ -1326,22 +1331,22 @@ each bench's step stands.
      - 0.3168, 2.971, 2.741 and 0.3167, 2.971, 2.741
    * - ``offset``, 0.2 ns, mismatch off
      - residual and raw crossing (mV)
-     - 0.0172, 0.2364 and 0.0172, 0.2362
-     - 0.0137, 0.2358 and 0.0138, 0.2359
-     - 0.1367, 0.2367 and 0.1369, 0.2367
+     - 0.0227, 0.2519 and 0.0227, 0.2518
+     - 0.0190, 0.2508 and 0.0191, 0.2509
+     - 0.1559, 0.2524 and 0.1371, 0.2525
    * - ``model``, 0.2 ns
      - worst model error (mV)
-     - 0.0211 and 0.0211
-     - 0.0479 and 0.0479
-     - 0.0229 and within 0.0211 to 0.0479
+     - 0.0380 and 0.0371
+     - 0.0579 and 0.0628
+     - 0.0322 and 0.0330
 
-The half-step runs of ``wake`` and ``model`` printed the figures above, and
-then a rerun of the record emptied their folders before the comparison, so
-the record's own table holds the other five benches (33 of 33 figures
-unchanged) and the model's crossings at each code were not kept at half the
-step. The wake bench also released ``sd`` two strobes after ``rdy`` with no early
-high at both steps. The raw crossing of the offset bench is the coarse one
-(0.5 mV), so it differs from the model's raw offset.
+The record also compares the six transistor crossings of the model bench at
+each corner. The largest change is one step of the search's resolution, at
+code 15 after the 1.0 V precondition at ss_cold (-0.025 mV at the step,
++0.025 mV at half of it), and every other crossing moved by 0.033 mV or less.
+The residual crossing of ``offset`` at ff_hot moved by 0.019 mV. The raw
+crossing of the offset bench is the coarse one (0.5 mV), so it differs from
+the model's raw offset.
 
 Known limits
 ------------

@@ -404,3 +404,11 @@ Sigma comparison that could not fail the old sigma
    committed sigma to lie within the search resolution of the run's
    (0.051 mV for the residual offset, 0.509 mV for the raw one), and the old
    sigma fails it.
+
+Model crossings judged as counts in the step record
+   The step record gives a figure its tolerance by the unit at the end of
+   its name, and the model's crossings carry their code and precondition
+   after the unit (``transistor_crossing_mv_15_low``), so they were judged
+   as counts with no tolerance and 15 of them read as changed by a few uV.
+   A name that starts with ``transistor_crossing_mv_`` now takes the 0.05 mV
+   of a crossing, under test, and the record reads 63 of 63 unchanged.

@@ -101,7 +101,11 @@ source whose corners lie 0.2 ns apart holds the step at 0.2 ns from then on.
 A longer step where no edge runs was tried on ``whole`` and not adopted.
 ngspice cannot change its maximum step during a transient, and a source that
 places a corner every 0.2 ns near each clock edge makes ngspice cut the step
-to a tenth of that spacing after every corner (see doc/failures.rst).
+to a tenth of that spacing after every corner (see doc/failures.rst). The
+same mechanism was not tried on ``startup_dip``, whose clock runs through the
+whole transient. There the time points are set by the integration
+tolerance rather than by the step (10217 points in its first 800 ns against
+4000 at 0.2 ns), so the dip bench took Gear's default tolerance instead.
 
 ``make step-record`` runs each timing bench at half its step, and
 ``make clock-record`` runs the whole-circuit benches with other clocks. The

@@ -85,9 +85,14 @@ def bench_step_ns(bench):
 
 
 def tolerance(name, value):
+    """The change a figure may show at half the step, by the unit in its name.
+
+    The model's crossings carry their code and precondition after the unit
+    (transistor_crossing_mv_15_low).
+    """
     if name.endswith("_ns"):
         return max(TIME_FLOOR_NS, TIME_SHARE * abs(value))
-    if name.endswith("_mv"):
+    if name.endswith("_mv") or name.startswith("transistor_crossing_mv_"):
         return CROSSING_MV
     return 0.0
 

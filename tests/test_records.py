@@ -25,6 +25,7 @@ def test_tolerances():
     assert tolerance("phi_e_ns", 0.3) == pytest.approx(0.02)
     assert tolerance("vos_mv", -0.3) == pytest.approx(0.05)
     assert tolerance("correct", 12) == 0
+    assert tolerance("transistor_crossing_mv_15_low", -0.025) == pytest.approx(0.05)
 
 
 def test_changed_figures_are_counted():

@@ -92,12 +92,12 @@ This release brings the sign-off from about 450 minutes of runs (wall time, one 
 | dip_rdy_stopped at tt, ss_cold | 5.67, 12.05 ns | 5.68, 12.10 ns | 300 ns less before the dip, Gear at its default tolerance |
 | model noise_mv at tt, ss_cold, ff_hot | 0 | 0.239, 0.221, 0.237 mV rms | row model_noise, each corner at its own temperature |
 
-Records outside CI, on this release's benches:
+Records outside CI:
 
 | Record | Result | Run |
 |---|---|---|
-| clock | the macro accepts 40% to 60% duty with 0.5 ns edges and a 50% clock with 2 ns edges: 12 of 12 and 13 of 13 at tt, ss_cold and ff_hot | `make clock-record STEP_BASE=` the CI run of eb1643f |
-| time step | every timing figure of `whole`, `delay`, `out_release`, `phase` and `offset` unchanged at half the step at tt, ss_cold and ff_hot (33 of 33); `wake` and `model` printed unchanged figures at half the step, but their folders were emptied before the comparison (datasheet, Clock and time step) | `make step-record STEP_BASE=` the CI run of eb1643f |
+| clock | the macro accepts 40% to 60% duty with 0.5 ns edges and a 50% clock with 2 ns edges: 12 of 12 and 13 of 13 at tt, ss_cold and ff_hot, with the pattern and the staircase still in one bench; not run again after the split | `make clock-record STEP_BASE=` the CI run of eb1643f |
+| time step | every timing figure of `whole`, `staircase`, `delay`, `wake`, `out_release`, `phase`, `offset` and `model` unchanged at half the step at tt, ss_cold and ff_hot (63 of 63, the model's crossings within one 0.05 mV resolution step; datasheet, Clock and time step) | `make step-record STEP_BASE=` the CI run at 91308fc |
 | offset, 200 samples at tt | offset_sigma 0.910 mV (95% interval 0.829 to 1.009 mV), raw_offset_sigma 2.500 mV (2.276 to 2.772 mV) | `make offset-200` on the netlists and offset bench of eb1643f |
 
 ## Set-up and use
