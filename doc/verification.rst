@@ -314,4 +314,12 @@ The aim is 30 minutes for the whole ``.ci/run`` on 8 cores.
        crossing search, KLU in the offset deck, ``whole`` split from its
        staircase, the dip runs apart, and Gear at its default tolerance in
        the dip bench.
-     - 25.7 minutes (12:05:03 to 12:30:46 UTC), 183.0 CPU-minutes of runs
+     - 25.7 minutes (12:05:03 to 12:30:46 UTC), 183.0 CPU-minutes of runs.
+       The script ended with status 1 after both verdicts, because the CPU
+       table took the sign-off tool's fault logs for bench runs.
+   * - 1f58d44
+     - The CPU table reads bench runs only, and the model's parameter files
+       come from the run at 91308fc.
+     - 24.6 minutes (13:12:10 to 13:36:48 UTC), 174.3 CPU-minutes of runs
+       and 176.6 for the whole script, every row's figure equal to the run
+       at 91308fc
