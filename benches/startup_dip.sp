@@ -6,8 +6,6 @@ midlos bias restart after a supply dip with enable high
 .param dip_at = 400n
 .param dip_length = 1u
 .param stopped = 0
-.param tip = {1 - stopped}
-.param stop = {stopped}
 .csparam stopped = {stopped}
 .csparam t_before = {dip_at - 10n}
 .csparam t_dip = {dip_at + 900n}
@@ -55,16 +53,16 @@ cload sd 0 20f
 
 * Tip both ready flip-flops and the SR latch towards 1 late in the dip, with stopped = 0
 * These bench currents stand in for a state lost while the supply was low.
-itip1 0 xslicer.xout.xff1.net5 pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * tip} {dip_at + 802n} {40u * tip} {dip_at + 802.2n} 0)
-itip2 0 xslicer.xout.xff2.net5 pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * tip} {dip_at + 802n} {40u * tip} {dip_at + 802.2n} 0)
-itip3 0 xslicer.xout.latch pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * tip} {dip_at + 802n} {40u * tip} {dip_at + 802.2n} 0)
+itip1 0 xslicer.xout.xff1.net5 pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * (1 - stopped)} {dip_at + 802n} {40u * (1 - stopped)} {dip_at + 802.2n} 0)
+itip2 0 xslicer.xout.xff2.net5 pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * (1 - stopped)} {dip_at + 802n} {40u * (1 - stopped)} {dip_at + 802.2n} 0)
+itip3 0 xslicer.xout.latch pwl(0 0 {dip_at + 800n} 0 {dip_at + 800.2n} {40u * (1 - stopped)} {dip_at + 802n} {40u * (1 - stopped)} {dip_at + 802.2n} 0)
 
 * Stop the bias loop late in the dip and charge detect, with stopped = 1
 * The natural dip leaves some loop current at every corner, so these bench currents set up
 * the zero-current state in which rdy must still read not ready.
-istop_n xslicer.xbias.gaten 0 pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {5u * stop} {dip_at + dip_length} {5u * stop} {dip_at + dip_length + 1n} 0)
-istop_p 0 xslicer.xbias.gatep pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {5u * stop} {dip_at + dip_length} {5u * stop} {dip_at + dip_length + 1n} 0)
-icharge 0 xslicer.xbias.detect pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {1u * stop} {dip_at + dip_length} {1u * stop} {dip_at + dip_length + 1n} 0)
+istop_n xslicer.xbias.gaten 0 pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {5u * stopped} {dip_at + dip_length} {5u * stopped} {dip_at + dip_length + 1n} 0)
+istop_p 0 xslicer.xbias.gatep pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {5u * stopped} {dip_at + dip_length} {5u * stopped} {dip_at + dip_length + 1n} 0)
+icharge 0 xslicer.xbias.detect pwl(0 0 {dip_at + 600n} 0 {dip_at + 601n} {1u * stopped} {dip_at + dip_length} {1u * stopped} {dip_at + dip_length + 1n} 0)
 
 .control
 option num_threads=1

@@ -652,7 +652,10 @@ Each block's shortest bench and the whole bench ran once at each crossing
 (``make crossings`` on commit 9018eef, 2026-12-25, outside CI), before the
 sequencer's netlist joined the whole bench. The
 offset is one nominal sample with mismatch off. Every row is met at every
-crossing.
+crossing. The crossings were not run again on the netlists of this release,
+whose phase generator, bias, string and core have changed since. They run
+again with the string's power-down change of the next release (design
+review F22).
 
 .. list-table::
    :header-rows: 1
