@@ -323,3 +323,8 @@ The aim is 30 minutes for the whole ``.ci/run`` on 8 cores.
      - 24.6 minutes (13:12:10 to 13:36:48 UTC), 174.3 CPU-minutes of runs
        and 176.6 for the whole script, every row's figure equal to the run
        at 91308fc
+   * - d9ae9e7
+     - The dip bench selects its run by the one parameter ``stopped``.
+     - 24.9 minutes (13:40:35 to 14:05:28 UTC), 177.8 CPU-minutes of runs
+       and 180.0 for the whole script, every row's figure equal to the run
+       at 91308fc

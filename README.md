@@ -74,7 +74,7 @@ The project adds rows of its own for the review findings and the hysteresis opti
 
 Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench with 15 failures) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 25.7 minutes of wall time on 8 cores (12:05:03 to 12:30:46 UTC), and its 154 bench runs 183.0 CPU-minutes, within the budget of 200 (the table by bench is in [doc/verification.rst](doc/verification.rst)). The longest run was `whole` at tt, 10.8 CPU-minutes and 12.1 minutes of wall time. That run's script ended with status 1 after both verdicts, because the CPU table took the sign-off tool's own fault logs for bench runs. With that mended, `.ci/run` on a clean clone at commit 1f58d44 passed in 24.6 minutes, its bench runs took 174.3 CPU-minutes and the whole script 176.6, and every row printed the same figure as at 91308fc.
+The CI run took 25.7 minutes of wall time on 8 cores (12:05:03 to 12:30:46 UTC), and its 154 bench runs 183.0 CPU-minutes, within the budget of 200 (the table by bench is in [doc/verification.rst](doc/verification.rst)). The longest run was `whole` at tt, 10.8 CPU-minutes and 12.1 minutes of wall time. That run's script ended with status 1 after both verdicts, because the CPU table took the sign-off tool's own fault logs for bench runs. With that mended, `.ci/run` on a clean clone at commit 1f58d44 passed in 24.6 minutes, its bench runs took 174.3 CPU-minutes and the whole script 176.6, and every row printed the same figure as at 91308fc. The last clean-clone run, at commit d9ae9e7, passed in 24.9 minutes (13:40:35 to 14:05:28 UTC) with 177.8 CPU-minutes of bench runs, 180.0 for the whole script, and again the same figures.
 
 ### This release
 
