@@ -152,8 +152,6 @@ seq-netlist-check: seq-netlist
 seq-cosim:
 	mkdir -p build/seq
 	iverilog -g2012 -s midlos_seq_cosim -o build/seq/midlos_seq_cosim.vvp rtl/midlos_seq_cosim.sv rtl/midlos_seq.sv
-	iverilog -g2012 -s midlos_seq_cosim_wake -o build/seq/midlos_seq_cosim_wake.vvp \
-	  rtl/midlos_seq_cosim.sv rtl/midlos_seq.sv
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

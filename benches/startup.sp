@@ -3,7 +3,9 @@ midlos bias start-up on supply ramps with enable high
 .param ramp = 10n
 .param clock_at = 10n
 .param tip_at = 1n
-.option method=gear reltol=1e-4
+* Integrate with Gear at its default tolerance
+* reltol=1e-4 took 450 s of CPU at tt against 257 s, with the same tail currents and rdy times.
+.option method=gear
 
 * Maximum time step, which the step record halves
 * The 10 us ramp runs at ramp_tmax, and the source vstep holds the step at tmax from

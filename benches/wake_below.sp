@@ -1,9 +1,9 @@
-midlos wake-up below the tap at the worst enable phases
+midlos wake-up below the tap at enable phases placed from rdy
 .include ../ip/midlos_slicer.spice
 .param en_at = 61n
 
 * Maximum time step, which the step record halves
-.param tmax = 0.1n
+.param tmax = 0.2n
 .csparam tmax = {tmax}
 
 * Drive the supply and references
@@ -49,9 +49,10 @@ cload sd 0 20f
 option num_threads=1
 
 * Run a first phase for the rdy delay and the next strobe
-* Every run is trapezoidal with a 0.1 ns step limit. At a 0.5 ns step the rdy edge can
+* Every run is trapezoidal with the step limit of whole. At a 0.5 ns step the rdy edge can
 * ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
-* to finish and took longer.
+* to finish and took longer. At 0.1 ns bench wake_below gave the same figures at tt in 221 s
+* of CPU against 158 s.
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 tran $&tmax 320n 0 $&tmax
 wrdata wake_below_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
@@ -65,8 +66,8 @@ let shift = strobe - rdy_rise
 set shift = "$&shift"
 
 * Move enable so that rdy lands 0.3 ns before a strobe, then 0.5, 2 and 5 ns after one
-* These are the phases of the wake bench, so each release that it times is checked
-* here for a false 1.
+* These phases put the release closest to a strobe, where a release edge that came early
+* or late would pass a wrong decision to sd.
 set run = 1
 foreach offset -0.3n 0.5n 2n 5n
   let en_next = 61n + $shift + $offset

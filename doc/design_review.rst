@@ -484,3 +484,22 @@ circuit work of the next release and are entered with it.
        near each edge cost more than the plain step), and the measured CPU
        of the runs was far below their wall time, so the total came to 183.
      - The CPU table with its total and longest run, printed by every CI run.
+
+Finding on the wake-up with mismatch
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F27
+     - Waking with mismatch 5 mV from tap 15 at ff_hot, 4 to 6 of 10
+       samples released wrong decisions on an overshooting tail.
+     - serious
+     - A 1 uA kick stopping once the loop conducts; a faster loop.
+     - Rows wake_mismatch_wrong, wake_mismatch_tail, wake_tail_settled.

@@ -412,3 +412,21 @@ Model crossings judged as counts in the step record
    as counts with no tolerance and 15 of them read as changed by a few uV.
    A name that starts with ``transistor_crossing_mv_`` now takes the 0.05 mV
    of a crossing, under test, and the record reads 63 of 63 unchanged.
+
+A ready flag raised on the bias overshoot
+   The start-up kick pulled the PMOS gates of the bias loop down until
+   ``rdy`` rose, while the NMOS gate lagged, so the tail current overshot
+   to 6 to 12 times its settled value, ``rdy`` tripped on the way up, and a
+   loop of 0.65 uA on 2 um gates took 75 ns per time constant to come back.
+   The first released decision then saw the preamplifier with its output
+   common mode near 0.35 V and a gain under 0.3, and the latch's own offset
+   decided it: in the wake-up bench with mismatch (row wake_mismatch_wrong)
+   4 and 6 of 10 samples at ff_hot released a wrong decision 5 mV below and
+   above tap 15, and 4 and 6 of 10 at 1.08 V, some two. Gating the same
+   kick with the stopped detector still overshot eight times, because that
+   detector watches the lagging NMOS gate, and stronger kicks on both gates
+   overshot 1.5 to 3 times. The kick is now about 1 uA into the NMOS diode,
+   less than the loop's own current, and stops when the PMOS side conducts;
+   the loop runs at 2.6 uA on half-size PMOS gates, so it settles in 8 to
+   17 ns. The tail current at the release is within 0.2% of its final
+   value, and no sample releases a wrong decision.

@@ -9,30 +9,34 @@ XMEBP enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMEBN enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * set the loop current
-XM1 gaten gaten vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID about 17 at 0.65 uA, tt
+* The loop runs at 2.6 uA on small PMOS gates, so that it settles soon after the kick. In the
+* whole slicer its slowest mode decays in 8 ns at tt and 17 ns at ss_cold, where a loop of
+* 0.65 uA on 2 um PMOS gates and a mirror of eight took 75 ns.
+XM1 gaten gaten vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 10 at 2.6 uA, tt, 15 at ss_cold
 XM2 gatep gaten source vss sg13_lv_nmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u ; K = 4
-XR1 source rfoot vss rppd w=0.5u l=214u ; 110 kOhm sets 0.65 uA
-XMR1S rfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opens the loop in power-down, where XMCP holds gatep at vdd and XM2 would leak 30 nA through XR1
-XM3 gaten gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 12 at tt, 0.5 V headroom at ss_cold
-XM4 gatep gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR1 source rfoot vss rppd w=0.5u l=75u ; 39 kOhm sets 2.6 uA at tt, 0.1 V across it
+XMR1S rfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opens the loop in power-down, where XMCP holds gatep at vdd and XM2 would leak through XR1
+XM3 gaten gatep vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 8 at tt, 0.65 V across it at ss_cold
+XM4 gatep gatep vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mirror the output
-XM5 ibias gatep vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; 8 x XM4 for 5 uA
+XM5 ibias gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 x XM4 for 5 uA
 
 * detect ready
-XM6 detect gatep vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7 detect gaten detsource vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 = 4^0.8 trips at 80% of the loop current
-XR2 detsource dfoot vss rppd w=0.5u l=214u
+* A half copy of the loop with K = 3 trips at 80% of the loop current on its way up.
+XM6 detect gatep vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XM4
+XM7 detect gaten detsource vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3 x XM1 at half the current, 3 = 4^0.8
+XR2 detsource dfoot vss rppd w=0.5u l=150u ; twice XR1 for half the current
 XMR2S dfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMR1S, so the trip ratio holds
 
 * hold detect low while the loop is stopped
-* A long PMOS (0.45 to 0.71 uA over the corners) against four copies of XM1 marks the loop as
-* stopped below about a quarter of its current. detect would otherwise keep its charge with
-* en high and the loop stopped, so rdy could stay high and hold the start-up kick off.
-XML1 stopped enb vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XML2 stopped gaten vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u
+* A long PMOS (0.45 to 0.71 uA over the corners) against a copy of XM1 marks the loop as stopped
+* below a fifth to a third of its current. detect would otherwise keep its charge with en high
+* and the loop stopped, so rdy could stay high. Its gate is tied, not switched with en, because
+* an enable edge on a long gate kicks such a weak node by 0.7 to 1.5 V.
+XML1 stopped vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XML2 stopped gaten vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML3 detect stopped vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML4 stopped enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; holds stopped low in power-down, where XMCD holds detect
 
 * buffer rdy
 XMRDP readyb detect vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,12 +44,20 @@ XMRDN readyb detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 XMRBP rdy readyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRBN rdy readyb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* kick the loop while enabled and not ready
-XMSP1 startmid enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSP2 start detect startmid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* kick the loop while enabled and its PMOS side is off
+* The kick is about 1 uA into the NMOS diode XM1, less than the loop's own current at each
+* corner, so it cannot drive the loop far past its settled current however late it stops. XM2 then pulls gatep
+* down until the PMOS side conducts, and the kick stops there. A kick on gatep itself, held
+* until rdy, drove the tail current to 6 to 12 times its settled value.
+XMPS pstarted gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 x XM4 against XMPR trips at a tenth to a fifth of the loop current
+XMPR pstarted vdd vss vss sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.6 to 1.05 uA over the corners and crossings, gate tied as for XML1
+XMSP1 startmid pstarted vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP2 start enb startmid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN1 start enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSN2 start detect vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM8 gatep start vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long to limit the kick to a few uA
+XMSN2 start pstarted vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKP startb start vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKN startb start vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM8 gaten startb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long for about 1 uA
 
 * clamp the gates and vcml in power-down
 XMCP gatep en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

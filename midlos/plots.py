@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from .gmid import load  # noqa: E402
 from .spice import SpiceError, parse_values  # noqa: E402
 from .stats import sample_sigma, sigma_upper_bound  # noqa: E402
-from .wake import NAMES  # noqa: E402
+from .wake import TAIL_NAMES  # noqa: E402
 from .waveform import crossings, read_wrdata  # noqa: E402
 
 SIZE = (6, 3.5)
@@ -54,13 +54,16 @@ def plot_gmid(path, corner="tt"):
 
 
 def plot_wake(run, path):
-    waves = read_wrdata(run, NAMES)
+    """en, rdy, phi_l, sd and the tail current of one run of the wake bench."""
+    waves = read_wrdata(run, TAIL_NAMES)
     time = waves["time"] * 1e9
-    figure, axes = plt.subplots(4, 1, figsize=SIZE, sharex=True)
+    figure, axes = plt.subplots(5, 1, figsize=(SIZE[0], SIZE[1] * 1.2), sharex=True)
     for side, name in zip(axes, ("en", "rdy", "phi_l", "sd")):
         side.plot(time, waves[name], linewidth=0.9)
         side.set_ylabel(name)
         side.set_ylim(-0.1, 1.45)
+    axes[-1].plot(time, waves["tail"] * 1e6, linewidth=0.9)
+    axes[-1].set_ylabel("tail (uA)")
     axes[-1].set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -216,7 +219,7 @@ def main(argv=None):
     gmid = commands.add_parser("gmid", help="gm/ID against current density")
     gmid.add_argument("output")
     wake = commands.add_parser("wake", help="one wake-up run of the wake bench")
-    wake.add_argument("run", help="waveform file, e.g. wake_above_1.txt")
+    wake.add_argument("run", help="waveform file, e.g. wake_above_p06.txt")
     wake.add_argument("output")
     offset = commands.add_parser("offset", help="residual offset histogram at each corner")
     offset.add_argument("run", help="sign-off output folder of the midlos configuration")

@@ -34,28 +34,3 @@ module midlos_seq_cosim (
   );
 
 endmodule
-
-// Five sequencers for the wake bench, its reference run and four enable phases
-// Icarus runs once in an ngspice process, so all five share one d_cosim instance. The ngspice
-// Icarus shim holds each port in 32 bits, so every sequencer keeps a port pair of its own, and
-// d_cosim takes the input ports in this order, then the output ports.
-module midlos_seq_cosim_wake (
-    input  logic [11:0] reference_inputs,
-    input  logic [11:0] phase1_inputs,
-    input  logic [11:0] phase2_inputs,
-    input  logic [11:0] phase3_inputs,
-    input  logic [11:0] phase4_inputs,
-    output logic [5:0]  reference_outputs,
-    output logic [5:0]  phase1_outputs,
-    output logic [5:0]  phase2_outputs,
-    output logic [5:0]  phase3_outputs,
-    output logic [5:0]  phase4_outputs
-);
-
-  midlos_seq_cosim reference (.inputs(reference_inputs), .outputs(reference_outputs));
-  midlos_seq_cosim phase1 (.inputs(phase1_inputs), .outputs(phase1_outputs));
-  midlos_seq_cosim phase2 (.inputs(phase2_inputs), .outputs(phase2_outputs));
-  midlos_seq_cosim phase3 (.inputs(phase3_inputs), .outputs(phase3_outputs));
-  midlos_seq_cosim phase4 (.inputs(phase4_inputs), .outputs(phase4_outputs));
-
-endmodule

@@ -24,8 +24,13 @@ def test_gmid_plot_is_written(tmp_path):
 
 
 def test_wake_plot_is_written(tmp_path):
-    print("wake plot of a stored run")
-    plot_wake(CASES / "wake_above_1.txt", tmp_path / "wake.png")
+    print("wake plot of a stored run with a tail current")
+    lines = []
+    for line in (CASES / "wake_above_1.txt").read_text().splitlines():
+        fields = line.split()
+        lines.append(" ".join(fields + [fields[0], "2e-05"]))
+    (tmp_path / "run.txt").write_text("\n".join(lines) + "\n")
+    plot_wake(tmp_path / "run.txt", tmp_path / "wake.png")
     assert (tmp_path / "wake.png").stat().st_size > 1000
 
 
