@@ -2,7 +2,7 @@ midlos re-wake below the tap after 200 ns of power-down
 .include ../ip/midlos_slicer.spice
 
 * Maximum time step, which the step record halves
-.param tmax = 0.2n
+.param tmax = 0.1n
 .csparam tmax = {tmax}
 
 * Drive the supply and references
@@ -48,7 +48,7 @@ cload sd 0 20f
 option num_threads=1
 
 * Run both wake-ups
-* The run is trapezoidal with the step limit of whole, because at a 0.5 ns step the rdy edge
+* The run is trapezoidal with a 0.1 ns step limit, because at a 0.5 ns step the rdy edge
 * can ring and set a ready flip-flop with no clock edge.
 save v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 tran $&tmax 580n 0 $&tmax

@@ -3,7 +3,7 @@ midlos wake-up above the tap at the worst enable phase, for the model's wake par
 .param en_at = 61n
 
 * Maximum time step, which the step record halves
-.param tmax = 0.2n
+.param tmax = 0.1n
 .csparam tmax = {tmax}
 
 * Drive the supply and references
@@ -49,10 +49,10 @@ cload sd 0 20f
 option num_threads=1
 
 * Run a first phase for the rdy delay and the next strobe
-* Every run is trapezoidal with the step limit of whole. At a 0.5 ns step the rdy edge can
-* ring and set a ready flip-flop with no clock edge. Gear at 0.5 ns needed reltol=1e-4
-* to finish and took longer. At 0.1 ns bench wake_below gave the same figures at tt in 221 s
-* of CPU against 158 s.
+* Every run is trapezoidal with a 0.1 ns step limit. At a 0.5 ns step the rdy edge can
+* ring and set a ready flip-flop with no clock edge, and at 0.2 ns bench wake_below stopped at
+* ss_cold with rdy 0.3 ns before a strobe (time step too small at clk). Gear at 0.5 ns needed
+* reltol=1e-4 to finish and took longer.
 save v(vdd) v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)
 tran $&tmax 320n 0 $&tmax
 wrdata wake_worst_ref.txt v(en) v(clk) v(sd) v(rdy) v(xslicer.phi_l) v(xslicer.xout.release)

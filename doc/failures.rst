@@ -430,3 +430,10 @@ A ready flag raised on the bias overshoot
    the loop runs at 2.6 uA on half-size PMOS gates, so it settles in 8 to
    17 ns. The tail current at the release is within 0.2% of its final
    value, and no sample releases a wrong decision.
+
+A wake bench that stopped at the 0.2 ns step
+   Bench ``wake_below``, moved from a 0.1 ns to a 0.2 ns step to save CPU,
+   stopped in the CI run at 7e3fb5a at ss_cold in its run with ``rdy``
+   0.3 ns before a strobe ("timestep too small", at ``clk``), where it had
+   passed at tt. It and the two decks built like it (``rewake`` and the
+   model's ``wake_worst``) keep the 0.1 ns step.

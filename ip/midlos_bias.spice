@@ -20,7 +20,7 @@ XM3 gaten gatep vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM4 gatep gatep vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mirror the output
-XM5 ibias gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 x XM4 for 5 uA
+XM5 ibias gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the width of XM4 in one finger, 4.9 uA at tt (a 19.5 uA tail)
 
 * detect ready
 * A half copy of the loop with K = 3 trips at 80% of the loop current on its way up.

@@ -19,7 +19,7 @@ STEP_FIGURES = {
     "whole": ("correct",),
     "staircase": ("hyst_correct",),
     "delay": ("t_rise_ns", "t_fall_ns"),
-    "wake": ("t_ns", "sd_early_ns", "release_strobes"),
+    "wake": ("t_ns", "sd_early_ns", "release_strobes", "rdy_ns", "release_ns"),
     "out_release": ("false_high_ns", "release_ok"),
     "phase": ("nonoverlap_ns", "phi_e_ns", "c1_after_l_ns"),
     "offset": ("vos_mv", "raw_vos_mv"),
