@@ -75,7 +75,7 @@ RUN_NAME ?= last sign-off run in $(RUN)
 plots: $(VENV)/ready
 	python3 -m midlos.plots gmid doc/gmid.png
 	python3 -m midlos.plots offset $(RUN) doc/offset.png
-	python3 -m midlos.plots wake $(RUN)/spec/wake/ss_cold/wake_above_1.txt doc/wake.png
+	python3 -m midlos.plots wake $(RUN)/spec/wake/ss_cold/wake_above_p30.txt doc/wake.png
 
 # Write the datasheet's rows table from the sign-off run
 datasheet-tables: $(VENV)/ready

@@ -16,7 +16,7 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-with an empty HOME at commit 91308fc (2026-12-26). It ran ``signoff run`` on
+with an empty HOME at commit 898eb40 (2026-12-27). It ran ``signoff run`` on
 both configurations, and both gave SIGNOFF PASS.
 
 Block diagram
@@ -42,7 +42,12 @@ mode ``vcml``. The StrongARM latch sits behind the capacitors. The string
 divides ``refh`` to ``refl`` into 32 taps, and a transmission-gate tree
 decoded from ``code[4:0]`` selects one. The bias block is a self-biased beta
 multiplier with a fast start-up path, and it raises ``rdy`` when the tail
-current passes 80% of its settled value.
+current passes 80% of its settled value. The start-up path injects about
+1 uA into the loop's NMOS diode, less than the loop's own 2.6 uA, until the
+loop's PMOS side conducts, so the tail current rises to its settled value
+with at most 5% of overshoot (ss_cold; 0.1% at tt), and the loop's small
+PMOS gates let it settle within tens of nanoseconds. The first decision released after ``rdy`` is therefore taken
+on a settled tail current (rows wake_tail_settled and wake_mismatch_tail).
 
 Ports
 -----
@@ -152,8 +157,9 @@ itself, no decision made before the release can reach the pin.
    * - Wake-up
      - ``en`` rising
      - The bias starts through its start-up path and ``vcml`` is
-       precharged. ``rdy`` rises, and ``sd`` is released at least two rising
-       clock edges later.
+       precharged. ``rdy`` rises 37 to 72 ns after ``en`` (bench
+       ``wake``), and ``sd`` is released at least two rising clock edges
+       later.
    * - Normal
      - ``en`` high
      - One store and one decision each cycle at the selected code.
@@ -445,16 +451,57 @@ The rows measure the following.
      - Share of a planted preamplifier imbalance that is still stored with
        ``nocal`` high.
 
-The supply figure is 47.7 uA from vdd and 3.95 uA from ``refh``. The
+The supply figure is 51.0 uA from vdd and 3.95 uA from ``refh``. The
 power-down figure is settled to 0.04% between its two averages (see
 Power-down).
 
-The wake figure holds the worst enable phase. The bench measures the ``rdy``
-delay in a first run and then places ``en`` so that ``rdy`` arrives 0.3 ns
-before a strobe and 0.5, 2 and 5 ns after one. Each run ends 210 ns after its
-enable, two decisions after the slowest wake-up. The re-wake holds ``en`` low
-for 200 ns mid-run, with both edges 5 ns after a rising clock edge and the
-input 2 mV below the tap.
+The wake figure holds the worst of nine enable phases, 0 to 48 ns after a
+rising clock edge and 6 ns apart, each in a run of its own that ends 240 ns
+after its enable, a decision after the slowest wake-up. Every digital pin is
+driven from a kit buffer, the code too: with ``test`` low and ``hyst`` 00 the
+sequencer passes ``code_pin`` through gates, so bench ``wake`` leaves it out.
+Because ``rdy`` comes a fixed time after ``en`` and the release waits for two
+strobes, the wake-up is longest where ``rdy`` just misses a strobe, which
+lies within 6 ns of one of the nine phases. Bench ``wake_below`` places
+``en`` from the measured ``rdy`` delay, so that ``rdy`` arrives 0.3 ns before
+a strobe and 0.5, 2 and 5 ns after one, with the input 2 mV below the tap.
+The re-wake holds ``en`` low for 200 ns mid-run, with both edges 5 ns after a
+rising clock edge and the input 2 mV below the tap.
+
+.. list-table:: Wake-up, worst of the nine enable phases (CI run at 898eb40)
+   :header-rows: 1
+
+   * - Corner
+     - ``rdy`` after ``en``
+     - Release after ``en``
+     - First correct decision (row wake)
+     - Tail current at the release against its end value
+   * - tt
+     - 47.9 ns
+     - 144.4 ns
+     - 145.6 ns
+     - 0.021%
+   * - ss_cold
+     - 71.5 ns
+     - 170.6 ns
+     - 172.8 ns
+     - 0.142%
+   * - ff_hot
+     - 37.4 ns
+     - 138.3 ns
+     - 139.1 ns
+     - 0.040%
+
+Bench ``wake_mismatch`` wakes the slicer with 10 fixed-seed mismatch samples
+at ff_hot, at 1.32 V and at 1.08 V, with the input 5 mV below and 5 mV above
+tap 15, ``en`` 25 ns after a rising clock edge and every digital pin from a
+kit buffer, and counts the released decisions that are wrong up to 250 ns
+after ``en``. In the CI run at 898eb40 none of its 40 runs released a wrong
+decision, each read three released decisions, ``rdy`` came 36 to 49 ns after
+``en``, and the tail current at the release lay within 0.03% of its end
+value. On the bias of the release before, the same bench counted a wrong
+decision in 4 (below) and 6 (above) of 10 samples at 1.32 V and in 4 and 6
+of 10 at 1.08 V, some of them two (doc/failures.rst).
 
 The dip bench requires ``rdy`` to be low while the tail current is below half
 its settled value, and ``rdy`` and the release to be high again at its end.
@@ -462,7 +509,7 @@ The tail current is taken as four times the drain current of the bias output
 device, because probes inside the core stop working once it is extracted. In
 a second dip run the bench stops the bias loop and charges ``detect`` late in
 the dip. Once the supply is back, ``rdy`` stays high with the tail current
-below half its settled value for 5.7 ns (tt), 12.0 ns (ss_cold) and 0 ns
+below half its settled value for 4.2 ns (tt), 7.2 ns (ss_cold) and 0 ns
 (ff_hot) before the stopped-loop detector pulls it low. Row
 ``dip_rdy_stopped`` holds this time under 25 ns, half a clock period, because
 the release needs ``rdy`` high at two strobes.
@@ -478,7 +525,7 @@ enters power-down from running with the clock on and ``vin`` at 1.0 V. It
 averages what each source delivers over ten cycles from 1.5 us after ``en``
 falls, counting the path from ``refh`` to ``refl`` once, and compares the
 total with the ten cycles before, so that a decay still under way shows. The
-leakage by block at ff_hot (``signoff sim signoff/midlos.toml powerdown --corner ff_hot --samples 0``, run folder pd_final_ff of this release):
+leakage by block at ff_hot (bench ``powerdown`` in the CI run at 898eb40):
 
 .. list-table:: Power-down leakage by block at ff_hot (nA)
    :header-rows: 1
@@ -490,16 +537,18 @@ leakage by block at ff_hot (``signoff sim signoff/midlos.toml powerdown --corner
      - Output latch
      - ``refh``, ``refl``, ``vin``
      - Total
-   * - 44.6
-     - 55.6
+   * - 50.5
+     - 96.7
      - 104.3
-     - 141.4
+     - 144.5
      - 65.8
      - 0.8, 5.1, 3.1
-     - 420.6
+     - 461.7
 
 The core's share was 392 nA before the tap line was pulled down, because the
-input pair conducted with ``gate_p`` at ``vin``.
+input pair conducted with ``gate_p`` at ``vin``. The bias's share was
+55.6 nA in the CI run at 91308fc, before this release's start-up and ready
+detection; which of its devices leak more was not measured.
 
 Offset
 ------
@@ -519,24 +568,24 @@ run).
      - 95% upper bound
      - Nominal offset, mismatch off
    * - tt
-     - 0.832 mV
-     - 1.065 mV
+     - 0.855 mV
+     - 1.094 mV
      - +0.023 mV
    * - ss_cold
-     - 0.772 mV
-     - 0.988 mV
+     - 0.751 mV
+     - 0.961 mV
      - +0.019 mV
    * - ff_hot
-     - 0.965 mV
-     - 1.235 mV
-     - +0.156 mV
+     - 1.012 mV
+     - 1.295 mV
+     - +0.138 mV
 
-The sigmas and bounds come from the CI run at 91308fc. The nominal offsets,
+The sigmas and bounds come from the CI run at 898eb40. The nominal offsets,
 mismatch off, come from the model bench of the same run. The first drawn core
 showed -0.68 mV at tt from unequal wiring on the preamplifier outputs and
-plates, which the layout now balances. With the crossing search in place of
-the bisection the sigmas moved by less than 1% (0.835, 0.772 and 0.970 mV in
-the CI run at 3b083e1). Every bound is under the specification's 2.5 mV
+plates, which the layout now balances. With this release's bias the sigmas
+moved from 0.832, 0.772 and 0.965 mV (CI run at 91308fc), each within the
+95% interval of the earlier sigma. Every bound is under the specification's 2.5 mV
 limit, and every sigma is under the stretch goal of 1.5 mV, which gates
 nothing.
 
@@ -567,25 +616,25 @@ estimate beside the row, which is the figure to use when your source has
      - 0.209 mV
      - 0.229 mV
    * - Store phase, the error left on the plates
-     - 0.156 mV
-     - 0.156 mV
+     - 0.157 mV
+     - 0.157 mV
    * - Latch at the start of its evaluation, over 1 GHz (latch netlist)
-     - 0.043 mV
-     - 0.043 mV
+     - 0.044 mV
+     - 0.044 mV
    * - Estimate over both phases
-     - 0.264 mV rms
+     - 0.265 mV rms
      - 0.281 mV rms
 
-Both columns come from the CI run, in which the noise bench prints the
-estimate with the source beside the row's figure. The source adds
-about 0.095 mV rms in quadrature, all of it in the amplify phase, because
+Both columns come from the CI run at 898eb40, in which the noise bench prints
+the estimate with the source beside the row's figure. The source adds
+about 0.094 mV rms in quadrature, all of it in the amplify phase, because
 ``vin`` is disconnected during the store.
 
 Two further listings are taken at the preamplifier gates, before the
 preamplifier's own bandwidth, so they bound the input network's share of the
 amplify phase from above. The tap line alone (string, tree and power-down
-switch) gives 0.112 mV, and the whole input network gives 0.433 mV, neither
-band-limited (CI run).
+switch) gives 0.112 mV, and the whole input network gives 0.434 mV, neither
+band-limited (CI run at 898eb40).
 
 Curves
 ------
@@ -596,9 +645,11 @@ Curves
    input overdrive at tt, ss_cold and ff_hot. Bench ``delay`` with its
    overdrive set by ``--at`` (``make delay-sweep``, outside CI, on the
    delay deck of commit f96223f). Its run at 10 mV and
-   ss_cold gave 2.449 ns, the CI figure of that release. The CI run of this
-   release gives 2.537 ns after the history and power-down repairs. The
-   record is build/records/delay_overdrive.csv.
+   ss_cold gave 2.449 ns, the CI figure of that release. The sweep was not
+   run again on later netlists: the CI run at 91308fc gave 2.537 ns after the
+   history and power-down repairs, and the CI run at 898eb40 gives 2.561 ns
+   with this release's bias, whose tail current at ss_cold is 12.1 uA
+   against 13.1 uA. The record is build/records/delay_overdrive.csv.
 
 .. list-table::
    :header-rows: 1
@@ -634,11 +685,13 @@ Curves
 
 .. figure:: wake.png
 
-   Wake-up at ss_cold with ``rdy`` arriving 0.3 ns before a strobe, the
-   worst enable phase, and ``vin`` 2 mV above tap 15. ``sd`` rises at the
-   third rising ``phi_l`` edge after ``rdy``, 124.9 ns after ``en`` (the first
-   enable phase of bench ``wake`` in the CI run at 91308fc, with the
-   sequencer's RTL, drawn by ``make plots``).
+   Wake-up at ss_cold at the worst of the nine enable phases, ``en`` 30 ns
+   after a rising clock edge, with ``vin`` 2 mV above tap 15. ``rdy`` rises
+   71.4 ns after ``en``, 1.1 ns after a strobe, so the release waits for the
+   two strobes after it, and ``sd`` rises 172.8 ns after ``en``. The tail
+   current peaks 5.1% above its end value and is within 0.03% of it at the
+   release (bench ``wake`` in the CI run at 898eb40, drawn by
+   ``make plots``).
 
 .. figure:: gmid.png
 
@@ -652,10 +705,8 @@ Each block's shortest bench and the whole bench ran once at each crossing
 (``make crossings`` on commit 9018eef, 2026-12-25, outside CI), before the
 sequencer's netlist joined the whole bench. The
 offset is one nominal sample with mismatch off. Every row is met at every
-crossing. The crossings were not run again on the netlists of this release,
-whose phase generator, bias, string and core have changed since. They run
-again with the string's power-down change of the next release (design
-review F22).
+crossing. The crossings were not run again on later netlists, whose phase
+generator, bias, string and core have changed since (design review F22).
 
 .. list-table::
    :header-rows: 1
@@ -913,7 +964,7 @@ seeded samples), or when the row is missing. It compares the noise with row
    * - Residual offset ``offset_mv``, mismatch off
      - +0.023 mV
      - +0.019 mV
-     - +0.156 mV
+     - +0.138 mV
    * - Residual offset sigma ``offset_sigma_mv``
      - (row ``offset_sigma``)
      -
@@ -927,32 +978,34 @@ seeded samples), or when the row is missing. It compares the noise with row
      -
      -
    * - History share ``history_share``
-     - -0.00006
-     - +0.00020
      - -0.00003
+     - +0.00021
+     - -0.00002
    * - Delay ``delay_ns``
-     - 1.56 ns
-     - 2.54 ns
-     - 1.12 ns
+     - 1.57 ns
+     - 2.56 ns
+     - 1.13 ns
    * - Wake-up ``wake_ns``
-     - 121.5 ns
-     - 124.9 ns
-     - 119.5 ns
+     - 149.5 ns
+     - 174.1 ns
+     - 138.6 ns
    * - Noise ``noise_mv``, rms
-     - 0.239 mV
-     - 0.221 mV
-     - 0.237 mV
+     - 0.240 mV
+     - 0.222 mV
+     - 0.238 mV
    * - Ready ``rdy_ns``
-     - 19.8 ns
-     - 22.3 ns
-     - 18.1 ns
+     - 47.8 ns
+     - 71.3 ns
+     - 37.3 ns
    * - Largest tap error
      - 0.327 mV
      - 0.351 mV
      - 0.320 mV
 
-The files are written by ``make model-parameters`` from the CI run at
-91308fc. Each holds the input-referred noise of its corner, estimated from
+The files are written by ``make model-parameters`` from ``signoff sim`` of
+benches model, offset and noise at tt, ss_cold and ff_hot on commit d10e05a,
+whose circuits are those of the CI run at 898eb40; in that run row
+model_stale_parameters found every parameter within its tolerance. Each holds the input-referred noise of its corner, estimated from
 ``.noise`` as for the noise row, by bench ``noise`` run at every corner at the
 corner's own temperature (row ``model_noise``). The model bench sets the
 noise to 0 for its own crossings, because ngspice's devices are silent in a
@@ -970,8 +1023,8 @@ precondition cycle. The model's crossings are found in Icarus by bisection to
 0.001 mV after the same preconditions. Row ``model_crossing`` takes the worst
 difference of the six and must be 1 mV or less at tt, and the project's row
 ``model_crossing_corners`` holds 0.2 mV at every corner. A model with ideal
-taps and no offset would miss by 0.31 mV at tt, 0.35 mV at ss_cold and
-0.35 mV at ff_hot in the CI run at 91308fc, whose crossings are below.
+taps and no offset would miss by 0.29 mV at tt, 0.36 mV at ss_cold and
+0.36 mV at ff_hot in the CI run at 898eb40, whose crossings are below.
 
 .. list-table:: Crossings against the ideal tap (mV), after a cycle at 0.65 V and after one at 1.0 V
    :header-rows: 1
@@ -984,41 +1037,42 @@ taps and no offset would miss by 0.31 mV at tt, 0.35 mV at ss_cold and
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - +0.224, +0.202
-     - +0.205, +0.188
-     - +0.191, +0.261
-     - +0.133, +0.211
-     - +0.374, +0.362
-     - +0.352, +0.333
+     - +0.222, +0.213
+     - +0.221, +0.172
+     - +0.190, +0.265
+     - +0.125, +0.201
+     - +0.356, +0.349
+     - +0.365, +0.363
    * - 15
-     - -0.030, -0.053
-     - -0.025, -0.025
-     - -0.073, -0.003
+     - -0.033, -0.042
+     - -0.048, -0.041
+     - -0.074, +0.000
      - -0.075, -0.025
-     - +0.107, +0.096
-     - +0.074, +0.078
+     - +0.088, +0.082
+     - +0.110, +0.093
    * - 31
-     - -0.297, -0.320
-     - -0.259, -0.309
-     - -0.354, -0.284
-     - -0.348, -0.265
-     - -0.160, -0.172
-     - -0.152, -0.169
+     - -0.301, -0.310
+     - -0.286, -0.272
+     - -0.356, -0.281
+     - -0.364, -0.266
+     - -0.180, -0.186
+     - -0.171, -0.170
    * - Worst difference
-     - 0.038
+     - 0.040
      -
-     - 0.058
+     - 0.065
      -
-     - 0.032
+     - 0.022
      -
 
-The store's memory of the last input moves the crossing by up to 0.083 mV
-between the two preconditions at ss_cold (a history share of +0.00020). At tt
-and ff_hot the shifts lie within the search's resolution (shares of -0.00006
-and -0.00003). The model keeps the share, so that the bench fits it again at
+The store's memory of the last input moves the crossing by up to 0.098 mV
+between the two preconditions at ss_cold (a history share of +0.00021). At tt
+and ff_hot the shifts lie within the search's resolution (shares of -0.00003
+and -0.00002). The model keeps the share, so that the bench fits it again at
 every run and the committed files follow any change. The crossings of the
-model column come from the parameter files of the CI run at 3b083e1, which
-the run's model bench compared and found within their tolerances.
+model column come from the parameter files written from ``signoff sim`` on
+d10e05a, which the model bench of the CI run at 898eb40 compared and found
+within their tolerances.
 
 Hysteresis staircase
 ~~~~~~~~~~~~~~~~~~~~
@@ -1055,8 +1109,8 @@ to 0.5 mV by the crossing search, starting with a step of 2.5 mV and
 reaching at most 60 mV, in the same ngspice process. Row
 ``raw_offset_sigma`` takes its sigma over 30 samples at every corner and must
 be 10 mV or less, so that test mode resolves three sigma of raw offset inside
-the 62 mV code range. The CI run at 91308fc gives 2.200 mV at tt, 2.200 mV
-at ss_cold and 2.321 mV at ff_hot.
+the 62 mV code range. The CI run at 898eb40 gives 2.495 mV at tt, 2.539 mV
+at ss_cold and 2.484 mV at ff_hot.
 
 Thirty samples bound a sigma only to within about 20%. ``make offset-200``
 runs the offset bench with 200 samples at tt on the extracted core, outside
@@ -1247,9 +1301,9 @@ In benches ``whole`` and ``staircase`` the sequencer's synthesised netlist
 (271 cells, 2582 transistors, written by ``make seq-netlist`` in every CI run
 and never committed) sits between the code pins and the slicer on its own
 ``vddd`` supply. ``test`` is low except for one decision of the staircase.
-Benches ``wake`` and ``rewake_above`` run the sequencer's RTL in ngspice's
-co-simulation with Icarus, with a kit buffer on transistors at every bridge
-(see the verification document).
+Bench ``rewake_above`` runs the sequencer's RTL in ngspice's co-simulation
+with Icarus, with a kit buffer on transistors at every bridge (see the
+verification document).
 
 Clock and time step
 -------------------
@@ -1289,10 +1343,15 @@ stimulus timing but no circuit.
 
 ``make step-record`` runs each timing bench at half of its maximum step at
 tt, ss_cold and ff_hot and compares every timing figure with the one at the
-step, here the CI run at 91308fc where it holds the bench at all three
-corners (``make step-record STEP_BASE=`` that run's folder). A time counts as
-unchanged within 2% or 20 ps, a crossing within 0.05 mV and a count exactly.
-All 63 figures compared were unchanged, so each bench's step stands.
+step, taken from a CI run that holds the bench at all three corners. A time
+counts as unchanged within 2% or 20 ps, a crossing within 0.05 mV and a count
+exactly. On the bias of the release before, against the CI run at 91308fc
+(``make step-record STEP_BASE=`` that run's folder), all 63 figures compared
+were unchanged. The record was not run again for the other benches on this
+release's bias. Bench ``wake`` of this release was compared against the CI
+run at 898eb40 (``python3 -m midlos.records step --bench wake --base`` that
+run's folder, outside CI): all 15 of its figures were unchanged, so its step
+stands.
 
 .. list-table:: Step record, the figure at the bench's step and at half of it
    :header-rows: 1
@@ -1317,11 +1376,12 @@ All 63 figures compared were unchanged, so each bench's step stands.
      - 1.563, 1.548 and 1.554, 1.535
      - 2.537, 2.494 and 2.529, 2.485
      - 1.119, 1.125 and 1.110, 1.106
-   * - ``wake``, 0.2 ns, sequencer's RTL
-     - wake-up (ns), early high (ns), strobes to the release
-     - 121.54, 0, 2 and 121.53, 0, 2
-     - 124.91, 0, 2 and 124.91, 0, 2
-     - 119.47, 0, 2 and 119.47, 0, 2
+   * - ``wake``, 0.2 ns, nine enable phases (CI run at 898eb40)
+     - wake-up (ns), early high (ns), strobes to the release, ``rdy`` and
+       the release after ``en`` (ns)
+     - 145.57, 0, 2, 47.92, 144.36 and 145.63, 0, 2, 47.85, 144.42
+     - 172.81, 0, 2, 71.50, 170.65 and 172.74, 0, 2, 71.42, 170.72
+     - 139.13, 0, 2, 37.40, 138.27 and 139.18, 0, 2, 37.38, 138.28
    * - ``out_release``, 10 ps
      - false high (ns), release follows
      - 0, pass and 0, pass
@@ -1354,12 +1414,15 @@ the model's raw offset.
 Known limits
 ------------
 
-On a slow supply ramp ``rdy`` rises when the bias loop has started, near
-0.5 V of supply at tt, so with the clock running the output can be released
-while the supply is still below its range. On a 10 ns ramp with the flip-flops
+On a slow supply ramp ``rdy`` rises once the bias loop passes 80% of its
+current at the supply of the moment, about 0.65 V at tt (5.41 us into the
+10 us ramp), so
+with the clock running the output can be released while the supply is still
+below its range. On a 10 ns ramp with the flip-flops
 and the SR latch forced to 1, ``sd`` can show a glitch while the supply passes
 0.6 to 0.9 V. Bench ``startup`` prints its length as ``sd_ramp_fast_ns``
-(1.41 ns at tt, 2.41 ns at ss_cold and 0.22 ns at ff_hot in the CI run).
+(1.43 ns at tt, 2.32 ns at ss_cold and 0.17 ns at ff_hot in the CI run at
+898eb40).
 ``sd`` is low once the supply is within 10% of its final value.
 
 The core's extraction holds 529.4 fF of wiring capacitance and no wire
@@ -1376,9 +1439,10 @@ has no periodic noise analysis, and it leaves out the low-frequency
 cancellation of the offset store.
 
 Only benches ``whole`` and ``staircase`` hold the sequencer's transistor
-netlist, and ``wake`` and ``rewake_above`` its RTL. The other whole-slicer
-benches (``wake_below``, ``rewake``, ``delay``, ``supply``, ``powerdown``,
-``startup`` and ``startup_dip``) drive the slicer's code directly, because
+netlist, and ``rewake_above`` its RTL. The other whole-slicer benches
+(``wake``, ``wake_below``, ``wake_mismatch``, ``rewake``, ``delay``,
+``supply``, ``powerdown``, ``startup`` and ``startup_dip``) drive the
+slicer's code directly, because
 the sequencer's 2582 transistors make a run about six times longer (the
 first 400 ns of ``whole`` at tt took 210 s of CPU with them and 35 s
 without, in ngspice alone) and, with ``test`` low, the sequencer only passes

@@ -17,26 +17,24 @@ kit cells and 2582 transistors, at every corner. They are the whole circuit
 with its logic's own transistors, and each needs its own wake-up, so they run
 apart. The clock record and the step record run them with the same netlist.
 
-Benches ``wake`` and ``rewake_above`` run the sequencer's RTL in ngspice's
-digital co-simulation (``d_cosim`` with Icarus, images built by
-``make seq-cosim``). Each pin that the sequencer reads drives a kit
-sg13g2_buf_1 on ``vddd``, and an ``adc_bridge`` with both thresholds at half
-of ``vddd`` reads that buffer. Each output leaves through a ``dac_bridge``
-(140 ps rising and 80 ps falling, the edges of a kit buffer at tt) into
-another sg13g2_buf_1, which drives the slicer's code input, so no ideal
-source reaches an analog block. The co-simulation's output delay is 160 ps,
-the clock-to-output time of a kit flip-flop into a buffer at tt. Icarus runs
-once in an ngspice process, so ``wake`` finds the ready time in a first run
-with a pass-through in place of the RTL, and then runs the reference wake-up
-and its four enable phases in one transient, each on its own copy of the
-circuit. The other whole-slicer benches drive the slicer's code directly.
+Bench ``rewake_above`` runs the sequencer's RTL in ngspice's digital
+co-simulation (``d_cosim`` with Icarus, image built by ``make seq-cosim``).
+Each pin that the sequencer reads drives a kit sg13g2_buf_1 on ``vddd``, and
+an ``adc_bridge`` with both thresholds at half of ``vddd`` reads that buffer.
+Each output leaves through a ``dac_bridge`` (140 ps rising and 80 ps
+falling, the edges of a kit buffer at tt) into another sg13g2_buf_1, which
+drives the slicer's code input, so no ideal source reaches an analog block.
+The co-simulation's output delay is 160 ps, the clock-to-output time of a
+kit flip-flop into a buffer at tt. Icarus runs once in an ngspice process.
 
-With the co-simulation the wake figures moved by -0.10 to +0.13 ns (wake at
-tt 121.63 to 121.54 ns, ss_cold 124.96 to 124.91 ns, ff_hot 119.41 to
-119.47 ns, and ``rewake_above`` 96.82 to 96.74 ns, 97.80 to 97.74 ns and
-96.20 to 96.33 ns), because ``sd`` is now resolved to about 20 ps and
-``clk`` carries one buffer instead of 37 flip-flop clock pins. The release
-still follows two strobes after ``rdy`` with no early high.
+Bench ``wake`` sweeps the enable phase over the whole clock period, nine
+runs in one ngspice process, and so leaves the sequencer out: with ``test``
+low and ``hyst`` 00 it passes ``code_pin`` to ``code`` through gates alone,
+and every digital pin of the slicer, the code too, is driven from a kit
+buffer. Nine co-simulated copies in one transient took 867 s of CPU at tt,
+against 60 s for one copy alone (runs on commit d10e05a's netlists, outside
+CI), because every copy's edges set the time step of all of them. The other
+whole-slicer benches drive the slicer's code directly.
 
 Crossing searches
 -----------------
@@ -88,11 +86,16 @@ Every transient bench sets its maximum step in one line, ``.param tmax``,
 and the Python command benches in ``STEP_NS``. Where the 0.5 ns edges of the
 clock and the digital pins run, the step is 0.2 ns or finer, so that every
 edge holds at least two steps besides the time points that ngspice places at
-each corner of a source. The wake benches that drive the code directly
-(``wake_below`` and ``rewake``) keep 0.1 ns, because at 0.5 ns the ``rdy``
-edge once rang and set a ready flip-flop with no clock edge. ``whole``,
-``staircase``, ``wake`` and ``rewake_above`` run at 0.2 ns, and the step
-record runs them at 0.1 ns. Benches that time a fast internal edge use finer
+each corner of a source. The wake benches that drive the code through
+100 Ohm from ideal sources (``wake_below``, ``rewake`` and the model bench's
+``wake_worst``) keep 0.1 ns, because at 0.5 ns the ``rdy`` edge once rang
+and set a ready flip-flop with no clock edge, and at 0.2 ns ``wake_below``
+stopped at ss_cold with the time step too small at ``clk`` (CI run at
+7e3fb5a). ``whole``, ``staircase``, ``wake``, ``wake_mismatch`` and
+``rewake_above`` run at 0.2 ns, and the step record runs them at 0.1 ns.
+Bench ``startup`` runs Gear at its default tolerance, which took 257 s of CPU
+at tt against 450 s at reltol=1e-4, with the same tail currents and ``rdy``
+times. Benches that time a fast internal edge use finer
 steps: 0.05 ns for the delay to ``sd``, 20 ps for the tap settling, 10 ps for
 the output release and 5 ps for the phase generator. The 10 us supply ramp of
 bench ``startup`` runs at 2 ns until 50 ns before its clock starts, and a
@@ -124,76 +127,97 @@ sign-off run, the planted faults' runs included. ``.ci/run`` prints its
 table and total at the end, and the CPU time of the whole script from the
 shell.
 
-The CI run at commit 91308fc (clean clone, empty HOME, 8 cores, 25.7 minutes
-from start to end) took 183.0 CPU-minutes in 154 runs. The longest run was
-``whole`` at tt, 10.8 CPU-minutes and 12.1 minutes of wall time.
+The CI run at commit 898eb40 (clean clone, empty HOME, 8 cores, 45.7 minutes
+from start to end) took 322.6 CPU-minutes in 194 runs, against the budget of
+200. The longest run was ``model`` at ss_cold, 19.0 CPU-minutes in 8.7
+minutes of wall time, and ``whole`` at tt took 16.7 CPU-minutes and 19.4
+minutes of wall time, over the 15 minutes allowed to one run.
 
-.. list-table:: CPU by bench, CI run at 91308fc
+.. list-table:: CPU by bench, CI run at 898eb40, and at 91308fc
    :header-rows: 1
 
    * - Bench
      - Runs
      - CPU-minutes
      - Longest run
-   * - ``whole``, with the sequencer's transistors
-     - 3
-     - 31.3
-     - 10.8
-   * - ``offset``, 30 samples a corner
-     - 90
-     - 27.6
-     - 0.5
+     - At 91308fc
    * - ``model`` (four ngspice processes a corner)
      - 3
+     - 50.6
+     - 19.0
      - 27.5
-     - 10.3
-   * - ``staircase``, with the sequencer's transistors
+   * - ``whole``, with the sequencer's transistors
      - 3
-     - 21.6
-     - 7.5
+     - 48.5
+     - 16.7
+     - 31.3
+   * - ``offset``, 30 samples a corner
+     - 90
+     - 43.8
+     - 1.0
+     - 27.6
    * - ``startup_dip``, tipped and stopped runs apart
      - 6
+     - 35.4
+     - 6.9
      - 17.9
-     - 3.4
-   * - ``startup``
+   * - ``staircase``, with the sequencer's transistors
      - 3
-     - 13.4
-     - 4.6
-   * - ``wake``, co-simulated sequencer
+     - 33.3
+     - 11.4
+     - 21.6
+   * - ``wake_mismatch``, 10 samples at each of 1.08 and 1.32 V and each side
+     - 40
+     - 25.1
+     - 0.8
+     - new
+   * - ``wake``, nine enable phases a corner
      - 3
-     - 11.3
-     - 4.0
+     - 15.1
+     - 5.3
+     - 11.3 (four phases placed from ``rdy``, co-simulated)
+   * - ``startup``, Gear at its default tolerance
+     - 3
+     - 14.4
+     - 5.3
+     - 13.4 (reltol=1e-4)
    * - ``wake_below``
      - 3
+     - 11.9
+     - 4.1
      - 6.7
-     - 2.3
-   * - ``powerdown``, ``core``, ``rewake_above``, ``phase``, ``rewake``
+   * - ``powerdown``, ``core``, ``rewake_above``, ``rewake``, ``phase``
      - 13
+     - 24.8
+     - 6.4
      - 13.8
-     - 3.1
    * - ``history``, ``nocal``, ``out_release``, ``flow``, ``delay``,
        ``supply``, ``hyst_settle``, ``noise``, ``string_dc``, ``seq``,
        ``tap_settle``
      - 22
+     - 16.7
+     - 2.5
      - 10.5
-     - 1.5
    * - The three planted circuit and logic faults (``delay``,
        ``string_dc``, ``seq``)
      - 5
+     - 3.3
+     - 2.9
      - 1.6
-     - 1.3
 
-The plan's first split gave 60 CPU-minutes to the whole-circuit benches,
-45 to ``offset`` and ``nocal``, 30 to ``model`` and history, 25 to start-up
-and dip, 15 to the wake benches, 10 to the shared references and 15 to the
-rest. Measured, they take 52.9, 29.4, 29.3, 31.3, 23.2 (``wake``,
-``wake_below``, ``rewake`` and ``rewake_above``) and 16.9, which leaves
-17 CPU-minutes for the shared-reference benches of the next release. The
-sign-off tool's DRC, LVS and extraction of the core, the synthesis of the
-sequencer and the unit tests are no bench runs, so the table leaves them
-out. ``.ci/run`` also prints the CPU time of the whole script from the
-shell. The run at 91308fc printed zero there, because ``times`` ran in the
-subshell of a pipe, which is mended.
+The budget is not met here, and signoff/pending holds the item. Run side by
+side here on the schematic core (outside CI), bench ``delay`` at ss_cold took
+131.7 s of CPU with the bias of the release before and 139.4 s with this
+one, and two offset samples at tt 27.5 and 32.9 s against 29.0 and 35.7 s,
+so the bias adds about 6%. The rest is the machine: ``whole``, ``offset`` and
+``staircase``, whose decks this release leaves alone, took 1.54 to 1.59 times
+their CPU of the run at 91308fc. At that ratio this release comes to about
+200 to 205 CPU-minutes on the machine of that run, of which ``wake_mismatch``
+is about 16. The sign-off tool's DRC,
+LVS and extraction of the core, the synthesis of the sequencer and the unit
+tests are no bench runs, so the table leaves them out. ``.ci/run`` also
+prints the CPU time of the whole script from the shell: 326.5 minutes (user
+and system) in the run at 898eb40.
 
 Each lever was measured on one bench at one corner before it was adopted.
 
@@ -268,6 +292,38 @@ Each lever was measured on one bench at one corner before it was adopted.
      - 176.3
      - 123.3
      - no, the edges need 0.2 ns
+   * - Gear at the default reltol in place of 1e-4 (this release)
+     - ``startup`` at tt
+     - 450.5
+     - 257.4
+     - yes, the same tail currents (19.451 and 19.452 uA) and ``rdy`` times
+   * - Nine enable phases in one ngspice process, code from kit buffers,
+       against nine co-simulated copies in one transient (this release)
+     - ``wake`` at tt
+     - 866.9
+     - 43.3 for one phase, 300 for the nine in CI
+     - yes
+   * - 0.2 ns step in place of 0.1 ns (this release)
+     - ``wake_below`` at tt
+     - 220.8
+     - 158.1, the same figures
+     - no: at ss_cold the run with ``rdy`` 0.3 ns before a strobe stopped
+       (CI run at 7e3fb5a)
+   * - Gear at the default reltol (this release)
+     - one phase of ``wake`` at tt
+     - 43.3
+     - 42.9
+     - no
+   * - Same
+     - ``whole`` at tt
+     - not run beside it
+     - stopped unfinished after 13.3 minutes of CPU
+     - no, not measured to its end
+   * - Gear at the default reltol (this release)
+     - two samples of ``wake_mismatch`` at ff_hot, 1.32 V, below the tap
+     - 33.7 to 41.4 a run (the 40 runs of the bench)
+     - 43.3 to 47.0
+     - no
 
 Splitting ``whole`` into the pattern and the staircase cost a second
 wake-up (the two took 621 s and 406 s at tt, against about 940 s for the
@@ -328,3 +384,14 @@ The aim is 30 minutes for the whole ``.ci/run`` on 8 cores.
      - 24.9 minutes (13:40:35 to 14:05:28 UTC), 177.8 CPU-minutes of runs
        and 180.0 for the whole script, every row's figure equal to the run
        at 91308fc
+   * - 7e3fb5a
+     - The bias of this release, bench ``wake_mismatch``, nine enable phases
+       in bench ``wake``, Gear at its default tolerance in ``startup``, and
+       0.2 ns steps in ``wake_below``, ``rewake`` and the model's wake deck.
+     - 47.9 minutes (01:57:39 to 02:45:35 UTC, 2026-12-27), 343.3
+       CPU-minutes of runs, on a machine that runs the benches about 1.6
+       times slower; failed, ``wake_below`` stopped at ss_cold.
+   * - 898eb40
+     - ``wake_below``, ``rewake`` and the model's wake deck back at 0.1 ns.
+     - 45.7 minutes (02:52:58 to 03:38:40 UTC), 322.6 CPU-minutes of runs
+       and 326.5 for the whole script; passed.
