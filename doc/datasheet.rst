@@ -706,7 +706,14 @@ Each block's shortest bench and the whole bench ran once at each crossing
 sequencer's netlist joined the whole bench. The
 offset is one nominal sample with mismatch off. Every row is met at every
 crossing. The crossings were not run again on later netlists, whose phase
-generator, bias, string and core have changed since (design review F22).
+generator, bias, string and core have changed since (design review F22),
+except bench ``wake`` on this release's bias (``signoff sim
+crossings/midlos_crossings.toml wake`` at the seven crossings on commit
+898eb40, outside CI): the worst of its nine enable phases takes 145.4 to
+166.8 ns (ss_bcs_low_cold) against the 250 ns row, ``rdy`` comes 44.7 to
+65.5 ns after ``en``, the release is two strobes after ``rdy`` with no early
+high, and the tail current at the release lies within 0.18% of its end value
+(ss_high_cold).
 
 .. list-table::
    :header-rows: 1

@@ -418,18 +418,20 @@ A ready flag raised on the bias overshoot
    ``rdy`` rose, while the NMOS gate lagged, so the tail current overshot
    to 6 to 12 times its settled value, ``rdy`` tripped on the way up, and a
    loop of 0.65 uA on 2 um gates took 75 ns per time constant to come back.
-   The first released decision then saw the preamplifier with its output
-   common mode near 0.35 V and a gain under 0.3, and the latch's own offset
-   decided it: in the wake-up bench with mismatch (row wake_mismatch_wrong)
+   At the first released decision the preamplifier's output common mode
+   stood at 0.45 V against 0.83 V settled (tt, whole slicer with the core's
+   netlist, mismatch off), so the latch's own offset could decide it: in
+   the wake-up bench with mismatch (row wake_mismatch_wrong)
    4 and 6 of 10 samples at ff_hot released a wrong decision 5 mV below and
    above tap 15, and 4 and 6 of 10 at 1.08 V, some two. Gating the same
    kick with the stopped detector still overshot eight times, because that
    detector watches the lagging NMOS gate, and stronger kicks on both gates
    overshot 1.5 to 3 times. The kick is now about 1 uA into the NMOS diode,
    less than the loop's own current, and stops when the PMOS side conducts;
-   the loop runs at 2.6 uA on half-size PMOS gates, so it settles in 8 to
-   17 ns. The tail current at the release is within 0.2% of its final
-   value, and no sample releases a wrong decision.
+   the loop runs at 2.6 uA on half-size PMOS gates, so its slowest mode
+   decays in 8 to 17 ns. In the CI run at 898eb40 the tail current at the
+   release lies within 0.15% of its end value at every corner and enable
+   phase, and no sample releases a wrong decision.
 
 A wake bench that stopped at the 0.2 ns step
    Bench ``wake_below``, moved from a 0.1 ns to a 0.2 ns step to save CPU,

@@ -107,6 +107,7 @@ Records outside CI:
 | clock | the macro accepts 40% to 60% duty with 0.5 ns edges and a 50% clock with 2 ns edges: 12 of 12 and 13 of 13 at tt, ss_cold and ff_hot, with the pattern and the staircase still in one bench; not run again after the split | `make clock-record STEP_BASE=` the CI run of eb1643f |
 | time step | every timing figure of `whole`, `staircase`, `delay`, `wake`, `out_release`, `phase`, `offset` and `model` unchanged at half the step at tt, ss_cold and ff_hot (63 of 63, the model's crossings within one 0.05 mV resolution step; datasheet, Clock and time step), on the bias before this release | `make step-record STEP_BASE=` the CI run at 91308fc |
 | time step, wake bench of this release | wake-up, early high, strobes to the release, `rdy` and release times unchanged at half the step at tt, ss_cold and ff_hot (15 of 15; wake 172.81 and 172.74 ns at ss_cold) | `python3 -m midlos.records step --bench wake --base` the CI run at 898eb40 |
+| wake at the seven crossings of the ranges | worst of the nine enable phases 145.4 to 166.8 ns (ss_bcs_low_cold), `rdy` 44.7 to 65.5 ns after `en`, tail at the release within 0.18% of its end value, no early high | `signoff sim crossings/midlos_crossings.toml wake` on 898eb40 |
 | offset, 200 samples at tt | offset_sigma 0.910 mV (95% interval 0.829 to 1.009 mV), raw_offset_sigma 2.500 mV (2.276 to 2.772 mV) | `make offset-200` on the netlists and offset bench of eb1643f |
 
 ## Set-up and use
