@@ -437,5 +437,5 @@ A wake bench that stopped at the 0.2 ns step
    Bench ``wake_below``, moved from a 0.1 ns to a 0.2 ns step to save CPU,
    stopped in the CI run at 7e3fb5a at ss_cold in its run with ``rdy``
    0.3 ns before a strobe ("timestep too small", at ``clk``), where it had
-   passed at tt. It and the two decks built like it (``rewake`` and the
-   model's ``wake_worst``) keep the 0.1 ns step.
+   passed at tt. It, ``rewake`` (built like it) and the model bench, which
+   runs two of its runs above the tap, keep the 0.1 ns step.

@@ -87,8 +87,8 @@ and the Python command benches in ``STEP_NS``. Where the 0.5 ns edges of the
 clock and the digital pins run, the step is 0.2 ns or finer, so that every
 edge holds at least two steps besides the time points that ngspice places at
 each corner of a source. The wake benches that drive the code through
-100 Ohm from ideal sources (``wake_below``, ``rewake`` and the model bench's
-``wake_worst``) keep 0.1 ns, because at 0.5 ns the ``rdy`` edge once rang
+100 Ohm from ideal sources (``wake_below``, whose first two runs the model
+bench also runs above the tap, and ``rewake``) keep 0.1 ns, because at 0.5 ns the ``rdy`` edge once rang
 and set a ready flip-flop with no clock edge, and at 0.2 ns ``wake_below``
 stopped at ss_cold with the time step too small at ``clk`` (CI run at
 7e3fb5a). ``whole``, ``staircase``, ``wake``, ``wake_mismatch`` and

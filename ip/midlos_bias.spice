@@ -46,9 +46,9 @@ XMRBN rdy readyb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * kick the loop while enabled and its PMOS side is off
 * The kick is about 1 uA into the NMOS diode XM1, less than the loop's own current at each
-* corner, so it cannot drive the loop far past its settled current however late it stops. XM2 then pulls gatep
-* down until the PMOS side conducts, and the kick stops there. A kick on gatep itself, held
-* until rdy, drove the tail current to 6 to 12 times its settled value.
+* corner, so it cannot drive the loop far past its settled current however late it stops.
+* XM2 then pulls gatep down until the PMOS side conducts, and the kick stops there. A kick on
+* gatep itself, held until rdy, drove the tail current to 6 to 12 times its settled value.
 XMPS pstarted gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 x XM4 against XMPR trips at a tenth to a fifth of the loop current
 XMPR pstarted vdd vss vss sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.6 to 1.05 uA over the corners and crossings, gate tied as for XML1
 XMSP1 startmid pstarted vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -406,10 +406,15 @@ def delay(header, netlist, vdd, folder, log):
     return {"delay_ns": max(values["t_rise_ns"], values["t_fall_ns"])}
 
 
-# Run benches/wake_worst.sp: a reference run, then rdy 0.3 ns ahead of a strobe, which waits an
-# extra cycle. That deck drives the code directly, which cuts the run to a quarter of a wake-up
-# with the sequencer's transistors; in normal mode the sequencer only passes the static code.
-WAKE_RUNS = ("wake_worst_ref", "wake_worst_1")
+# Keep the reference run and the first enable phase (rdy 0.3 ns ahead of a strobe, which
+# waits an extra cycle) of benches/wake_below.sp, with the input 2 mV above the tap.
+# That deck drives the code directly, which cuts the run to a quarter of a wake-up with the
+# sequencer's transistors; in normal mode the sequencer only passes the static code.
+WAKE_EDITS = (
+    ("vin vin_src 0 0.728", "vin vin_src 0 0.732"),
+    ("foreach offset -0.3n 0.5n 2n 5n", "foreach offset -0.3n"),
+)
+WAKE_RUNS = ("wake_below_ref", "wake_below_1")
 
 
 def ready_time(waves):
@@ -424,7 +429,7 @@ def ready_time(waves):
 
 def wake(header, netlist, vdd, folder, log):
     """Enable to the first correct decision and enable to rdy, in ns."""
-    run_deck(bench_deck("wake_worst", header, netlist), folder)
+    run_deck(bench_deck("wake_below", header, netlist, edits=WAKE_EDITS), folder)
 
     wakes, readies = {}, {}
     for run in WAKE_RUNS:

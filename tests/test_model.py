@@ -192,18 +192,16 @@ def test_header_with_mismatch_fails(tmp_path):
         check_header(tmp_path / "none.spice")
 
 
-def test_wake_deck_holds_the_worst_phase():
-    print("the model's wake deck: a reference run and the worst phase, 2 mV above the tap")
-    from midlos.model import WAKE_RUNS
-    deck = bench_deck("wake_worst", "/h.spice", "/n.spice")
+def test_wake_deck_keeps_the_worst_phase():
+    print("cut the wake_below deck down to its reference run and worst phase, 2 mV above the tap")
+    from midlos.model import WAKE_EDITS
+    deck = bench_deck("wake_below", "/h.spice", "/n.spice", edits=WAKE_EDITS)
     assert ".include /h.spice\n.include /n.spice\n" in deck
     assert ".subckt midlos_slicer" in deck and "../ip/" not in deck
     assert "foreach offset -0.3n\n" in deck
-    assert "vin vin_src 0 0.732\n" in deck
-    for run in WAKE_RUNS:
-        assert f"wrdata {run}.txt" in deck or "wrdata wake_worst_{$run}.txt" in deck
+    assert "vin vin_src 0 0.732\n" in deck and "0.728" not in deck
     with pytest.raises(ModelError, match="exactly once"):
-        bench_deck("wake_worst", "/h.spice", "/n.spice", edits=(("foreach offset 1n", "x"),))
+        bench_deck("wake", "/h.spice", "/n.spice", edits=(("foreach offset 1n", "x"),))
 
 
 def test_bench_deck_fills_in_the_root():
