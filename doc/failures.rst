@@ -439,3 +439,18 @@ A wake bench that stopped at the 0.2 ns step
    0.3 ns before a strobe ("timestep too small", at ``clk``), where it had
    passed at tt. It, ``rewake`` (built like it) and the model bench, which
    runs two of its runs above the tap, keep the 0.1 ns step.
+
+Weak detector nodes kicked by the enable edge
+   In the first cut of the new start-up, the stopped and PMOS-side detectors
+   had their long reference devices switched by the enable. The enable edge
+   on those long gates kicked the weak nodes by 0.7 to 1.5 V, so the kick
+   started up to 13 ns late and then overshot. The reference devices now
+   have tied gates; with the loop off they carry no current.
+
+A mirror device of a different finger width
+   XM5 was drawn in the netlist as one 2 um finger against XM4's 1 um, so
+   the narrow-width effect set the mirror to 1.91 instead of 2 and the tail
+   current at tt to 19.5 uA instead of about 20.6 uA. Every row holds at
+   that current and the model's parameters were taken at it, so the
+   netlist keeps it and its comment gives the real current; the drawing of
+   the bias is to use unit fingers.

@@ -395,3 +395,9 @@ The aim is 30 minutes for the whole ``.ci/run`` on 8 cores.
      - ``wake_below``, ``rewake`` and the model's wake deck back at 0.1 ns.
      - 45.7 minutes (02:52:58 to 03:38:40 UTC), 322.6 CPU-minutes of runs
        and 326.5 for the whole script; passed.
+   * - ae379b3
+     - The model bench cuts ``wake_below`` down again in place of a copy of
+       it.
+     - 46.6 minutes (03:56:32 to 04:43:08 UTC), 331.0 CPU-minutes of runs
+       and 335.1 for the whole script; passed, every row's figure equal to
+       the run at 898eb40.
