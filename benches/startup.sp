@@ -20,6 +20,10 @@ midlos bias start-up on supply ramps with enable high
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_src 0 pwl(0 0 {ramp} {vdd})
 ren en_src en 100
+* The enable route, as the 20 fF on sd
+* Without it the 10 us ramp at ff_hot stopped with a time step too small at en, 0.33 us after
+* the clock started.
+cen en 0 20f
 vcode code_src 0 pwl(0 0 {ramp} {vdd})
 rcode0 code_src code0 100
 rcode1 code_src code1 100

@@ -454,3 +454,19 @@ A mirror device of a different finger width
    that current and the model's parameters were taken at it, so the
    netlist keeps it and its comment gives the real current; the drawing of
    the bias is to use unit fingers.
+
+A ready detector with a tenth of its current to spare
+   The ready detector was drawn as a copy of the loop that trips at 80% of
+   the loop current on its way up. That figure held for the trip, but the
+   detector's pull-down, being self-referenced, grows almost as fast as its
+   pull-up, so once the loop had settled it still sank 0.85 to 0.91 of the
+   pull-up's current (tt, ff_hot 0.81; ss_cold the worst) and ``detect``
+   settled at 0.83 V of 1.08 V at ss_cold. The 0.5 um2 pull-up XM6 and the
+   detector's NMOS mismatch by more than that tenth: in the bias bench with
+   its top-level loads (bench ``ready_mismatch``) ``rdy`` never rose in 4 of
+   40 samples at ss_cold, whose margins read -0.017 to 0.196 with a sigma of
+   0.047, and the latest of the others came 137 ns after enable at ss, 1.32
+   V, -40 C. The detector's resistor is now 2.9 times the loop's instead of
+   twice, which leaves 0.24 to 0.36 of the pull-up's current to spare, and
+   XM6 is 1 um by 2 um instead of 0.5 by 1 um, which halves the sigma of
+   that margin to 0.013 to 0.026.

@@ -23,11 +23,15 @@ XM4 gatep gatep vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM5 ibias gatep vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the width of XM4 in one finger, 4.9 uA at tt (a 19.5 uA tail)
 
 * detect ready
-* A half copy of the loop with K = 3 trips at 80% of the loop current on its way up.
-XM6 detect gatep vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XM4
-XM7 detect gaten detsource vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3 x XM1 at half the current, 3 = 4^0.8
-XR2 detsource dfoot vss rppd w=0.5u l=150u ; twice XR1 for half the current
-XMR2S dfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMR1S, so the trip ratio holds
+* XM6 sources half the loop current into detect. XM7, on XM1's gate at a third of its current
+* density, sinks more than that while the loop current is low. Its resistor, 2.9 times XR1,
+* holds it to 0.68 to 0.70 of XM6's current once the loop has settled, so detect rises with
+* about 0.30 of XM6's current to spare against mismatch. On the way up rdy rises when the tail
+* current is at 89 to 102% of its settled value (tt, ss_cold, ff_hot, mismatch off).
+XM6 detect gatep vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM4 by length, 2 um2 for matching
+XM7 detect gaten detsource vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 x XM1 at half the current
+XR2 detsource dfoot vss rppd w=0.5u l=214u ; 111 kOhm at tt
+XMR2S dfoot enbuf vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMR1S
 
 * hold detect low while the loop is stopped
 * A long PMOS (0.45 to 0.71 uA over the corners) against a copy of XM1 marks the loop as stopped

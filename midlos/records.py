@@ -21,6 +21,7 @@ STEP_FIGURES = {
     "delay": ("t_rise_ns", "t_fall_ns"),
     "wake": ("t_ns", "sd_early_ns", "release_strobes", "rdy_ns", "release_ns"),
     "out_release": ("false_high_ns", "release_ok"),
+    "ready_mismatch": ("rdy_delay_ns", "rdy_missing"),
     "phase": ("nonoverlap_ns", "phi_e_ns", "c1_after_l_ns"),
     "offset": ("vos_mv", "raw_vos_mv"),
     "model": tuple(f"transistor_crossing_mv_{code}_{after}" for code in (0, 15, 31)
@@ -33,7 +34,7 @@ COMMAND_BENCHES = ("offset", "model")
 STEP_MODULES = {"offset": "offset", "model": "crossing"}
 
 # A sign-off run holds mismatch samples of these, not the nominal run
-SAMPLED = ("offset",)
+SAMPLED = ("offset", "ready_mismatch")
 
 # The clock variants of the whole-circuit benches: duty at mid-rail and edge time
 CLOCK_VARIANTS = {
