@@ -503,3 +503,22 @@ Finding on the wake-up with mismatch
      - serious
      - A 1 uA kick stopping once the loop conducts; a faster loop.
      - Rows wake_mismatch_wrong, wake_mismatch_tail, wake_tail_settled.
+
+Finding on the ready flag with mismatch
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F28
+     - Bias with mismatch at ss_cold: ``rdy`` never rose in 4 of 40
+       samples, so ``sd`` stayed low.
+     - serious
+     - Detector resistor 2.9 times the loop's, XM6 of 2 um2.
+     - Rows ready_mismatch_missing, ready_mismatch_delay, ready_margin.

@@ -8,7 +8,7 @@ from midlos.model_sigmas import compare, compare_noise, compare_sigma, main, see
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "model_sigmas"
-# Sigma and noise rows of the run from which model/parameters was written (signoff sim on d10e05a)
+# Sigma and noise rows of the run from which model/parameters was written (signoff sim on 2ddc4e3)
 VALUES = CASES / "values.csv"
 
 
@@ -55,13 +55,13 @@ def test_committed_files_pass_against_the_run(capsys):
 
 
 def test_old_sigma_fails(tmp_path, capsys):
-    print("tt file with an earlier release's 0.964 mV against the run's 0.855 mV over 30 samples")
+    print("tt file with an earlier release's 0.964 mV against the run's 0.852 mV over 30 samples")
     folder = parameter_folder(tmp_path / "parameters", CASES / "tt_old_sigma.txt")
     assert compare(VALUES, folder) == (1, 9)
     printed = capsys.readouterr().out
     print(printed)
-    assert ("tt offset_sigma_mv: committed 0.964 mV, run 0.855 mV over 30 samples, "
-            "95% interval 0.681 to 1.149, seeded tolerance 0.051, "
+    assert ("tt offset_sigma_mv: committed 0.964 mV, run 0.852 mV over 30 samples, "
+            "95% interval 0.679 to 1.146, seeded tolerance 0.051, "
             "FAIL, more than the seeded tolerance from the run") in printed
 
 
