@@ -470,3 +470,10 @@ A ready detector with a tenth of its current to spare
    twice, which leaves 0.24 to 0.36 of the pull-up's current to spare, and
    XM6 is 1 um by 2 um instead of 0.5 by 1 um, which halves the sigma of
    that margin to 0.013 to 0.026.
+
+Mismatch rows judged at typical alone
+   Rows ready_mismatch_missing, ready_mismatch_delay and ready_margin were
+   first written with samples and no corners, and the sign-off tool runs
+   such a row at the typical corner only, so the CI run at 6168ff0 judged
+   40 samples at tt and none at ss_cold, where the fault lay. The rows now
+   name tt, ss_cold and ff_hot.
