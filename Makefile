@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff whole tables plots latch-mismatch crossings gds layout-rules layout-png \
+.PHONY: test pytest signoff whole tables plots latch-mismatch crossings crossings-ready gds layout-rules layout-png \
   datasheet-tables delay-sweep hysteresis-ramp model-records model-parameters offset-200 seq-netlist seq-netlist-check \
   step-record clock-record seq-cosim
 
@@ -63,6 +63,12 @@ crossings: $(VENV)/ready gds seq-netlist
 	  --samples 0 -j $$(nproc) --out build/crossings
 	cat build/crossings/spec/table.md
 
+# Run the ready bench with 40 mismatch samples at each crossing of the ranges, outside CI
+crossings-ready: $(VENV)/ready gds
+	signoff sim crossings/midlos_crossings.toml ready_mismatch --corner $(CROSSINGS) \
+	  --samples 40 -j $$(nproc) --out build/crossings-ready
+	cat build/crossings-ready/spec/table.md
+
 # Rebuild the gm/ID, switch and delay tables
 tables: $(VENV)/ready
 	python3 -m midlos.gmid
@@ -75,7 +81,7 @@ RUN_NAME ?= last sign-off run in $(RUN)
 plots: $(VENV)/ready
 	python3 -m midlos.plots gmid doc/gmid.png
 	python3 -m midlos.plots offset $(RUN) doc/offset.png
-	python3 -m midlos.plots wake $(RUN)/spec/wake/ss_cold/wake_above_p30.txt doc/wake.png
+	python3 -m midlos.plots wake $(RUN)/spec/wake/ss_cold/wake_above_p48.txt doc/wake.png
 
 # Write the datasheet's rows table from the sign-off run
 datasheet-tables: $(VENV)/ready

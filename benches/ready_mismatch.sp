@@ -21,7 +21,8 @@ midlos bias ready flag with mismatch, the bias alone with its top-level loads
 .csparam tmax = {tmax}
 
 * Integrate with Gear
-* With the trapezoidal rule 4 of 40 samples at ss_cold stopped with a time step too small.
+* With the trapezoidal rule 4 of 40 samples at ss_cold stopped with a time step too small, and
+* with Gear at its default tolerance 2 of 40 on the detector of the release before.
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -16,7 +16,7 @@ drawn, and every figure that involves it is taken on its extracted layout. The
 string, phase generator, tail bias and output latch are simulated from their
 netlists with estimated wire loads. Unless another run is named, each figure
 below was printed by the CI run, which is ``.ci/run`` on a clean clone of main
-with an empty HOME at commit 898eb40 (2026-12-27). It ran ``signoff run`` on
+with an empty HOME at commit efbaf59 (2026-12-27). It ran ``signoff run`` on
 both configurations, and both gave SIGNOFF PASS.
 
 Block diagram
@@ -41,8 +41,13 @@ offset is stored on two 100 fF cap_cmim capacitors against the latch common
 mode ``vcml``. The StrongARM latch sits behind the capacitors. The string
 divides ``refh`` to ``refl`` into 32 taps, and a transmission-gate tree
 decoded from ``code[4:0]`` selects one. The bias block is a self-biased beta
-multiplier with a fast start-up path, and it raises ``rdy`` when the tail
-current passes 80% of its settled value. The start-up path injects about
+multiplier with a fast start-up path and a ready detector. The detector is
+a copy of the loop at half its current whose pull-down, once the loop has
+settled, sinks about 0.70 of its pull-up's current, so ``detect`` rises with
+about 0.30 of that current to spare against mismatch (row ready_margin). On
+the way up ``rdy`` rises when the tail current is at 89 to 102% of its
+settled value at the three corners with mismatch off, and at 78 to 119% over
+the corners, crossings and mismatch samples (see Wake-up). The start-up path injects about
 1 uA into the loop's NMOS diode, less than the loop's own 2.6 uA, until the
 loop's PMOS side conducts, so the tail current rises to its settled value
 with at most 5% of overshoot (ss_cold; 0.1% at tt), and the loop's small
@@ -157,7 +162,7 @@ itself, no decision made before the release can reach the pin.
    * - Wake-up
      - ``en`` rising
      - The bias starts through its start-up path and ``vcml`` is
-       precharged. ``rdy`` rises 37 to 72 ns after ``en`` (bench
+       precharged. ``rdy`` rises 36 to 54 ns after ``en`` (bench
        ``wake``), and ``sd`` is released at least two rising clock edges
        later.
    * - Normal
@@ -440,6 +445,12 @@ The rows measure the following.
    * - ``dip_tail_restart``, ``dip_false_high``, ``dip_rdy_follows``,
        ``dip_rdy_early``, ``dip_rdy_stopped``
      - Recovery from a dip of vdd to 0.4 V for 1 us with ``en`` high.
+   * - ``ready_mismatch_missing``, ``ready_mismatch_delay``,
+       ``ready_margin``
+     - The bias alone with its top-level loads, 40 fixed-seed mismatch
+       samples at each corner: ``rdy`` low for 1 us after ``en``, the ``rdy``
+       delay, and the share of the ready detector's pull-up current left
+       once the loop has settled (see Wake-up).
    * - ``phase_nonoverlap``
      - Least gap between the input and store switch pairs, at the turn-on
        level of the half that conducts.
@@ -468,7 +479,7 @@ a strobe and 0.5, 2 and 5 ns after one, with the input 2 mV below the tap.
 The re-wake holds ``en`` low for 200 ns mid-run, with both edges 5 ns after a
 rising clock edge and the input 2 mV below the tap.
 
-.. list-table:: Wake-up, worst of the nine enable phases (CI run at 898eb40)
+.. list-table:: Wake-up, worst of the nine enable phases (CI run at efbaf59)
    :header-rows: 1
 
    * - Corner
@@ -477,31 +488,73 @@ rising clock edge and the input 2 mV below the tap.
      - First correct decision (row wake)
      - Tail current at the release against its end value
    * - tt
-     - 47.9 ns
+     - 42.9 ns
      - 144.4 ns
      - 145.6 ns
-     - 0.021%
+     - 0.132%
    * - ss_cold
-     - 71.5 ns
-     - 170.6 ns
-     - 172.8 ns
-     - 0.142%
+     - 54.4 ns
+     - 152.6 ns
+     - 154.8 ns
+     - 0.087%
    * - ff_hot
-     - 37.4 ns
-     - 138.3 ns
-     - 139.1 ns
-     - 0.040%
+     - 36.1 ns
+     - 132.3 ns
+     - 133.1 ns
+     - 0.278%
 
 Bench ``wake_mismatch`` wakes the slicer with 10 fixed-seed mismatch samples
 at ff_hot, at 1.32 V and at 1.08 V, with the input 5 mV below and 5 mV above
 tap 15, ``en`` 25 ns after a rising clock edge and every digital pin from a
 kit buffer, and counts the released decisions that are wrong up to 250 ns
-after ``en``. In the CI run at 898eb40 none of its 40 runs released a wrong
-decision, each read three released decisions, ``rdy`` came 36 to 49 ns after
-``en``, and the tail current at the release lay within 0.03% of its end
-value. On the bias of the release before, the same bench counted a wrong
-decision in 4 (below) and 6 (above) of 10 samples at 1.32 V and in 4 and 6
-of 10 at 1.08 V, some of them two (doc/failures.rst).
+after ``en``. In the CI run at efbaf59 none of its 40 runs released a wrong
+decision, each read three released decisions, ``rdy`` came 34.9 to 45.2 ns
+after ``en``, and the tail current at the release lay within 0.11% of its end
+value. Before the start-up path of the release before this one, the same
+bench counted a wrong decision in 4 (below) and 6 (above) of 10 samples at
+1.32 V and in 4 and 6 of 10 at 1.08 V, some of them two (doc/failures.rst).
+
+Bench ``ready_mismatch`` runs the bias alone with its top-level loads: the
+extracted core in its store phase on ``ibias`` and ``vcml``, the output block
+on ``rdy`` and ``en``, the top level's wire capacitance, and ``en`` from a
+kit buffer with vdd already up. It takes 40 fixed-seed mismatch samples at
+each corner, runs until 295 ns after ``en`` and again to 1 us after it where
+``rdy`` has not risen, and then finds the settled detector's margin by a DC
+sweep: the current drawn from ``detect`` that pulls it to half the supply,
+over the current of the detector's pull-up XM6. A sample whose margin falls
+to zero never reports ready.
+
+.. list-table:: Ready flag with mismatch, 40 samples a corner (CI run at efbaf59)
+   :header-rows: 1
+
+   * - Corner
+     - Samples without ``rdy``
+     - ``rdy`` after ``en``
+     - Tail current at ``rdy`` against its end value
+     - Margin of the settled detector
+   * - tt
+     - 0
+     - 39.9 to 45.6 ns
+     - 92.0 to 100.9%
+     - 0.279 to 0.360
+   * - ss_cold
+     - 0
+     - 49.6 to 59.5 ns
+     - 97.4 to 109.9%
+     - 0.244 to 0.364
+   * - ff_hot
+     - 0
+     - 34.0 to 38.1 ns
+     - 86.2 to 93.1%
+     - 0.291 to 0.352
+
+At the seven crossings (``signoff sim crossings/midlos_crossings.toml
+ready_mismatch``, 40 samples each, on commit c248150, outside CI) ``rdy``
+rose in all 280 samples, 35.2 to 56.0 ns after ``en`` (latest at
+ss_bcs_low_cold), with the tail current at 78 to 119% of its end value
+(ff_low_hot and ss_high_cold) and margins of 0.241 to 0.378. With mismatch
+off ``rdy`` rises at 89.0% (ff_hot), 95.5% (tt) and 101.8% (ss_cold) of the
+end value (step record below).
 
 The dip bench requires ``rdy`` to be low while the tail current is below half
 its settled value, and ``rdy`` and the release to be high again at its end.
@@ -510,7 +563,7 @@ device, because probes inside the core stop working once it is extracted. In
 a second dip run the bench stops the bias loop and charges ``detect`` late in
 the dip. Once the supply is back, ``rdy`` stays high with the tail current
 below half its settled value for 4.2 ns (tt), 7.2 ns (ss_cold) and 0 ns
-(ff_hot) before the stopped-loop detector pulls it low. Row
+(ff_hot, CI run at efbaf59) before the stopped-loop detector pulls it low. Row
 ``dip_rdy_stopped`` holds this time under 25 ns, half a clock period, because
 the release needs ``rdy`` high at two strobes.
 
@@ -525,7 +578,7 @@ enters power-down from running with the clock on and ``vin`` at 1.0 V. It
 averages what each source delivers over ten cycles from 1.5 us after ``en``
 falls, counting the path from ``refh`` to ``refl`` once, and compares the
 total with the ten cycles before, so that a decay still under way shows. The
-leakage by block at ff_hot (bench ``powerdown`` in the CI run at 898eb40):
+leakage by block at ff_hot (bench ``powerdown`` in the CI run at efbaf59):
 
 .. list-table:: Power-down leakage by block at ff_hot (nA)
    :header-rows: 1
@@ -547,8 +600,9 @@ leakage by block at ff_hot (bench ``powerdown`` in the CI run at 898eb40):
 
 The core's share was 392 nA before the tap line was pulled down, because the
 input pair conducted with ``gate_p`` at ``vin``. The bias's share was
-55.6 nA in the CI run at 91308fc, before this release's start-up and ready
-detection; which of its devices leak more was not measured.
+55.6 nA in the CI run at 91308fc, before the start-up and ready detection
+of the release before this one; which of its devices leak more was not
+measured.
 
 Offset
 ------
@@ -568,24 +622,24 @@ run).
      - 95% upper bound
      - Nominal offset, mismatch off
    * - tt
-     - 0.855 mV
-     - 1.094 mV
+     - 0.852 mV
+     - 1.091 mV
      - +0.023 mV
    * - ss_cold
      - 0.751 mV
      - 0.961 mV
      - +0.019 mV
    * - ff_hot
-     - 1.012 mV
-     - 1.295 mV
-     - +0.138 mV
+     - 1.013 mV
+     - 1.297 mV
+     - +0.144 mV
 
-The sigmas and bounds come from the CI run at 898eb40. The nominal offsets,
+The sigmas and bounds come from the CI run at efbaf59. The nominal offsets,
 mismatch off, come from the model bench of the same run. The first drawn core
 showed -0.68 mV at tt from unequal wiring on the preamplifier outputs and
-plates, which the layout now balances. With this release's bias the sigmas
-moved from 0.832, 0.772 and 0.965 mV (CI run at 91308fc), each within the
-95% interval of the earlier sigma. Every bound is under the specification's 2.5 mV
+plates, which the layout now balances. With the bias of this release and the
+one before it the sigmas moved from 0.832, 0.772 and 0.965 mV (CI run at
+91308fc), each within the 95% interval of the earlier sigma. Every bound is under the specification's 2.5 mV
 limit, and every sigma is under the stretch goal of 1.5 mV, which gates
 nothing.
 
@@ -625,7 +679,7 @@ estimate beside the row, which is the figure to use when your source has
      - 0.265 mV rms
      - 0.281 mV rms
 
-Both columns come from the CI run at 898eb40, in which the noise bench prints
+Both columns come from the CI run at efbaf59, in which the noise bench prints
 the estimate with the source beside the row's figure. The source adds
 about 0.094 mV rms in quadrature, all of it in the amplify phase, because
 ``vin`` is disconnected during the store.
@@ -634,7 +688,7 @@ Two further listings are taken at the preamplifier gates, before the
 preamplifier's own bandwidth, so they bound the input network's share of the
 amplify phase from above. The tap line alone (string, tree and power-down
 switch) gives 0.112 mV, and the whole input network gives 0.434 mV, neither
-band-limited (CI run at 898eb40).
+band-limited (CI run at efbaf59).
 
 Curves
 ------
@@ -647,9 +701,9 @@ Curves
    delay deck of commit f96223f). Its run at 10 mV and
    ss_cold gave 2.449 ns, the CI figure of that release. The sweep was not
    run again on later netlists: the CI run at 91308fc gave 2.537 ns after the
-   history and power-down repairs, and the CI run at 898eb40 gives 2.561 ns
-   with this release's bias, whose tail current at ss_cold is 12.1 uA
-   against 13.1 uA. The record is build/records/delay_overdrive.csv.
+   history and power-down repairs, and the CI run at efbaf59 gives 2.562 ns
+   with the bias of this release and the one before it, whose tail current
+   at ss_cold is 12.1 uA against 13.1 uA. The record is build/records/delay_overdrive.csv.
 
 .. list-table::
    :header-rows: 1
@@ -685,12 +739,12 @@ Curves
 
 .. figure:: wake.png
 
-   Wake-up at ss_cold at the worst of the nine enable phases, ``en`` 30 ns
+   Wake-up at ss_cold at the worst of the nine enable phases, ``en`` 48 ns
    after a rising clock edge, with ``vin`` 2 mV above tap 15. ``rdy`` rises
-   71.4 ns after ``en``, 1.1 ns after a strobe, so the release waits for the
-   two strobes after it, and ``sd`` rises 172.8 ns after ``en``. The tail
-   current peaks 5.1% above its end value and is within 0.03% of it at the
-   release (bench ``wake`` in the CI run at 898eb40, drawn by
+   54.4 ns after ``en``, 2.1 ns after a strobe, so the release waits for the
+   two strobes after it, and ``sd`` rises 154.8 ns after ``en``. The tail
+   current peaks 2.8% above its end value and is within 0.003% of it at the
+   release (bench ``wake`` in the CI run at efbaf59, drawn by
    ``make plots``).
 
 .. figure:: gmid.png
@@ -707,13 +761,14 @@ sequencer's netlist joined the whole bench. The
 offset is one nominal sample with mismatch off. Every row is met at every
 crossing. The crossings were not run again on later netlists, whose phase
 generator, bias, string and core have changed since (design review F22),
-except bench ``wake`` on this release's bias (``signoff sim
-crossings/midlos_crossings.toml wake`` at the seven crossings on commit
-898eb40, outside CI): the worst of its nine enable phases takes 145.4 to
-166.8 ns (ss_bcs_low_cold) against the 250 ns row, ``rdy`` comes 44.7 to
-65.5 ns after ``en``, the release is two strobes after ``rdy`` with no early
-high, and the tail current at the release lies within 0.18% of its end value
-(ss_high_cold).
+except benches ``wake`` and ``ready_mismatch`` on this release's bias
+(``signoff sim crossings/midlos_crossings.toml`` at the seven crossings on
+commit c248150, outside CI). The worst of the nine enable phases of ``wake``
+takes 139.4 to 154.8 ns (ss_bcs_low_cold) against the 250 ns row, ``rdy``
+comes 38.1 to 51.4 ns after ``en``, the release is two strobes after
+``rdy`` with no early high, and the tail current at the release lies within
+0.46% of its end value (ff_wcs_low_hot). ``ready_mismatch`` is described
+under Wake-up.
 
 .. list-table::
    :header-rows: 1
@@ -971,7 +1026,7 @@ seeded samples), or when the row is missing. It compares the noise with row
    * - Residual offset ``offset_mv``, mismatch off
      - +0.023 mV
      - +0.019 mV
-     - +0.138 mV
+     - +0.144 mV
    * - Residual offset sigma ``offset_sigma_mv``
      - (row ``offset_sigma``)
      -
@@ -985,34 +1040,35 @@ seeded samples), or when the row is missing. It compares the noise with row
      -
      -
    * - History share ``history_share``
-     - -0.00003
-     - +0.00021
-     - -0.00002
+     - -0.00009
+     - +0.00022
+     - +0.00004
    * - Delay ``delay_ns``
      - 1.57 ns
      - 2.56 ns
      - 1.13 ns
    * - Wake-up ``wake_ns``
-     - 149.5 ns
-     - 174.1 ns
-     - 138.6 ns
+     - 144.5 ns
+     - 157.0 ns
+     - 137.4 ns
    * - Noise ``noise_mv``, rms
      - 0.240 mV
      - 0.222 mV
      - 0.238 mV
    * - Ready ``rdy_ns``
-     - 47.8 ns
-     - 71.3 ns
-     - 37.3 ns
+     - 42.8 ns
+     - 54.3 ns
+     - 36.1 ns
    * - Largest tap error
      - 0.327 mV
      - 0.351 mV
      - 0.320 mV
 
 The files are written by ``make model-parameters`` from ``signoff sim`` of
-benches model, offset and noise at tt, ss_cold and ff_hot on commit d10e05a,
-whose circuits are those of the CI run at 898eb40; in that run row
-model_stale_parameters found every parameter within its tolerance. Each holds the input-referred noise of its corner, estimated from
+benches model, offset and noise at tt, ss_cold and ff_hot on commit 2ddc4e3,
+whose circuits are those of the CI run at efbaf59; in that run row
+model_stale_parameters found every parameter within its tolerance. Each
+holds the input-referred noise of its corner, estimated from
 ``.noise`` as for the noise row, by bench ``noise`` run at every corner at the
 corner's own temperature (row ``model_noise``). The model bench sets the
 noise to 0 for its own crossings, because ngspice's devices are silent in a
@@ -1030,8 +1086,8 @@ precondition cycle. The model's crossings are found in Icarus by bisection to
 0.001 mV after the same preconditions. Row ``model_crossing`` takes the worst
 difference of the six and must be 1 mV or less at tt, and the project's row
 ``model_crossing_corners`` holds 0.2 mV at every corner. A model with ideal
-taps and no offset would miss by 0.29 mV at tt, 0.36 mV at ss_cold and
-0.36 mV at ff_hot in the CI run at 898eb40, whose crossings are below.
+taps and no offset would miss by 0.32 mV at tt, 0.36 mV at ss_cold and
+0.36 mV at ff_hot in the CI run at efbaf59, whose crossings are below.
 
 .. list-table:: Crossings against the ideal tap (mV), after a cycle at 0.65 V and after one at 1.0 V
    :header-rows: 1
@@ -1044,41 +1100,41 @@ taps and no offset would miss by 0.29 mV at tt, 0.36 mV at ss_cold and
      - Model, ff_hot
      - Transistors, ff_hot
    * - 0
-     - +0.222, +0.213
-     - +0.221, +0.172
-     - +0.190, +0.265
-     - +0.125, +0.201
-     - +0.356, +0.349
-     - +0.365, +0.363
+     - +0.226, +0.193
+     - +0.220, +0.172
+     - +0.190, +0.266
+     - +0.125, +0.207
+     - +0.359, +0.372
+     - +0.332, +0.359
    * - 15
-     - -0.033, -0.042
-     - -0.048, -0.041
-     - -0.074, +0.000
+     - -0.028, -0.060
+     - -0.044, -0.041
+     - -0.075, +0.002
      - -0.075, -0.025
-     - +0.088, +0.082
-     - +0.110, +0.093
+     - +0.089, +0.103
+     - +0.068, +0.073
    * - 31
-     - -0.301, -0.310
-     - -0.286, -0.272
-     - -0.356, -0.281
-     - -0.364, -0.266
-     - -0.180, -0.186
-     - -0.171, -0.170
+     - -0.294, -0.326
+     - -0.271, -0.322
+     - -0.356, -0.280
+     - -0.359, -0.263
+     - -0.180, -0.166
+     - -0.170, -0.161
    * - Worst difference
-     - 0.040
+     - 0.023
      -
      - 0.065
      -
-     - 0.022
+     - 0.030
      -
 
-The store's memory of the last input moves the crossing by up to 0.098 mV
-between the two preconditions at ss_cold (a history share of +0.00021). At tt
-and ff_hot the shifts lie within the search's resolution (shares of -0.00003
-and -0.00002). The model keeps the share, so that the bench fits it again at
+The store's memory of the last input moves the crossing by up to 0.096 mV
+between the two preconditions at ss_cold (a history share of +0.00022). At tt
+the shifts reach 0.051 mV, about the search's 0.05 mV resolution, and at
+ff_hot 0.027 mV (shares of -0.00009 and +0.00004). The model keeps the share, so that the bench fits it again at
 every run and the committed files follow any change. The crossings of the
 model column come from the parameter files written from ``signoff sim`` on
-d10e05a, which the model bench of the CI run at 898eb40 compared and found
+2ddc4e3, which the model bench of the CI run at efbaf59 compared and found
 within their tolerances.
 
 Hysteresis staircase
@@ -1116,8 +1172,8 @@ to 0.5 mV by the crossing search, starting with a step of 2.5 mV and
 reaching at most 60 mV, in the same ngspice process. Row
 ``raw_offset_sigma`` takes its sigma over 30 samples at every corner and must
 be 10 mV or less, so that test mode resolves three sigma of raw offset inside
-the 62 mV code range. The CI run at 898eb40 gives 2.495 mV at tt, 2.539 mV
-at ss_cold and 2.484 mV at ff_hot.
+the 62 mV code range. The CI run at efbaf59 gives 2.493 mV at tt, 2.539 mV
+at ss_cold and 2.476 mV at ff_hot.
 
 Thirty samples bound a sigma only to within about 20%. ``make offset-200``
 runs the offset bench with 200 samples at tt on the extracted core, outside
@@ -1356,9 +1412,18 @@ exactly. On the bias of the release before, against the CI run at 91308fc
 (``make step-record STEP_BASE=`` that run's folder), all 63 figures compared
 were unchanged. The record was not run again for the other benches on this
 release's bias. Bench ``wake`` of this release was compared against the CI
-run at 898eb40 (``python3 -m midlos.records step --bench wake --base`` that
-run's folder, outside CI): all 15 of its figures were unchanged, so its step
-stands.
+run at efbaf59 (``python3 -m midlos.records step --bench wake --base`` that
+run's folder, outside CI): 13 of its 15 figures were unchanged. At tt the
+phase 6 ns after a clock edge brings ``rdy`` 1.32 ns before a strobe at the
+bench's 0.2 ns step and 1.39 ns before it at 0.1 ns, at the edge of what the
+first ready flip-flop still takes once the delayed ``rdy`` has released its
+reset. At 0.2 ns that phase waits for the next strobe and is the worst
+(145.6 ns); at 0.1 ns it takes the strobe, and the worst is the next phase
+(139.6 ns). The wake-up and release figures at tt therefore changed at half
+the step; the row's figure is the one of a phase whose ``rdy`` just misses a
+strobe, and both lie within the 250 ns. Bench ``ready_mismatch`` ran at its step and at half of it with
+mismatch off (``python3 -m midlos.records step --bench ready_mismatch``,
+outside CI): all 6 of its figures were unchanged.
 
 .. list-table:: Step record, the figure at the bench's step and at half of it
    :header-rows: 1
@@ -1383,12 +1448,17 @@ stands.
      - 1.563, 1.548 and 1.554, 1.535
      - 2.537, 2.494 and 2.529, 2.485
      - 1.119, 1.125 and 1.110, 1.106
-   * - ``wake``, 0.2 ns, nine enable phases (CI run at 898eb40)
+   * - ``wake``, 0.2 ns, nine enable phases (CI run at efbaf59)
      - wake-up (ns), early high (ns), strobes to the release, ``rdy`` and
        the release after ``en`` (ns)
-     - 145.57, 0, 2, 47.92, 144.36 and 145.63, 0, 2, 47.85, 144.42
-     - 172.81, 0, 2, 71.50, 170.65 and 172.74, 0, 2, 71.42, 170.72
-     - 139.13, 0, 2, 37.40, 138.27 and 139.18, 0, 2, 37.38, 138.28
+     - 145.57, 0, 2, 42.89, 144.36 and 139.63, 0, 2, 42.82, 138.42
+     - 154.82, 0, 2, 54.38, 152.65 and 154.76, 0, 2, 54.34, 152.72
+     - 133.14, 0, 2, 36.14, 132.27 and 133.18, 0, 2, 36.09, 132.28
+   * - ``ready_mismatch``, 1 ns, mismatch off
+     - ``rdy`` after ``en`` (ns), samples without ``rdy``
+     - 42.76, 0 and 42.75, 0
+     - 54.25, 0 and 54.24, 0
+     - 36.09, 0 and 36.07, 0
    * - ``out_release``, 10 ps
      - false high (ns), release follows
      - 0, pass and 0, pass
@@ -1421,15 +1491,15 @@ the model's raw offset.
 Known limits
 ------------
 
-On a slow supply ramp ``rdy`` rises once the bias loop passes 80% of its
-current at the supply of the moment, about 0.65 V at tt (5.41 us into the
-10 us ramp), so
+On a slow supply ramp ``rdy`` rises once the ready detector's pull-up
+outruns its pull-down at the supply of the moment, about 0.55 V at tt
+(4.57 us into the 10 us ramp, bench ``startup`` in the CI run at efbaf59), so
 with the clock running the output can be released while the supply is still
 below its range. On a 10 ns ramp with the flip-flops
 and the SR latch forced to 1, ``sd`` can show a glitch while the supply passes
 0.6 to 0.9 V. Bench ``startup`` prints its length as ``sd_ramp_fast_ns``
 (1.43 ns at tt, 2.32 ns at ss_cold and 0.17 ns at ff_hot in the CI run at
-898eb40).
+efbaf59).
 ``sd`` is low once the supply is within 10% of its final value.
 
 The core's extraction holds 529.4 fF of wiring capacitance and no wire

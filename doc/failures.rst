@@ -457,10 +457,12 @@ A mirror device of a different finger width
 
 A ready detector with a tenth of its current to spare
    The ready detector was drawn as a copy of the loop that trips at 80% of
-   the loop current on its way up. That figure held for the trip, but the
-   detector's pull-down, being self-referenced, grows almost as fast as its
-   pull-up, so once the loop had settled it still sank 0.85 to 0.91 of the
-   pull-up's current (tt, ff_hot 0.81; ss_cold the worst) and ``detect``
+   the loop current on its way up. A copy of it with its drain held at half
+   the supply crossed over at 0.82 (tt) and 0.69 (ff_hot) of the settled
+   tail current, but at 1.00 at ss_cold, because the detector's pull-down,
+   being self-referenced, grows almost as fast as its pull-up: once the
+   loop had settled it still sank 0.85 (tt), 0.91
+   (ss_cold) and 0.81 (ff_hot) of the pull-up's current, and ``detect``
    settled at 0.83 V of 1.08 V at ss_cold. The 0.5 um2 pull-up XM6 and the
    detector's NMOS mismatch by more than that tenth: in the bias bench with
    its top-level loads (bench ``ready_mismatch``) ``rdy`` never rose in 4 of

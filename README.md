@@ -18,22 +18,22 @@ The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmi
 
 ## Results
 
-Every figure below was printed by the CI run (`.ci/run` on a clean clone of main with an empty HOME, 2026-12-27, commit 898eb40), which ran `signoff run` on both configurations, and both gave SIGNOFF PASS. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `staircase` also hold the synthesised sequencer in the kit's standard cells, and bench `rewake_above` runs its RTL in co-simulation behind kit cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
+Every figure below was printed by the CI run (`.ci/run` on a clean clone of main with an empty HOME, 2026-12-27, commit efbaf59), which ran `signoff run` on both configurations, and both gave SIGNOFF PASS. The core is drawn, and each figure that involves it comes from its extracted layout, with the other blocks from their netlists. Benches `whole` and `staircase` also hold the synthesised sequencer in the kit's standard cells, and bench `rewake_above` runs its RTL in co-simulation behind kit cells. The worst corner is given, and the [datasheet](doc/datasheet.rst) has every corner and the crossings of the ranges.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | main_function_tt (12 decisions at codes 0, 15, 31, 2 mV overdrive) | at least 12 | 12 | tt | extracted core, sequencer netlist | CI, bench `whole` |
 | main_function | at least 12 | 12 at every corner | tt, ss_cold, ff_hot | extracted core, sequencer netlist | CI, bench `whole` |
-| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 1.012 mV (1.295 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
-| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.012 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma, residual offset sigma (95% upper bound) | at most 2.5 mV | 1.013 mV (1.297 mV) | ff_hot, 30 samples | extracted core | CI, bench `offset` |
+| offset_sigma_stretch (stretch, gates nothing) | at most 1.5 mV | 1.013 mV | ff_hot, 30 samples | extracted core | CI, bench `offset` |
 | noise, input-referred, estimated from .noise | at most 0.5 mV rms | 0.265 mV rms | tt, 85 C | extracted core | CI, bench `noise` |
 | delay, 10 mV overdrive, worse edge | at most 8 ns | 2.56 ns | ss_cold | extracted core | CI, bench `delay` |
-| wake, enable to first correct decision, worst of nine enable phases 6 ns apart | at most 250 ns | 172.8 ns (145.6 at tt, 139.1 at ff_hot) | ss_cold | extracted core, code from kit buffers | CI, bench `wake` |
-| supply_current at 20 MHz, vdd and refh | at most 90 uA | 55.0 uA | tt | extracted core | CI, bench `supply` |
+| wake, enable to first correct decision, worst of nine enable phases 6 ns apart | at most 250 ns | 154.8 ns (145.6 at tt, 133.1 at ff_hot) | ss_cold | extracted core, code from kit buffers | CI, bench `wake` |
+| supply_current at 20 MHz, vdd and refh | at most 90 uA | 54.7 uA | tt | extracted core | CI, bench `supply` |
 | powerdown_current, every source, settled | at most 1 uA | 0.462 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | bias_startup, tail current after both ramps | at least 10 uA | 12.1 uA | ss_cold | extracted core | CI, bench `startup` |
 | core_function, drawn core alone, 8 decisions | at least 8 | 8 at every corner | tt, ss_cold, ff_hot | extracted core | CI, bench `core` |
-| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.040 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
+| model_crossing, model against transistor crossing, worst of codes 0, 15 and 31 | at most 1 mV | 0.023 mV | tt | model against the whole slicer (extracted core) | CI, bench `model` |
 | sequencer_bench_failures, self-checking Icarus bench around the model | at most 0 | 0 | once | logic | CI, bench `seq` |
 | sequencer_bench_checks, 50% codes compared | at least 32 | 106 | once | logic | CI, bench `seq` |
 | sequencer_reset_unknowns, outputs unknown after reset | at most 0 | 0 | once | logic | CI, bench `seq` |
@@ -51,7 +51,7 @@ The project adds rows of its own for the review findings and the hysteresis opti
 | hysteresis_settle, tap error at the next strobe after code 31 to 22 with a gate dump | at most 0.1 mV | 0.0126 mV | ss_cold | schematic | CI, bench `hyst_settle` |
 | sequencer_hysteresis_checks | at least 300 | 300 | once | logic | CI, bench `seq` |
 | raw_offset_sigma, offset sigma with nocal high | at most 10 mV | 2.539 mV | ss_cold, 30 samples | extracted core | CI, bench `offset` |
-| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.046 mV | tt | extracted core | CI, bench `history` |
+| history_shift, crossing after 0.65 V against after 1.0 V | at most 0.2 mV | 0.042 mV | tt | extracted core | CI, bench `history` |
 | powerdown_settled, power-down current counted once, settled | at most 0.5 uA | 0.462 uA | ff_hot | extracted core | CI, bench `powerdown` |
 | tap_error, all 32 taps against the ideal taps | at most 0.5 mV | 0.351 mV | ss_cold | schematic | CI, bench `string_dc` |
 | tap_settling, 47 ns after an input gate at 1.0 V is dumped on the tap | at most 0.1 mV | 0.0321 mV | ss_cold | schematic | CI, bench `tap_settle` |
@@ -72,31 +72,37 @@ The project adds rows of its own for the review findings and the hysteresis opti
 | model_stale_parameters, committed parameters outside their tolerance | at most 0 | 0 at every corner | tt, ss_cold, ff_hot | model bench | CI, bench `model` |
 | model_noise, input-referred noise at the model's corners, each at its own temperature | at most 0.5 mV rms | 0.240 mV rms | tt, 27 C | extracted core | CI, bench `noise` |
 | wake_mismatch_wrong, wrong released decisions up to 250 ns after enable, 5 mV below and above tap 15, 10 mismatch samples at 1.32 V and at 1.08 V | at most 0 | 0 in 40 of 40 runs | ff_hot | extracted core, every digital pin from kit buffers | CI, bench `wake_mismatch` |
-| wake_mismatch_tail, tail current at the release against its end value, same runs | at most 2% | 0.029% | ff_hot, 1.08 V | extracted core | CI, bench `wake_mismatch` |
-| wake_tail_settled, tail current at the release against its end value, worst enable phase | at most 2% | 0.142% | ss_cold | extracted core | CI, bench `wake` |
+| wake_mismatch_tail, tail current at the release against its end value, same runs | at most 2% | 0.103% | ff_hot, 1.08 V | extracted core | CI, bench `wake_mismatch` |
+| wake_tail_settled, tail current at the release against its end value, worst enable phase | at most 2% | 0.278% | ff_hot | extracted core | CI, bench `wake` |
+| ready_mismatch_missing, samples whose `rdy` stays low for 1 us after `en`, bias alone with its top-level loads, 40 mismatch samples a corner | at most 0 | 0 in 120 of 120 samples | tt, ss_cold, ff_hot | extracted core in its store phase | CI, bench `ready_mismatch` |
+| ready_mismatch_delay, `rdy` after `en`, same samples | at most 140 ns | 59.5 ns | ss_cold | extracted core in its store phase | CI, bench `ready_mismatch` |
+| ready_margin, share of the ready detector's pull-up current left once the loop has settled, same samples | at least 0.15 | 0.244 | ss_cold | extracted core in its store phase | CI, bench `ready_mismatch` |
 
 Two planted circuit faults (a reversed decode order in the string, caught by tap_error, and a 13 um channel in the `sd` driver, caught by delay), one logic fault (the sequencer's count compared with 33 instead of 32, caught by the sequencer bench with 15 failures) and one layout fault (a plate tied to the wrong net, caught by LVS) are caught in the same run.
 
-The CI run took 45.7 minutes of wall time on 8 cores (02:52:58 to 03:38:40 UTC), and its 194 bench runs 322.6 CPU-minutes, against the budget of 200 (the table by bench is in [doc/verification.rst](doc/verification.rst)). The longest run was `model` at ss_cold with 19.0 CPU-minutes (8.7 minutes of wall time, several ngspice processes at once), and `whole` at tt took 16.7 CPU-minutes and 19.4 minutes of wall time, over the 15 minutes allowed to one run. The budget is not met on this machine, and signoff/pending says so: the benches whose decks this release leaves alone took about 1.6 times their CPU of the CI run at 91308fc (`whole` 48.5 against 31.3, `offset` 43.8 against 27.6, `staircase` 33.3 against 21.6 CPU-minutes), of which the new bias explains about 6% (bench `delay` run side by side on both biases here), and at that ratio the release comes to about 200 to 205 CPU-minutes on that run's machine. The run before it, at 7e3fb5a, stopped on `wake_below` at ss_cold at a 0.2 ns step (doc/failures.rst), so that bench keeps 0.1 ns.
+The CI run took 23.7 minutes of wall time on 8 cores (09:55:18 to 10:19:02 UTC), and its 314 bench runs 170.1 CPU-minutes, within the budget of 200 (the table by bench is in [doc/verification.rst](doc/verification.rst)). The longest run was `whole` at tt with 9.5 CPU-minutes and 10.8 minutes of wall time, within the 15 minutes allowed to one run. The machine of this run is faster than the one of the run at 898eb40 (322.6 CPU-minutes, 45.7 minutes): `whole`, `offset` and `staircase`, whose decks neither release changed, took 0.51 to 0.58 times their CPU there. The run before it, at 6168ff0, was green too but judged the new ready rows at tt alone (doc/failures.rst).
 
 ### This release
 
-The release mends a false signal detect after wake-up. The bias's start-up kick pulled the loop's PMOS gates down until `rdy` rose, so the tail current overshot to 6 to 12 times its settled value and `rdy` tripped on the way up, and a release two strobes later decided with the preamplifier far from its operating point. With mismatch, 5 mV from tap 15 at ff_hot, 4 to 6 of 10 samples released a wrong decision (bench `wake_mismatch` on the bias before, at 1.32 V and at 1.08 V). The start-up path now injects about 1 uA into the loop's NMOS diode until the PMOS side conducts, and the loop runs at 2.6 uA on small PMOS gates, so the tail current overshoots by at most 5% (ss_cold) and is within 0.15% of its end value at the first released decision at every corner and enable phase. The wake bench sweeps the enable phase over the whole clock period, nine phases 6 ns apart, with every digital pin from kit buffers, and rows wake_mismatch_wrong, wake_mismatch_tail and wake_tail_settled hold the cause and its effect. Against the CI run at 91308fc these figures moved:
+This release gives the bias's ready detector a margin against mismatch: its resistor is 2.9 times the loop's and its pull-up XM6 is 1 um by 2 um, so once the loop has settled the pull-down sinks about 0.70 of the pull-up's current, and `rdy` rises in every one of the 40 mismatch samples at each corner and crossing. Bench `ready_mismatch` runs the bias alone with its top-level loads, 40 fixed-seed mismatch samples at each corner, and rows ready_mismatch_missing, ready_mismatch_delay and ready_margin hold the result; doc/failures.rst tells the fault that it mends. Against the CI run at 898eb40 these figures moved:
 
 | Figure | Before | Now | Why |
 |---|---|---|---|
-| wake at tt, ss_cold, ff_hot | 121.54, 124.91, 119.47 ns | 145.57, 172.81, 139.13 ns | `rdy` waits for the loop near its current (47.9, 71.5, 37.4 ns against about 20), and the figure is the worst of nine phases over the whole period |
-| `rdy` after `en` at tt, ss_cold, ff_hot | 19.8, 22.3, 18.1 ns | 47.9, 71.5, 37.4 ns | as for wake |
-| release after `en`, worst phase, tt, ss_cold, ff_hot | not printed | 144.4, 170.6, 138.3 ns | printed by bench `wake` |
-| rewake_above_wake at tt, ss_cold, ff_hot | 96.74, 97.74, 96.33 ns | 146.72, 147.90, 96.23 ns | as for wake |
-| bias_startup, tail current after the supply ramps, at tt, ss_cold, ff_hot | 20.98, 13.08, 30.96 uA | 19.45, 12.07, 29.23 uA | the new loop, with XM5 as one finger of twice XM4's width (4.9 uA at tt) |
-| supply_current at tt | 51.65 uA | 54.96 uA | the bias loop at 2.6 uA with its detectors |
-| powerdown_current at ff_hot | 0.421 uA | 0.462 uA | the bias's share 55.6 to 96.7 nA |
-| dip_rdy_stopped at tt, ss_cold | 5.68, 12.10 ns | 4.15, 7.19 ns | this release's bias |
-| delay at ss_cold | 2.537 ns | 2.561 ns | the lower tail current at ss_cold |
-| offset_sigma at tt, ss_cold, ff_hot | 0.832, 0.772, 0.965 mV | 0.855, 0.751, 1.012 mV | each within the 95% interval of the earlier sigma |
-| raw_offset_sigma at tt, ss_cold, ff_hot | 2.200, 2.200, 2.321 mV | 2.495, 2.539, 2.484 mV | as for offset_sigma |
-| model wake_ns and rdy_ns at tt, ss_cold, ff_hot | 121.5, 124.9, 119.5 and 19.8, 22.3, 18.1 ns | 149.5, 174.1, 138.6 and 47.8, 71.3, 37.3 ns | parameter files from `signoff sim` of model, offset and noise on d10e05a |
+| wake at tt, ss_cold, ff_hot | 145.57, 172.81, 139.13 ns | 145.57, 154.82, 133.14 ns | `rdy` comes earlier, so at ss_cold and ff_hot the worst phase waits for an earlier strobe |
+| `rdy` after `en`, wake bench, tt, ss_cold, ff_hot | 47.9, 71.5, 37.4 ns | 42.9, 54.4, 36.1 ns | the detector trips with more margin, so `detect` rises faster |
+| release after `en`, worst phase, tt, ss_cold, ff_hot | 144.4, 170.6, 138.3 ns | 144.4, 152.6, 132.3 ns | as for wake |
+| rewake_above_wake at tt, ss_cold, ff_hot | 146.72, 147.90, 96.23 ns | 96.73, 147.90, 96.23 ns | at tt `rdy` now comes before the strobe that it missed |
+| wake_tail_settled at tt, ss_cold, ff_hot | 0.021, 0.142, 0.040% | 0.132, 0.087, 0.278% | the release follows `rdy` by the same two strobes, and `rdy` comes earlier |
+| wake_mismatch_tail, worst run | 0.029% | 0.103% | as for wake_tail_settled |
+| supply_current at tt | 54.96 uA | 54.73 uA | XM6 of twice the length carries a little less than half the loop current |
+| `rdy` on the 10 us supply ramp at tt (bench `startup`) | 5.41 us (0.65 V) | 4.57 us (0.55 V) | the detector trips at a lower supply |
+| dip_rdy_stopped at tt | 4.15 ns | 4.18 ns | the new detector |
+| offset_sigma at tt, ss_cold, ff_hot | 0.855, 0.751, 1.012 mV | 0.852, 0.751, 1.013 mV | the bias's devices draw other mismatch in the samples |
+| raw_offset_sigma at tt, ss_cold, ff_hot | 2.495, 2.539, 2.484 mV | 2.493, 2.539, 2.476 mV | as for offset_sigma |
+| model wake_ns and rdy_ns at tt, ss_cold, ff_hot | 149.5, 174.1, 138.6 and 47.8, 71.3, 37.3 ns | 144.5, 157.0, 137.4 and 42.8, 54.3, 36.1 ns | parameter files from `signoff sim` of model, offset and noise on 2ddc4e3 |
+| model_crossing at tt | 0.040 mV | 0.023 mV | the committed files of this release |
+
+Bench `startup` carries 20 fF on the enable route, without which its 10 us ramp at ff_hot stops with the time step too small at `en`.
 
 To keep CI's CPU down, bench `startup` runs Gear at its default tolerance (257 s of CPU at tt against 450 s, same figures), and bench `wake` leaves the sequencer out: with `test` low and `hyst` 00 it passes `code_pin` through gates, and nine co-simulated copies in one transient took 867 s at tt against 60 s for one.
 
@@ -105,23 +111,25 @@ Records outside CI:
 | Record | Result | Run |
 |---|---|---|
 | clock | the macro accepts 40% to 60% duty with 0.5 ns edges and a 50% clock with 2 ns edges: 12 of 12 and 13 of 13 at tt, ss_cold and ff_hot, with the pattern and the staircase still in one bench; not run again after the split | `make clock-record STEP_BASE=` the CI run of eb1643f |
-| time step | every timing figure of `whole`, `staircase`, `delay`, `wake`, `out_release`, `phase`, `offset` and `model` unchanged at half the step at tt, ss_cold and ff_hot (63 of 63, the model's crossings within one 0.05 mV resolution step; datasheet, Clock and time step), on the bias before this release | `make step-record STEP_BASE=` the CI run at 91308fc |
-| time step, wake bench of this release | wake-up, early high, strobes to the release, `rdy` and release times unchanged at half the step at tt, ss_cold and ff_hot (15 of 15; wake 172.81 and 172.74 ns at ss_cold) | `python3 -m midlos.records step --bench wake --base` the CI run at 898eb40 |
-| wake at the seven crossings of the ranges | worst of the nine enable phases 145.4 to 166.8 ns (ss_bcs_low_cold), `rdy` 44.7 to 65.5 ns after `en`, tail at the release within 0.18% of its end value, no early high | `signoff sim crossings/midlos_crossings.toml wake` on 898eb40 |
+| time step | every timing figure of `whole`, `staircase`, `delay`, `wake`, `out_release`, `phase`, `offset` and `model` unchanged at half the step at tt, ss_cold and ff_hot (63 of 63, the model's crossings within one 0.05 mV resolution step; datasheet, Clock and time step), on the bias of two releases ago | `make step-record STEP_BASE=` the CI run at 91308fc |
+| time step, wake bench of this release | 13 of 15 figures unchanged at half the step at tt, ss_cold and ff_hot (wake 154.82 and 154.76 ns at ss_cold); at tt the phase whose `rdy` comes 1.3 ns before a strobe misses it at 0.2 ns and takes it at 0.1 ns, so wake reads 145.57 and 139.63 ns there (datasheet, Clock and time step) | `python3 -m midlos.records step --bench wake --base` the CI run at efbaf59 |
+| time step, ready bench of this release | `rdy` delay and samples without `rdy` unchanged at half the step at tt, ss_cold and ff_hot, mismatch off (6 of 6; 54.25 and 54.24 ns at ss_cold) | `python3 -m midlos.records step --bench ready_mismatch` on 2ddc4e3 |
+| wake at the seven crossings of the ranges | worst of the nine enable phases 139.4 to 154.8 ns (ss_bcs_low_cold), `rdy` 38.1 to 51.4 ns after `en`, tail at the release within 0.46% of its end value, no early high | `signoff sim crossings/midlos_crossings.toml wake` on c248150 |
+| ready flag at the seven crossings, 40 mismatch samples each | `rdy` in all 280 samples, 35.2 to 56.0 ns after `en` (ss_bcs_low_cold), margins 0.241 to 0.378 | `signoff sim crossings/midlos_crossings.toml ready_mismatch` on c248150, as `make crossings-ready` runs it |
 | offset, 200 samples at tt | offset_sigma 0.910 mV (95% interval 0.829 to 1.009 mV), raw_offset_sigma 2.500 mV (2.276 to 2.772 mV) | `make offset-200` on the netlists and offset bench of eb1643f |
 
 ## Set-up and use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list holds one item in this release: CI's CPU time, over its budget on this machine.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with `venv`, and `signoff`, the sign-off tool that judges the project. `signoff` is an installed command, not part of this repository, and CI ran signoff 1.6c (`.ci/run` prints the version it finds). Only a verdict of SIGNOFF PASS is signed off. A row that is not met or a part that is not built is listed in [signoff/pending](signoff/pending), and the verdict is then SIGNOFF OPEN. The pending list is empty in this release.
 
 On a fresh machine these two commands do all set-up (each makes the Python environment in `build/venv` from requirements.txt, which pins numpy, scipy, matplotlib, pytest and gdstk to the versions that CI ran):
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make whole` | runs the whole-circuit benches at typical, `whole` and `staircase` side by side, and prints the 12 counted decisions and the 13 steps of the hysteresis staircase | 11.2 minutes on a fresh clone with an empty HOME (673 s, of which about a minute builds the core's GDS and the sequencer's netlist) |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` | 45.7 minutes in the CI run at 898eb40 |
+| `make whole` | runs the whole-circuit benches at typical, `whole` and `staircase` side by side, and prints the 12 counted decisions and the 13 steps of the hysteresis staircase | 10.4 minutes on a fresh clone of efbaf59 with an empty HOME (624 s, of which about a minute builds the core's GDS and the sequencer's netlist) |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` | 23.7 minutes in the CI run at efbaf59 |
 
-The sign-off tool prints nothing while its benches run. `make whole` says how long they take before it starts them, and `make test` shows `signoff run` working for about 43 minutes after the unit tests on this release's CI machine.
+The sign-off tool prints nothing while its benches run. `make whole` says how long they take before it starts them, and `make test` shows `signoff run` working for about 22 minutes after the unit tests on this release's CI machine.
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints the CPU time of every bench run with their total. Both commands also build the sequencer's transistor netlist (`make seq-netlist`, through the stock OpenROAD flow's synthesis under `FLOW_HOME`, default /opt/orfs/flow, and Yosys), and the tests need Icarus Verilog. Other targets:
 
@@ -131,6 +139,7 @@ CI runs `.ci/run`, which installs what is missing, calls `make test` and prints 
 | `make seq-netlist` | writes build/seq/midlos_seq.spice, the synthesised sequencer in the kit's standard cells |
 | `make seq-cosim` | builds the sequencer's Icarus image in build/seq for the co-simulated re-wake bench `rewake_above` |
 | `make crossings` | each block's shortest bench and the whole-circuit benches at the seven crossings of the ranges, outside CI |
+| `make crossings-ready` | bench `ready_mismatch` with 40 mismatch samples at each of the seven crossings, outside CI |
 | `make model-records` | the model's threshold at all 32 codes and its probability of a one with seeded input noise, outside CI (`MODEL_RUN`, `NOISE_VALUES`) |
 | `make delay-sweep` | delay against overdrive at tt, ss_cold and ff_hot, outside CI |
 | `make model-parameters` | writes model/parameters/CORNER.txt for tt, ss_cold and ff_hot from a sign-off run (`RUN`, default build/signoff/midlos) |
@@ -170,7 +179,7 @@ With `nocal` high, `phi_e` stays closed from `phi_c2` rising until after `phi_c1
 
 With `hyst` at 01, 10 or 11, the sequencer gives the string a lower code (code - 1, code - 2, or min(round(0.708 x code), code - 1) for 3 dB, never below 0) while `sd` is high, so `sd` falls only below the lower tap. A flag that is cleared in reset and while `test` is high, and armed at a rising edge that sees `sd` low in normal mode, keeps a `sd` left high by test mode from holding the lower code. The hysteresis is off while `test` is high, and its width is the difference of two taps of the same string.
 
-At enable the bias starts through its start-up path, about 1 uA into the loop's NMOS diode until the loop's PMOS side conducts, `vcml` is precharged, and `rdy` rises when the tail current passes 80% of its settled value on its way up, 37 to 72 ns after `en` at the three corners. The release two strobes later falls on a tail current within 0.15% of its end value. `en` low or `rdy` low clears both ready flip-flops, and the SR latch stays cleared until the second flip-flop is set. `sd` is taken from the latch, so no decision made before the release reaches the pin.
+At enable the bias starts through its start-up path, about 1 uA into the loop's NMOS diode until the loop's PMOS side conducts, `vcml` is precharged, and `rdy` rises once the ready detector's pull-up, a copy of half the loop current, outruns its pull-down, which once the loop has settled sinks about 0.70 of that current, so about 0.30 is left against mismatch (0.244 in the worst of 120 samples). `rdy` then rises when the tail current is at 89 to 102% of its settled value at the three corners with mismatch off, 36 to 54 ns after `en` (bench `wake`). The release two strobes later falls on a tail current within 0.28% of its end value. `en` low or `rdy` low clears both ready flip-flops, and the SR latch stays cleared until the second flip-flop is set. `sd` is taken from the latch, so no decision made before the release reaches the pin.
 
 ## Simulating the macro
 
