@@ -554,7 +554,7 @@ rose in all 280 samples, 35.2 to 56.0 ns after ``en`` (latest at
 ss_bcs_low_cold), with the tail current at 78 to 119% of its end value
 (ff_low_hot and ss_high_cold) and margins of 0.241 to 0.378. With mismatch
 off ``rdy`` rises at 89.0% (ff_hot), 95.5% (tt) and 101.8% (ss_cold) of the
-end value (step record below).
+end value (the runs at the step of the step record below).
 
 The dip bench requires ``rdy`` to be low while the tail current is below half
 its settled value, and ``rdy`` and the release to be high again at its end.
