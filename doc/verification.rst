@@ -420,3 +420,8 @@ The aim is 30 minutes for the whole ``.ci/run`` on 8 cores.
      - 23.7 minutes (09:55:18 to 10:19:02 UTC), 170.1 CPU-minutes of runs
        and 172.4 for the whole script; passed, every other row's figure
        equal to the run at 6168ff0.
+   * - ba0c28e
+     - Documents from the run at efbaf59, ``make crossings-ready``.
+     - 24.2 minutes (10:39:30 to 11:03:40 UTC), 172.8 CPU-minutes of runs
+       and 175.1 for the whole script; passed, every row's figure equal to
+       the run at efbaf59.
