@@ -1,6 +1,6 @@
 midlos bias ready flag with mismatch, the bias alone with its top-level loads
-* A sample takes 3 to 5 s of CPU here, so 40 samples at each of three corners cost about
-* 8 CPU-minutes.
+* A sample took 2.5 to 4.2 s of CPU in the CI runs at efbaf59 and ba0c28e, so 40 samples at
+* each of three corners cost 6.4 to 6.9 CPU-minutes.
 .include ../ip/midlos_bias.spice
 .include ../ip/midlos_core.spice
 .include ../ip/midlos_out.spice
