@@ -479,3 +479,13 @@ Mismatch rows judged at typical alone
    such a row at the typical corner only, so the CI run at 6168ff0 judged
    40 samples at tt and none at ss_cold, where the fault lay. The rows now
    name tt, ss_cold and ff_hot.
+
+Simulator stops on the new detector
+   With this release's bias the 10 us supply ramp of bench ``startup`` at
+   ff_hot stopped with the time step too small at ``en``, 0.33 us after the
+   clock started, and bench ``ready_mismatch`` stopped the same way in 4 of
+   40 samples at ss_cold under the trapezoidal rule (2 of 40 under Gear at
+   its default tolerance, on the detector before). Both are numerical:
+   ``startup`` with reltol=1e-4 gave the same figures. ``startup`` now
+   carries 20 fF on the enable route, as ``sd`` does, and
+   ``ready_mismatch`` runs Gear at reltol=1e-4.
